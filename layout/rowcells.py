@@ -1,0 +1,281 @@
+"""Row cells of bulkrow as lists of shapes on the template of template.py.
+
+Each cell is a Cell: rectangles in Magic's IHP SG13G2 types (ndiff, pdiff,
+nsd, psd, ptap, nwell, pwell, poly, ndc, pdc, nsc, ptapc, pc, m1, m2), each
+with the net it belongs to, and the port labels. layout/magic_tcl.py paints
+them, lef/write_lef.py writes the abstract from the same list. All in um.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import template as T  # noqa: E402
+
+CUT = 0.16        # Cnt.a
+CUT_SP = 0.18     # Cnt.b
+ACT_ENC = 0.07    # Cnt.c
+POLY_ENC = 0.07   # Cnt.d
+GATE_CUT = 0.11   # Cnt.f: contact on Activ to GatPoly
+ENDCAP = 0.18     # Gat.c: GatPoly past Activ
+M1_END = 0.05     # M1.c1: Metal1 end-of-line enclosure of Cont
+
+# Magic types and the layer of each (for the LEF writer and tests)
+LAYER_OF = {
+    "m1": "Metal1", "m2": "Metal2",
+    "ndc": "Metal1", "pdc": "Metal1", "nsc": "Metal1", "ptapc": "Metal1", "pc": "Metal1",
+}
+TYPES = {"ndiff", "pdiff", "nsd", "ptap", "nwell", "pwell", "poly",
+         "ndc", "pdc", "nsc", "ptapc", "pc", "m1", "m2"}
+# Paint order: wells, diffusion, poly, metal, then contacts over them.
+ORDER = ["pwell", "nwell", "ndiff", "pdiff", "nsd", "ptap", "poly", "m1", "m2",
+         "ndc", "pdc", "nsc", "ptapc", "pc"]
+
+
+class Cell:
+    def __init__(self, name):
+        self.name = name
+        self.w = T.width(name)
+        self.h = T.HEIGHT
+        self.shapes = []      # (type, x1, y1, x2, y2, net)
+        self.ports = []       # (name, type, x1, y1, x2, y2, direction, use)
+
+    def rect(self, typ, x1, y1, x2, y2, net=None):
+        if typ not in TYPES:
+            raise ValueError(f"{self.name}: unknown Magic type {typ!r}")
+        vals = [T.on_grid(v, f"{self.name} {typ} edge") for v in (x1, y1, x2, y2)]
+        if vals[0] >= vals[2] or vals[1] >= vals[3]:
+            raise ValueError(f"{self.name}: empty {typ} rectangle {vals}")
+        self.shapes.append((typ, *vals, net))
+
+    def port(self, name, typ, x1, y1, x2, y2, direction, use):
+        vals = [T.on_grid(v, f"{self.name} port {name}") for v in (x1, y1, x2, y2)]
+        self.ports.append((name, typ, *vals, direction, use))
+
+    def cuts(self, typ, x, y1, y2, net):
+        """A column of contacts of kind typ, centred on x, inside y1..y2 (the
+        contact areas, already shrunk by their enclosure), as many as fit."""
+        n = int((y2 - y1 + CUT_SP + 1e-9) // (CUT + CUT_SP))
+        if n < 1:
+            raise ValueError(f"{self.name}: no room for a {typ} between {y1} and {y2}")
+        used = n * CUT + (n - 1) * CUT_SP
+        y = T.on_grid(round((y1 + y2 - used) / 2 / T.GRID) * T.GRID, "cut")
+        for _ in range(n):
+            self.rect(typ, x - CUT / 2, y, x + CUT / 2, y + CUT, net)
+            y += CUT + CUT_SP
+        return n
+
+
+def frame(c, wells_labelled=True, psd_band=True):
+    """Rails, VBIAS, NWell and the rail ports every row cell has."""
+    w = c.w
+    c.rect("m1", 0, T.VSS_Y[0], w, T.VSS_Y[1], "VSS")
+    c.rect("m1", 0, T.VDD_Y[0], w, T.VDD_Y[1], "VDD")
+    c.rect("m2", 0, T.VBIAS_Y[0], w, T.VBIAS_Y[1], "VBIAS")
+    c.rect("nwell", 0, T.NWELL_Y[0], w, T.NWELL_Y[1], "VDD" if wells_labelled else None)
+    c.rect("pwell", 0, T.VSS_Y[0], w, T.NWELL_Y[0], "VSS" if wells_labelled else None)
+    c.port("VBIAS", "m2", 0, T.VBIAS_Y[0], w, T.VBIAS_Y[1], "INOUT", "POWER")
+    c.port("VDD", "m1", 0, T.VDD_Y[0], w, T.VDD_Y[1], "INOUT", "POWER")
+    c.port("VSS", "m1", 0, T.VSS_Y[0], w, T.VSS_Y[1], "INOUT", "GROUND")
+    if wells_labelled:
+        # body labels: the NWell carries VDD, the substrate VSS (tapless cells)
+        c.port("VDD", "nwell", 0, T.NWELL_Y[0], w, T.NWELL_Y[1], None, None)
+        c.port("VSS", "pwell", 0, T.VSS_Y[0], w, T.NWELL_Y[0], None, None)
+    c.psd_band = psd_band
+
+
+def diff_row(c, kind, x1, x2, ys):
+    c.rect("ndiff" if kind == "n" else "pdiff", x1, ys[0], x2, ys[1])
+
+
+def contact_column(c, kind, xc, ys, net, rail=None):
+    """Contacts on a diffusion row at centre x, with a Metal1 strip over them;
+    rail = 'VSS' or 'VDD' runs the strip into that rail."""
+    typ = "ndc" if kind == "n" else "pdc"
+    y1, y2 = ys[0] + ACT_ENC, ys[1] - ACT_ENC
+    c.cuts(typ, xc, y1, y2, net)
+    n = int((y2 - y1 + CUT_SP + 1e-9) // (CUT + CUT_SP))
+    used = n * CUT + (n - 1) * CUT_SP
+    cy1 = round((y1 + y2 - used) / 2 / T.GRID) * T.GRID
+    m_lo, m_hi = cy1 - M1_END, cy1 + used + M1_END
+    if rail == "VSS":
+        m_lo = 0.0
+    if rail == "VDD":
+        m_hi = T.HEIGHT
+    c.rect("m1", xc - CUT / 2, m_lo, xc + CUT / 2, m_hi, net)
+    return m_lo, m_hi
+
+
+def gate(c, xc, y1, y2, net):
+    c.rect("poly", xc - T.L_MIN / 2, y1, xc + T.L_MIN / 2, y2, net)
+
+
+def poly_contact(c, xc, yc, net):
+    """A GatPoly pad with one contact centred at (xc, yc); returns the cut."""
+    h = CUT / 2
+    c.rect("poly", xc - h - POLY_ENC, yc - h - POLY_ENC, xc + h + POLY_ENC, yc + h + POLY_ENC, net)
+    c.rect("pc", xc - h, yc - h, xc + h, yc + h, net)
+    return (xc - h, yc - h, xc + h, yc + h)
+
+
+def pitch_x(c0):
+    """Centres of contact columns and gates of a shared diffusion, from the first contact centre."""
+    step = CUT / 2 + GATE_CUT + T.L_MIN / 2
+    return lambda k: round(c0 + k * step, 4)
+
+
+# --------------------------------------------------------------------------
+def fill(name):
+    c = Cell(name)
+    frame(c)
+    return c
+
+
+def tap():
+    """bu_tap: one N+ tie in the NWell to VDD, one P+ tie in the substrate to
+    VSS. Its wells carry no label, so only the ties join them."""
+    c = Cell("bu_tap")
+    frame(c, wells_labelled=False, psd_band=False)
+    xc = c.w / 2
+    half = CUT / 2 + ACT_ENC                     # 0.15: Activ half-width around one column
+    # N+ tie: NW.e 0.24 inside the NWell, up to the VDD rail
+    ny = (T.NWELL_Y[0] + 0.40, T.VDD_Y[0] - 0.03)
+    c.rect("nsd", xc - half, ny[0], xc + half, ny[1], "VDD")
+    c.cuts("nsc", xc, ny[0] + ACT_ENC, ny[1] - ACT_ENC, "VDD")
+    c.rect("m1", xc - CUT / 2, ny[0] + ACT_ENC - M1_END, xc + CUT / 2, T.HEIGHT, "VDD")
+    # P+ tie: NW.f 0.24 from the NWell, down to the VSS rail
+    py = (T.VSS_Y[1] + 0.03, T.NWELL_Y[0] - 0.40)
+    c.rect("ptap", xc - half, py[0], xc + half, py[1], "VSS")
+    c.cuts("ptapc", xc, py[0] + ACT_ENC, py[1] - ACT_ENC, "VSS")
+    c.rect("m1", xc - CUT / 2, 0.0, xc + CUT / 2, py[1] - ACT_ENC + M1_END, "VSS")
+    return c
+
+
+def inv1():
+    """bu_inv1: Y = !A; NMOS 0.74/0.13, PMOS 1.12/0.13."""
+    c = Cell("bu_inv1")
+    frame(c)
+    x = pitch_x(0.465)            # source column, gate, drain column
+    xs, xg, xd = x(0), x(1), x(2)
+    a1, a2 = xs - CUT / 2 - ACT_ENC, xd + CUT / 2 + ACT_ENC
+    diff_row(c, "n", a1, a2, T.NMOS_Y)
+    diff_row(c, "p", a1, a2, T.PMOS_Y)
+    gate(c, xg, T.NMOS_Y[0] - ENDCAP, T.PMOS_Y[1] + ENDCAP, "A")
+    contact_column(c, "n", xs, T.NMOS_Y, "VSS", rail="VSS")
+    contact_column(c, "p", xs, T.PMOS_Y, "VDD", rail="VDD")
+    n_lo, n_hi = contact_column(c, "n", xd, T.NMOS_Y, "Y")
+    p_lo, p_hi = contact_column(c, "p", xd, T.PMOS_Y, "Y")
+    # input: a poly pad left of the gate in the gap, pin over Metal2 column 0
+    yc = T.m1_track(T.PIN_TRACKS[0])
+    cut = poly_contact(c, xs, yc, "A")
+    c.rect("poly", cut[0] - POLY_ENC, yc - CUT / 2 - POLY_ENC, xg, yc + CUT / 2 + POLY_ENC, "A")
+    ax = (0.14, cut[2] + M1_END)
+    ay = (1.50, 2.28)
+    c.rect("m1", ax[0], ay[0], ax[1], ay[1], "A")
+    # output: drains joined, widened over Metal2 column 2
+    c.rect("m1", xd - CUT / 2, n_lo, xd + CUT / 2, p_hi, "Y")
+    yx = (xd - CUT / 2, 1.305)
+    yy = (1.50, 3.10)
+    c.rect("m1", yx[0], yy[0], yx[1], yy[1], "Y")
+    c.port("A", "m1", ax[0], ay[0], ax[1], ay[1], "INPUT", "SIGNAL")
+    c.port("Y", "m1", yx[0], yy[0], yx[1], yy[1], "OUTPUT", "SIGNAL")
+    return c
+
+
+def buf2():
+    """bu_buf2: X = A; stage 1 one finger, stage 2 two fingers, NMOS 0.74 and
+    PMOS 1.12 per finger, L 0.13. Columns: n1 | A | rail | n1 | X | n1 | rail."""
+    c = Cell("bu_buf2")
+    frame(c)
+    x = pitch_x(0.335)
+    c0, g1, c1, g2a, c2, g2b, c3 = (x(k) for k in range(7))
+    a1, a2 = c0 - CUT / 2 - ACT_ENC, c3 + CUT / 2 + ACT_ENC
+    diff_row(c, "n", a1, a2, T.NMOS_Y)
+    diff_row(c, "p", a1, a2, T.PMOS_Y)
+    for xc in (c1, c3):
+        contact_column(c, "n", xc, T.NMOS_Y, "VSS", rail="VSS")
+        contact_column(c, "p", xc, T.PMOS_Y, "VDD", rail="VDD")
+    n_lo, _ = contact_column(c, "n", c0, T.NMOS_Y, "n1")
+    _, p_hi = contact_column(c, "p", c0, T.PMOS_Y, "n1")
+    x_lo, _ = contact_column(c, "n", c2, T.NMOS_Y, "X")
+    _, x_hi = contact_column(c, "p", c2, T.PMOS_Y, "X")
+    g_lo, g_hi = T.NMOS_Y[0] - ENDCAP, T.PMOS_Y[1] + ENDCAP
+    for xg, net in ((g1, "A"), (g2a, "n1"), (g2b, "n1")):
+        gate(c, xg, g_lo, g_hi, net)
+    # A: poly pad right of gate 1, low in the gap; pin over Metal2 column 1
+    ya = 1.56
+    cut = poly_contact(c, g1 + 0.10, ya, "A")
+    ax = (c0 + CUT / 2 + 0.18, 0.87)
+    ay = (cut[1] - M1_END - 0.08, 1.90)
+    c.rect("m1", ax[0], ay[0], ax[1], ay[1], "A")
+    # n1: drains of stage 1 joined, to a poly bar over both stage-2 gates
+    yn = 2.21
+    cut = poly_contact(c, g2a - 0.11, yn, "n1")
+    c.rect("poly", g2a - T.L_MIN / 2, yn - CUT / 2 - POLY_ENC, g2b + T.L_MIN / 2,
+           yn + CUT / 2 + POLY_ENC, "n1")
+    c.rect("m1", c0 - CUT / 2, n_lo, c0 + CUT / 2, p_hi, "n1")
+    c.rect("m1", c0 - CUT / 2, yn - CUT / 2 - M1_END, cut[2], yn + CUT / 2 + M1_END, "n1")
+    # X: drains of stage 2 joined, widened right in the gap over Metal2 column 3
+    c.rect("m1", c2 - CUT / 2, x_lo, c2 + CUT / 2, x_hi, "X")
+    xx = (c2 - CUT / 2, 1.80)
+    xy = (1.40, 2.35)
+    c.rect("m1", xx[0], xy[0], xx[1], xy[1], "X")
+    c.port("A", "m1", ax[0], ay[0], ax[1], ay[1], "INPUT", "SIGNAL")
+    c.port("X", "m1", xx[0], xy[0], xx[1], xy[1], "OUTPUT", "SIGNAL")
+    return c
+
+
+def tie(name):
+    """bu_tiehi / bu_tielo: a PMOS (left) and an NMOS (right) whose gates
+    each take the other's drain. tiehi: HI is the PMOS drain; tielo: LO is
+    the NMOS drain. NMOS 0.74/0.13, PMOS 1.12/0.13."""
+    c = Cell(name)
+    frame(c)
+    hi = name == "bu_tiehi"
+    px = pitch_x(0.395)
+    p_s, p_g, p_d = px(0), px(1), px(2)
+    nx = pitch_x(1.065)
+    n_d, n_g, n_s = nx(0), nx(1), nx(2)
+    diff_row(c, "p", p_s - CUT / 2 - ACT_ENC, p_d + CUT / 2 + ACT_ENC, T.PMOS_Y)
+    diff_row(c, "n", n_d - CUT / 2 - ACT_ENC, n_s + CUT / 2 + ACT_ENC, T.NMOS_Y)
+    contact_column(c, "p", p_s, T.PMOS_Y, "VDD", rail="VDD")
+    contact_column(c, "n", n_s, T.NMOS_Y, "VSS", rail="VSS")
+    pnet = "HI" if hi else "Y"     # PMOS drain, NMOS gate
+    nnet = "X" if hi else "LO"     # NMOS drain, PMOS gate
+    p_lo, p_hi = contact_column(c, "p", p_d, T.PMOS_Y, pnet)
+    n_lo, n_hi = contact_column(c, "n", n_d, T.NMOS_Y, nnet)
+    # PMOS gate from above down to a contact low in the gap (net nnet)
+    y_lo = T.NMOS_Y[1] + 0.14 + CUT / 2          # Cnt.e: 0.14 from Activ
+    gate(c, p_g, y_lo - CUT / 2 - POLY_ENC, T.PMOS_Y[1] + ENDCAP, nnet)
+    cut_lo = poly_contact(c, p_g, y_lo, nnet)
+    # NMOS gate from below up to a contact high in the gap (net pnet)
+    y_hi = T.PMOS_Y[0] - 0.14 - CUT / 2
+    gate(c, n_g, T.NMOS_Y[0] - ENDCAP, y_hi + CUT / 2 + POLY_ENC, pnet)
+    cut_hi = poly_contact(c, n_g, y_hi, pnet)
+    # low bar: NMOS drain to the PMOS gate contact
+    lo_top = T.m1_track(T.PIN_TRACKS[0]) + 0.11 if not hi else cut_lo[3] + M1_END
+    c.rect("m1", n_d - CUT / 2, n_lo, n_d + CUT / 2, lo_top, nnet)
+    c.rect("m1", cut_lo[0], cut_lo[1] - M1_END, n_d + CUT / 2, lo_top, nnet)
+    # high bar: PMOS drain to the NMOS gate contact
+    hi_bot = T.m1_track(T.PIN_TRACKS[1]) - 0.11 if hi else cut_hi[1] - M1_END
+    c.rect("m1", p_d - CUT / 2, hi_bot, p_d + CUT / 2, p_hi, pnet)
+    c.rect("m1", p_d - CUT / 2, hi_bot, cut_hi[2] + M1_END, cut_hi[3] + M1_END, pnet)
+    if hi:
+        c.port("HI", "m1", p_d - CUT / 2, hi_bot, cut_hi[2] + M1_END, cut_hi[3] + M1_END,
+               "OUTPUT", "SIGNAL")
+    else:
+        c.port("LO", "m1", cut_lo[0], cut_lo[1] - M1_END, n_d + CUT / 2, lo_top,
+               "OUTPUT", "SIGNAL")
+    return c
+
+
+BUILDERS = {
+    "bu_tap": tap, "bu_tiehi": lambda: tie("bu_tiehi"), "bu_tielo": lambda: tie("bu_tielo"),
+    "bu_fill1": lambda: fill("bu_fill1"), "bu_fill2": lambda: fill("bu_fill2"),
+    "bu_fill4": lambda: fill("bu_fill4"), "bu_inv1": inv1, "bu_buf2": buf2,
+}
+
+
+def build(name):
+    if name not in BUILDERS:
+        raise KeyError(f"no row cell named {name}")
+    return BUILDERS[name]()

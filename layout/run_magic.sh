@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# Draw one row cell: layout/magic_tcl.py writes the Tcl, Magic runs it in the
+# cell's own run folder, layout/finish.py writes build/gds/CELL.gds.
+# Any failure removes the cell's GDS, so no stale layout survives.
+set -euo pipefail
+cell=$1
+root=$(cd "$(dirname "$0")/.." && pwd)
+run="$root/build/run/$cell"
+out="$root/build/gds/$cell.gds"
+rc="${MAGICRC:-$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc}"
+PY="${PYTHON:-python3}"
+rm -f "$out"
+rm -rf "$run"; mkdir -p "$run" "$root/build/tcl" "$root/build/gds"
+trap 'rm -f "$out"' ERR
+[ -f "$rc" ] || { echo "run_magic: no magicrc at $rc" >&2; exit 1; }
+"$PY" "$root/layout/magic_tcl.py" "$cell" "$root/build/tcl/$cell.tcl"
+(cd "$run" && magic -dnull -noconsole -rcfile "$rc" "$root/build/tcl/$cell.tcl" </dev/null >magic.log 2>&1) \
+  || { echo "run_magic: Magic failed on $cell (see build/run/$cell/magic.log)" >&2; tail -3 "$run/magic.log" >&2; exit 1; }
+[ -s "$run/$cell.gds" ] || { echo "run_magic: Magic wrote no GDS for $cell" >&2; exit 1; }
+"$PY" "$root/layout/finish.py" "$cell" "$run/$cell.gds" "$out"
