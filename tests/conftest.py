@@ -1,0 +1,30 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
+TECH_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+STD_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+
+
+@pytest.fixture
+def repo_copy(tmp_path):
+    """A copy of the sources a cell build needs, with its own build/."""
+    dst = tmp_path / "repo"
+    dst.mkdir()
+    shutil.copy(os.path.join(ROOT, "template.py"), dst)
+    for d in ("layout", "lef", "cells", "measure"):
+        if os.path.isdir(os.path.join(ROOT, d)):
+            shutil.copytree(os.path.join(ROOT, d), dst / d,
+                            ignore=shutil.ignore_patterns("__pycache__"))
+    return dst
+
+
+def apply_patch(repo, patch):
+    subprocess.run(["patch", "-p1", "-s", "-i", os.path.join(ROOT, patch)], cwd=repo, check=True)

@@ -1,0 +1,108 @@
+"""Built row cells (build/gds, made by `make`): rails, VBIAS, NWell and the
+pSD band run edge to edge; every signal pin reaches an access point."""
+import os
+
+import klayout.db as db
+import pytest
+
+import template as T
+import rowcells as R
+from conftest import ROOT
+
+LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "NWell": (31, 0), "pSD": (14, 0),
+          "Activ": (1, 0), "GatPoly": (5, 0)}
+
+
+def region(cell, layer):
+    path = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
+    assert os.path.isfile(path), f"{path} is missing: run make first"
+    ly = db.Layout()
+    ly.read(path)
+    top = ly.top_cell()
+    li = ly.find_layer(*LAYERS[layer])
+    reg = db.Region() if li is None else db.Region(top.begin_shapes_rec(li))
+    return reg.merged(), ly.dbu
+
+
+def covers(reg, dbu, x1, y1, x2, y2):
+    box = db.Region(db.Box(int(round(x1 / dbu)), int(round(y1 / dbu)),
+                           int(round(x2 / dbu)), int(round(y2 / dbu))))
+    return (box - reg).is_empty()
+
+
+@pytest.mark.parametrize("cell", T.ROW_CELLS)
+def test_rails_and_vbias_run_edge_to_edge(cell):
+    w = T.width(cell)
+    m1, dbu = region(cell, "Metal1")
+    m2, _ = region(cell, "Metal2")
+    nw, _ = region(cell, "NWell")
+    assert covers(m1, dbu, 0, T.VSS_Y[0], w, T.VSS_Y[1]), "VSS rail"
+    assert covers(m1, dbu, 0, T.VDD_Y[0], w, T.VDD_Y[1]), "VDD rail"
+    assert covers(m2, dbu, 0, T.VBIAS_Y[0], w, T.VBIAS_Y[1]), "VBIAS rail"
+    assert covers(nw, dbu, 0, T.NWELL_Y[0], w, T.NWELL_Y[1]), "NWell band"
+    # nothing on Metal2 but the VBIAS rail
+    assert (m2 - db.Region(db.Box(0, int(T.VBIAS_Y[0] / dbu), int(w / dbu),
+                                  int(T.VBIAS_Y[1] / dbu)))).is_empty()
+
+
+@pytest.mark.parametrize("cell", [c for c in T.ROW_CELLS if c != "bu_tap"])
+def test_psd_band_edge_to_edge(cell):
+    psd, dbu = region(cell, "pSD")
+    w = T.width(cell)
+    assert covers(psd, dbu, 0, T.PSD_Y[0], w, T.PSD_Y[1])
+    assert psd.bbox() == db.Box(0, int(round(T.PSD_Y[0] / dbu)), int(round(w / dbu)),
+                                int(round(T.PSD_Y[1] / dbu)))
+
+
+def test_covers_is_strict():
+    # a rail that stops 5 nm short of the edge is not edge to edge
+    dbu = 0.001
+    reg = db.Region(db.Box(0, -220, 1435, 220))
+    assert not covers(reg, dbu, 0, -0.22, 1.44, 0.22)
+    assert covers(reg, dbu, 0, -0.22, 1.435, 0.22)
+
+
+@pytest.mark.parametrize("cell", T.ROW_CELLS)
+def test_signal_pins_reach_an_access_point(cell):
+    c = R.build(cell)
+    m1, dbu = region(cell, "Metal1")
+    cols = [T.m2_track(i) for i in range(T.SITES[cell])]
+    rows = [T.m1_track(i) for i in T.PIN_TRACKS]
+    for (name, typ, x1, y1, x2, y2, direction, use) in c.ports:
+        if use != "SIGNAL":
+            continue
+        points = [(x, y) for x in cols for y in rows if x1 <= x <= x2 and y1 <= y <= y2]
+        assert points, f"{cell} pin {name} covers no (site centre, pin track) point"
+        x, y = points[0]
+        assert covers(m1, dbu, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+@pytest.mark.parametrize("cell", T.ROW_CELLS)
+def test_committed_lef_matches_the_shapes(cell):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("write_lef", os.path.join(ROOT, "lef", "write_lef.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    with open(os.path.join(ROOT, "lef", f"{cell}.lef")) as fh:
+        assert fh.read() == mod.macro_lef(R.build(cell)), "run make views"
+
+
+def test_lef_writer_refuses_a_port_without_metal():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("write_lef", os.path.join(ROOT, "lef", "write_lef.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    c = R.build("bu_fill1")
+    c.port("Z", "m1", 0.1, 1.6, 0.3, 2.0, "OUTPUT", "SIGNAL")
+    with pytest.raises(ValueError, match="port Z has no metal"):
+        mod.macro_lef(c)
+
+
+def test_cell_refuses_unknown_type_and_off_grid_edge():
+    c = R.Cell("bu_fill1")
+    with pytest.raises(ValueError, match="unknown Magic type"):
+        c.rect("metal9", 0, 0, 1, 1)
+    with pytest.raises(ValueError, match="off the 0.005 um grid"):
+        c.rect("m1", 0, 0, 0.4801, 1)
+    with pytest.raises(KeyError):
+        R.build("bu_nosuchcell")

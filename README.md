@@ -1,0 +1,41 @@
+# bulkrow
+
+Physical and protection cells on IHP SG13G2 for one block: the differential
+clock receiver of an optical-link chip. The row template and the eight row
+cells are drawn: bu_tap, bu_tiehi, bu_tielo, bu_fill1, bu_fill2, bu_fill4,
+bu_inv1, bu_buf2. Everything of the brief not built yet is a row of
+`signoff/pending`.
+
+## Commands
+
+    make            # venv, every row cell's GDS (Magic) and LEF, the area table
+    make test       # pytest, then signoff run signoff/bulkrow.toml, then signoff/pending
+
+`make views` copies the generated LEF into `lef/` (committed; signoff's
+rebuilt check compares them with a fresh build).
+
+## What the project needs on the machine
+
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic 8.3, KLayout,
+  netgen and ngspice on PATH, `$PYTHON_EXE` (a Python with the klayout
+  module, for the kit's LVS deck).
+- The machine's `signoff` command. It is the project's sign-off: only a
+  last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every check
+  that failed is on the pending list `signoff/pending`; `make test` accepts
+  it, and prints that list. SIGNOFF FAIL or ERROR fails `make test`.
+
+CI runs `.ci/run`, which installs what it uses and calls `make` and
+`make test`.
+
+## Layout
+
+| folder | holds |
+|--------|-------|
+| `template.py` | every number of the row template ([docs/template.md](docs/template.md)) |
+| `layout/` | `rowcells.py` (shapes), `magic_tcl.py` (Magic Tcl), `run_magic.sh` (one run folder per cell), `finish.py` (KLayout: pSD band, tap markers), `area_table.py` |
+| `lef/` | `write_lef.py` and the LEF it writes (committed) |
+| `cells/` | hand-written schematics, one `.subckt` per file |
+| `measure/` | KLayout Python on the built GDS |
+| `signoff/` | `bulkrow.toml`, the locked `bulkrow.limits.toml`, `pending` |
+| `tests/` | pytest; `tests/faults/*.patch` are deliberate test bugs applied to copies |
+| `docs/` | `template.md`, `review.md` |
