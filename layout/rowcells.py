@@ -53,16 +53,17 @@ class Cell:
 
     def cuts(self, typ, x, y1, y2, net):
         """A column of contacts of kind typ, centred on x, inside y1..y2 (the
-        contact areas, already shrunk by their enclosure), as many as fit."""
+        contact areas, already shrunk by their enclosure), as many as fit.
+        Returns the y span of the cuts."""
         n = int((y2 - y1 + CUT_SP + 1e-9) // (CUT + CUT_SP))
         if n < 1:
             raise ValueError(f"{self.name}: no room for a {typ} between {y1} and {y2}")
         used = n * CUT + (n - 1) * CUT_SP
-        y = T.on_grid(round((y1 + y2 - used) / 2 / T.GRID) * T.GRID, "cut")
-        for _ in range(n):
+        y0 = T.on_grid(round((y1 + y2 - used) / 2 / T.GRID) * T.GRID, "cut")
+        for k in range(n):
+            y = y0 + k * (CUT + CUT_SP)
             self.rect(typ, x - CUT / 2, y, x + CUT / 2, y + CUT, net)
-            y += CUT + CUT_SP
-        return n
+        return y0, y0 + used
 
 
 def frame(c, wells_labelled=True, psd_band=True):
@@ -91,12 +92,8 @@ def contact_column(c, kind, xc, ys, net, rail=None):
     """Contacts on a diffusion row at centre x, with a Metal1 strip over them;
     rail = 'VSS' or 'VDD' runs the strip into that rail."""
     typ = "ndc" if kind == "n" else "pdc"
-    y1, y2 = ys[0] + ACT_ENC, ys[1] - ACT_ENC
-    c.cuts(typ, xc, y1, y2, net)
-    n = int((y2 - y1 + CUT_SP + 1e-9) // (CUT + CUT_SP))
-    used = n * CUT + (n - 1) * CUT_SP
-    cy1 = round((y1 + y2 - used) / 2 / T.GRID) * T.GRID
-    m_lo, m_hi = cy1 - M1_END, cy1 + used + M1_END
+    cy1, cy2 = c.cuts(typ, xc, ys[0] + ACT_ENC, ys[1] - ACT_ENC, net)
+    m_lo, m_hi = cy1 - M1_END, cy2 + M1_END
     if rail == "VSS":
         m_lo = 0.0
     if rail == "VDD":

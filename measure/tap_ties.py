@@ -16,7 +16,7 @@ and prints `ntap1 = N`, `ptap1 = N`, `match = yes|no`. Exit 0 only if exactly
 one ntap1 and one ptap1 were extracted and both the report and the log say
 that layout and schematic match; 1 if they were read and the check failed;
 2 if the check could not run (a missing input, kit script, tool or output, a
-crash, a time-out or a line that does not parse). run_lvs.py exits 0 on a
+crash or a line that does not parse). run_lvs.py exits 0 on a
 mismatch too, so its exit code alone is never taken as a pass.
 """
 import os
@@ -29,7 +29,6 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN_BASE = os.path.join(ROOT, "build", "tap_ties")
 KIT_SCRIPT = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-TIMEOUT_S = 300
 TIES = ("ntap1", "ptap1")
 
 MATCH_LINE = "Congratulations! Netlists match."
@@ -166,10 +165,9 @@ def run_lvs(gds, schematic):
     t0 = time.monotonic()
     with open(out, "w") as f:
         try:
+            # no wall-clock limit of the project's own (architecture section 5)
             rc = subprocess.run(cmd, cwd=run, stdout=f, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, timeout=TIMEOUT_S).returncode
-        except subprocess.TimeoutExpired:
-            raise CheckError(f"run_lvs.py timed out after {TIMEOUT_S} s (see {out})")
+                                stdin=subprocess.DEVNULL).returncode
         except OSError as e:
             raise CheckError(f"cannot start run_lvs.py: {e}")
     seconds = time.monotonic() - t0

@@ -28,3 +28,12 @@ def repo_copy(tmp_path):
 
 def apply_patch(repo, patch):
     subprocess.run(["patch", "-p1", "-s", "-i", os.path.join(ROOT, patch)], cwd=repo, check=True)
+
+
+def write_lef_module():
+    """lef/write_lef.py as a module (its folder is no package)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("write_lef", os.path.join(ROOT, "lef", "write_lef.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod

@@ -7,7 +7,7 @@ import pytest
 
 import template as T
 import rowcells as R
-from conftest import ROOT
+from conftest import ROOT, write_lef_module
 
 LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "NWell": (31, 0), "pSD": (14, 0),
           "Activ": (1, 0), "GatPoly": (5, 0)}
@@ -79,19 +79,13 @@ def test_signal_pins_reach_an_access_point(cell):
 
 @pytest.mark.parametrize("cell", T.ROW_CELLS)
 def test_committed_lef_matches_the_shapes(cell):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("write_lef", os.path.join(ROOT, "lef", "write_lef.py"))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
+    mod = write_lef_module()
     with open(os.path.join(ROOT, "lef", f"{cell}.lef")) as fh:
         assert fh.read() == mod.macro_lef(R.build(cell)), "run make views"
 
 
 def test_lef_writer_refuses_a_port_without_metal():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("write_lef", os.path.join(ROOT, "lef", "write_lef.py"))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
+    mod = write_lef_module()
     c = R.build("bu_fill1")
     c.port("Z", "m1", 0.1, 1.6, 0.3, 2.0, "OUTPUT", "SIGNAL")
     with pytest.raises(ValueError, match="port Z has no metal"):

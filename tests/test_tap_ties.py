@@ -1,17 +1,19 @@
 """measure/tap_ties.py: the kit's KLayout LVS deck sees both ties of bu_tap.
 
-| test                  | input                                            | expected             |
-| --------------------- | ------------------------------------------------ | -------------------- |
-| fresh_build_passes    | bu_tap built now, cells/bu_tap.spice             | exit 0, 1 and 1, yes |
-| no_ntap_fails         | copy with tests/faults/tap_no_ntap.patch, rebuilt | exit 1, ntap1 = 0    |
-| missing_gds_fails     | a GDS that does not exist                        | exit 2               |
-| missing_schematic     | a schematic that does not exist                  | exit 2               |
-| not_a_gds_fails       | a text file named .gds (run_lvs.py crashes)      | exit 2               |
-| made_up_kit_fails     | PDK_ROOT pointing at a made-up `nokit` path      | exit 2               |
-| garbled_line_fails    | parse_netlist() on a garbled extracted line      | ValueError           |
+| test                    | input                                        | expected             |
+| ----------------------- | -------------------------------------------- | -------------------- |
+| fresh_build_passes      | bu_tap built by make, cells/bu_tap.spice     | exit 0, 1 and 1, yes |
+| no_ntap_fails           | copy patched with tap_no_ntap.patch, rebuilt | exit 1, ntap1 = 0    |
+| missing_gds_fails       | a GDS that does not exist                    | exit 2               |
+| missing_schematic_fails | a schematic that does not exist              | exit 2               |
+| not_a_gds_fails         | a text file named .gds (run_lvs.py crashes)  | exit 2               |
+| made_up_kit_fails       | PDK_ROOT pointing at a made-up `nokit` path  | exit 2               |
+| no_outputs_fails        | stand-in run_lvs.py: exits 0, writes nothing | exit 2               |
+| good_lines_parse        | parse_netlist() on two well-formed tie lines | 1 ntap1, 1 ptap1     |
+| garbled_line_fails      | parse_netlist() on a garbled extracted line  | ValueError           |
 
-Each kit LVS run on this cell takes seconds; the build runs Magic once for
-the product and once for the copy.
+Each kit LVS run on this cell takes seconds; the patched copy is built by Magic
+in its own folder.
 """
 import importlib.util
 import os
@@ -29,15 +31,15 @@ CELL = "bu_tap"
 
 def build(root):
     r = subprocess.run(["bash", str(root / "layout" / "run_magic.sh"), CELL], cwd=root,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
     gds = root / "build" / "gds" / f"{CELL}.gds"
     assert r.returncode == 0 and gds.is_file(), f"build of {CELL} failed:\n{r.stdout}{r.stderr}"
     return gds
 
 
 def check(root, gds, schematic, env=None):
-    return subprocess.run([sys.executable, str(root / "measure" / "tap_ties.py"), str(gds), str(schematic)],
-                          cwd=root, capture_output=True, text=True, timeout=600, env=env)
+    cmd = [sys.executable, str(root / "measure" / "tap_ties.py"), str(gds), str(schematic)]
+    return subprocess.run(cmd, cwd=root, capture_output=True, text=True, env=env)
 
 
 def load_tap_ties():
@@ -48,7 +50,8 @@ def load_tap_ties():
 
 
 def test_fresh_build_passes():
-    gds = build(ROOT)
+    gds = ROOT / "build" / "gds" / f"{CELL}.gds"
+    assert gds.is_file(), f"{gds} is missing: run make first"
     r = check(ROOT, gds, ROOT / "cells" / f"{CELL}.spice")
     out = r.stdout.splitlines()
     assert "ntap1 = 1" in out, r.stdout + r.stderr
@@ -66,7 +69,9 @@ def test_no_ntap_fails(tmp_path):
     with open(PATCH) as f:
         p = subprocess.run(["patch", "-p1"], cwd=copy, stdin=f, capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
-    assert '"nsd"' not in (copy / "layout" / "rowcells.py").read_text().split("def tap():")[1].split("\ndef ")[0]
+    rowcells = (copy / "layout" / "rowcells.py").read_text()
+    tap_src = rowcells.split("def tap():")[1].split("\ndef ")[0]
+    assert '"nsd"' not in tap_src and '"ptap"' in tap_src
     gds = build(copy)
     r = check(copy, gds, copy / "cells" / f"{CELL}.spice")
     assert r.returncode == 1, r.stdout + r.stderr
@@ -77,7 +82,8 @@ def test_no_ntap_fails(tmp_path):
 
 
 def test_missing_gds_fails():
-    r = check(ROOT, ROOT / "build" / "tap_ties" / "no_such_cell.gds", ROOT / "cells" / f"{CELL}.spice")
+    missing = ROOT / "build" / "tap_ties" / "no_such_cell.gds"
+    r = check(ROOT, missing, ROOT / "cells" / f"{CELL}.spice")
     assert r.returncode == 2
     assert "GDS" in r.stderr and "does not exist" in r.stderr
     assert "match = yes" not in r.stdout
@@ -107,6 +113,20 @@ def test_made_up_kit_fails(tmp_path):
     r = check(ROOT, gds, ROOT / "cells" / f"{CELL}.spice", env=env)
     assert r.returncode == 2
     assert "nokit" in r.stderr and "run_lvs.py" in r.stderr
+
+
+def test_no_outputs_fails(tmp_path):
+    script = tmp_path / "fakekit" / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs"
+    script = script / "run_lvs.py"
+    script.parent.mkdir(parents=True)
+    script.write_text("import sys\nsys.exit(0)\n")
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "fakekit"))
+    gds = tmp_path / f"{CELL}.gds"
+    gds.write_bytes(b"x")
+    r = check(ROOT, gds, ROOT / "cells" / f"{CELL}.spice", env=env)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert "extracted netlist" in r.stderr and "does not exist" in r.stderr
+    assert "match = " not in r.stdout
 
 
 GOOD = """* Extracted by KLayout with SG13G2 LVS runset

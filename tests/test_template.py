@@ -2,7 +2,7 @@
 import pytest
 
 import template as T
-from conftest import TECH_LEF
+from conftest import TECH_LEF, write_lef_module
 
 
 def test_every_pin_track_keeps_out_for_every_via1_kind():
@@ -71,11 +71,6 @@ def test_bands_follow_the_deck_rules():
 
 
 def test_site_lef_is_generated_from_the_template():
-    import importlib.util
-    import os
-    from conftest import ROOT
-    spec = importlib.util.spec_from_file_location("write_lef", os.path.join(ROOT, "lef", "write_lef.py"))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
+    mod = write_lef_module()
     text = mod.site_lef()
     assert f"SITE {T.SITE}" in text and "SIZE 0.480 BY 4.200" in text and "SYMMETRY Y" in text

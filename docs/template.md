@@ -50,7 +50,7 @@ every Via1 kind read from the kit's `sg13g2_tech.lef`.
 | bu_inv1 | sg13_lv_nmos, sg13_lv_pmos | 0.74 / 0.13, 1.12 / 0.13 | the kit inverter's sizes, so input capacitance and drive match sg13g2_inv_1 (2.87 fF input capacitance in its typical Liberty); a P/N ratio of 1.5 for equal rise and fall |
 | bu_buf2 | stage 1: 1 × (0.74 / 1.12), stage 2: 2 × (0.74 / 1.12), L 0.13 | one shared diffusion, so every finger has the row's W; stage 2 has twice the inverter's drive; stage 1 loads A like bu_inv1 |
 | bu_tiehi, bu_tielo | one sg13_lv_nmos 0.74 / 0.13, one sg13_lv_pmos 1.12 / 0.13, gates cross-coupled to the other's drain | the output is driven by a transistor whose gate never sees a net of the block; the row's diffusion heights |
-| bu_tap | N+ tie (Activ 0.30 × 1.45, 4 Cont) in the NWell; P+ tie (0.30 × 1.45, 4 Cont) in the substrate | 0.40 from the NWell edge on both sides (NW.e, NW.f 0.24) |
+| bu_tap | N+ tie (Activ 0.30 × 1.45, 4 Cont) in the NWell; P+ tie (0.30 × 1.45, 4 Cont) in the substrate | 0.40 from the NWell edge on both sides (NW.e, NW.f 0.24). The NWell carries TEXT `well` and the tie's Substrate `sub!`, the kit deck's ntap1/ptap1 markers; `measure/tap_ties.py` requires the deck to extract one of each (A 0.435 um2, P 3.5 um) and match `cells/bu_tap.spice` |
 
 ## VBIAS in the views
 
