@@ -102,6 +102,19 @@ def contact_column(c, kind, xc, ys, net, rail=None):
     return m_lo, m_hi
 
 
+def drains(c, xc, net):
+    """NMOS and PMOS drain contacts at centre x, joined by one Metal1 strip."""
+    n_lo, _ = contact_column(c, "n", xc, T.NMOS_Y, net)
+    _, p_hi = contact_column(c, "p", xc, T.PMOS_Y, net)
+    c.rect("m1", xc - CUT / 2, n_lo, xc + CUT / 2, p_hi, net)
+
+
+def signal_pin(c, name, xs, ys, direction):
+    """A Metal1 rectangle of net `name` that is also its LEF pin and port."""
+    c.rect("m1", xs[0], ys[0], xs[1], ys[1], name)
+    c.port(name, "m1", xs[0], ys[0], xs[1], ys[1], direction, "SIGNAL")
+
+
 def gate(c, xc, y1, y2, net):
     c.rect("poly", xc - T.L_MIN / 2, y1, xc + T.L_MIN / 2, y2, net)
 
@@ -159,22 +172,14 @@ def inv1():
     gate(c, xg, T.NMOS_Y[0] - ENDCAP, T.PMOS_Y[1] + ENDCAP, "A")
     contact_column(c, "n", xs, T.NMOS_Y, "VSS", rail="VSS")
     contact_column(c, "p", xs, T.PMOS_Y, "VDD", rail="VDD")
-    n_lo, n_hi = contact_column(c, "n", xd, T.NMOS_Y, "Y")
-    p_lo, p_hi = contact_column(c, "p", xd, T.PMOS_Y, "Y")
+    drains(c, xd, "Y")
     # input: a poly pad left of the gate in the gap, pin over Metal2 column 0
     yc = T.m1_track(T.PIN_TRACKS[0])
     cut = poly_contact(c, xs, yc, "A")
     c.rect("poly", cut[0] - POLY_ENC, yc - CUT / 2 - POLY_ENC, xg, yc + CUT / 2 + POLY_ENC, "A")
-    ax = (0.14, cut[2] + M1_END)
-    ay = (1.50, 2.28)
-    c.rect("m1", ax[0], ay[0], ax[1], ay[1], "A")
+    signal_pin(c, "A", (0.14, cut[2] + M1_END), (1.50, 2.28), "INPUT")
     # output: drains joined, widened over Metal2 column 2
-    c.rect("m1", xd - CUT / 2, n_lo, xd + CUT / 2, p_hi, "Y")
-    yx = (xd - CUT / 2, 1.305)
-    yy = (1.50, 3.10)
-    c.rect("m1", yx[0], yy[0], yx[1], yy[1], "Y")
-    c.port("A", "m1", ax[0], ay[0], ax[1], ay[1], "INPUT", "SIGNAL")
-    c.port("Y", "m1", yx[0], yy[0], yx[1], yy[1], "OUTPUT", "SIGNAL")
+    signal_pin(c, "Y", (xd - CUT / 2, 1.305), (1.50, 3.10), "OUTPUT")
     return c
 
 
@@ -191,33 +196,23 @@ def buf2():
     for xc in (c1, c3):
         contact_column(c, "n", xc, T.NMOS_Y, "VSS", rail="VSS")
         contact_column(c, "p", xc, T.PMOS_Y, "VDD", rail="VDD")
-    n_lo, _ = contact_column(c, "n", c0, T.NMOS_Y, "n1")
-    _, p_hi = contact_column(c, "p", c0, T.PMOS_Y, "n1")
-    x_lo, _ = contact_column(c, "n", c2, T.NMOS_Y, "X")
-    _, x_hi = contact_column(c, "p", c2, T.PMOS_Y, "X")
+    drains(c, c0, "n1")
+    drains(c, c2, "X")
     g_lo, g_hi = T.NMOS_Y[0] - ENDCAP, T.PMOS_Y[1] + ENDCAP
     for xg, net in ((g1, "A"), (g2a, "n1"), (g2b, "n1")):
         gate(c, xg, g_lo, g_hi, net)
     # A: poly pad right of gate 1, low in the gap; pin over Metal2 column 1
     ya = 1.56
     cut = poly_contact(c, g1 + 0.10, ya, "A")
-    ax = (c0 + CUT / 2 + 0.18, 0.87)
-    ay = (cut[1] - M1_END - 0.08, 1.90)
-    c.rect("m1", ax[0], ay[0], ax[1], ay[1], "A")
+    signal_pin(c, "A", (c0 + CUT / 2 + 0.18, 0.87), (cut[1] - M1_END - 0.08, 1.90), "INPUT")
     # n1: drains of stage 1 joined, to a poly bar over both stage-2 gates
     yn = 2.21
     cut = poly_contact(c, g2a - 0.11, yn, "n1")
     c.rect("poly", g2a - T.L_MIN / 2, yn - CUT / 2 - POLY_ENC, g2b + T.L_MIN / 2,
            yn + CUT / 2 + POLY_ENC, "n1")
-    c.rect("m1", c0 - CUT / 2, n_lo, c0 + CUT / 2, p_hi, "n1")
     c.rect("m1", c0 - CUT / 2, yn - CUT / 2 - M1_END, cut[2], yn + CUT / 2 + M1_END, "n1")
     # X: drains of stage 2 joined, widened right in the gap over Metal2 column 3
-    c.rect("m1", c2 - CUT / 2, x_lo, c2 + CUT / 2, x_hi, "X")
-    xx = (c2 - CUT / 2, 1.80)
-    xy = (1.40, 2.35)
-    c.rect("m1", xx[0], xy[0], xx[1], xy[1], "X")
-    c.port("A", "m1", ax[0], ay[0], ax[1], ay[1], "INPUT", "SIGNAL")
-    c.port("X", "m1", xx[0], xy[0], xx[1], xy[1], "OUTPUT", "SIGNAL")
+    signal_pin(c, "X", (c2 - CUT / 2, 1.80), (1.40, 2.35), "OUTPUT")
     return c
 
 
