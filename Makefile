@@ -40,7 +40,8 @@ test: all
 	$(MAKE) --no-print-directory signoff
 
 signoff:
-	@rc=0; signoff run signoff/bulkrow.toml | tee build/signoff.txt || rc=$$?; \
+	@# the verdict is the last line, whatever the exit code: OPEN exits 0, FAIL 1
+	@signoff run signoff/bulkrow.toml | tee build/signoff.txt || true; \
 	echo "== signoff/pending (open items) =="; cat signoff/pending; \
 	last=$$(tail -n 1 build/signoff.txt); \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0 ;; *) echo "make test: $$last" >&2; exit 1 ;; esac

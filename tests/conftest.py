@@ -30,10 +30,15 @@ def apply_patch(repo, patch):
     subprocess.run(["patch", "-p1", "-s", "-i", os.path.join(ROOT, patch)], cwd=repo, check=True)
 
 
-def write_lef_module():
-    """lef/write_lef.py as a module (its folder is no package)."""
+def load_module(relpath):
+    """A project script as a module (its folder is no package)."""
     import importlib.util
-    spec = importlib.util.spec_from_file_location("write_lef", os.path.join(ROOT, "lef", "write_lef.py"))
+    name = os.path.splitext(os.path.basename(relpath))[0]
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, relpath))
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
+
+
+def write_lef_module():
+    return load_module(os.path.join("lef", "write_lef.py"))

@@ -15,17 +15,16 @@
 Each kit LVS run on this cell takes seconds; the patched copy is built by Magic
 in its own folder.
 """
-import importlib.util
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import apply_patch, load_module
+
 ROOT = Path(__file__).resolve().parents[1]
-PATCH = ROOT / "tests" / "faults" / "tap_no_ntap.patch"
 CELL = "bu_tap"
 
 
@@ -43,10 +42,7 @@ def check(root, gds, schematic, env=None):
 
 
 def load_tap_ties():
-    spec = importlib.util.spec_from_file_location("tap_ties", ROOT / "measure" / "tap_ties.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return load_module("measure/tap_ties.py")
 
 
 def test_fresh_build_passes():
@@ -60,20 +56,13 @@ def test_fresh_build_passes():
     assert r.returncode == 0, r.stdout + r.stderr
 
 
-def test_no_ntap_fails(tmp_path):
-    copy = tmp_path / "repo"
-    copy.mkdir()
-    shutil.copy2(ROOT / "template.py", copy / "template.py")
-    for d in ("layout", "cells", "measure"):
-        shutil.copytree(ROOT / d, copy / d, ignore=shutil.ignore_patterns("__pycache__"))
-    with open(PATCH) as f:
-        p = subprocess.run(["patch", "-p1"], cwd=copy, stdin=f, capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    rowcells = (copy / "layout" / "rowcells.py").read_text()
+def test_no_ntap_fails(repo_copy):
+    apply_patch(repo_copy, "tests/faults/tap_no_ntap.patch")
+    rowcells = (repo_copy / "layout" / "rowcells.py").read_text()
     tap_src = rowcells.split("def tap():")[1].split("\ndef ")[0]
     assert '"nsd"' not in tap_src and '"ptap"' in tap_src
-    gds = build(copy)
-    r = check(copy, gds, copy / "cells" / f"{CELL}.spice")
+    gds = build(repo_copy)
+    r = check(repo_copy, gds, repo_copy / "cells" / f"{CELL}.spice")
     assert r.returncode == 1, r.stdout + r.stderr
     out = r.stdout.splitlines()
     assert "ntap1 = 0" in out, r.stdout + r.stderr
