@@ -2,7 +2,7 @@
 
 Every generator, the LEF writer and the tests read this file; no number
 below is typed twice. A number changes only here, with its reason, before
-cells are drawn on it (docs/template.md states each one).
+cells are drawn on it (doc/template.md states each one).
 """
 import os
 import re
@@ -43,7 +43,7 @@ NACTIV_TOP = NWELL_Y[0] - 0.31              # NW.d: N+ Activ at least 0.31 from 
 TAP_SITES = 60                              # bu_tap at least every 60 sites
 TAP_INTERVAL = TAP_SITES * SITE_W           # 28.8 um
 
-# Transistors of the row cells (W, L in um); docs/template.md gives the reasons
+# Transistors of the row cells (W, L in um); doc/template.md gives the reasons
 L_MIN = 0.13
 NMOS_Y = (0.42, 1.16)                       # one NMOS diffusion row, W = 0.74
 PMOS_Y = (2.50, 3.62)                       # one PMOS diffusion row, W = 1.12

@@ -41,7 +41,7 @@ def test_wrong_technology_fails(repo_copy, tmp_path):
 def test_tcl_error_fails_and_leaves_no_gds(repo_copy):
     gds = repo_copy / "build" / "gds" / "bu_tap.gds"
     assert draw(repo_copy, "bu_tap").returncode == 0 and gds.is_file()
-    apply_patch(repo_copy, "tests/faults/magic_tcl_error.patch")
+    apply_patch(repo_copy, "tests/cases/faults/magic_tcl_error.patch")
     r = draw(repo_copy, "bu_tap")
     assert r.returncode != 0
     assert "Magic failed on bu_tap" in r.stderr

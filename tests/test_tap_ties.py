@@ -57,7 +57,7 @@ def test_fresh_build_passes():
 
 
 def test_no_ntap_fails(repo_copy):
-    apply_patch(repo_copy, "tests/faults/tap_no_ntap.patch")
+    apply_patch(repo_copy, "tests/cases/faults/tap_no_ntap.patch")
     rowcells = (repo_copy / "layout" / "rowcells.py").read_text()
     tap_src = rowcells.split("def tap():")[1].split("\ndef ")[0]
     assert '"nsd"' not in tap_src and '"ptap"' in tap_src

@@ -31,11 +31,11 @@ CI runs `.ci/run`, which installs what it uses and calls `make` and
 
 | folder | holds |
 |--------|-------|
-| `template.py` | every number of the row template ([docs/template.md](docs/template.md)) |
+| `template.py` | every number of the row template ([doc/template.md](doc/template.md)) |
 | `layout/` | `rowcells.py` (shapes), `magic_tcl.py` (Magic Tcl), `run_magic.sh` (one run folder per cell), `finish.py` (KLayout: pSD band, tap markers), `area_table.py` |
 | `lef/` | `write_lef.py` and the LEF it writes (committed) |
 | `cells/` | hand-written schematics, one `.subckt` per file |
 | `measure/` | own checks on the built GDS: `tap_ties.py` runs the kit's KLayout LVS deck on bu_tap and requires one ntap1 and one ptap1 (signoff's lvs takes ties as wires) |
 | `signoff/` | `bulkrow.toml`, the locked `bulkrow.limits.toml`, `pending` |
-| `tests/` | pytest; `tests/faults/*.patch` are deliberate test bugs applied to copies |
-| `docs/` | `template.md`, `review.md` |
+| `tests/` | pytest; `tests/cases/faults/*.patch` are deliberate test bugs applied to copies |
+| `doc/` | `template.md`, `design_review.rst` |

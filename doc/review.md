@@ -14,7 +14,7 @@ until its part is built. Then the cases of the second review of the plan.
 | R5 | CI budget and decks bounded by counts | `.ci/run` prints the seconds at each stage; timed on two cores for the row-template issue (closing note) | decks: open with their benches (`bulkrow:spec:*`) |
 | R6 | the ESD kinds fault must exchange PADP's diodevdd_2kv with PADN's diodevss_2kv; a swap inside one leg is the same circuit in the three-pin form | — | open: `brief:fault:esd_kinds_exchanged` |
 | R7 | kpex writes ESD devices in the deck's terminal order | — | open: `brief:cell:bu_esdin_diff` |
-| R8 | VBIAS collided with Via1 pads on pin track 3 | `tests/test_template.py`: every track of the pin band with every Via1 kind of the kit's tech LEF (17 kinds), and the tracks next to the band failing for some kind | fixed; the check also narrowed the pin band to tracks 4 … 7 (docs/template.md) |
+| R8 | VBIAS collided with Via1 pads on pin track 3 | `tests/test_template.py`: every track of the pin band with every Via1 kind of the kit's tech LEF (17 kinds), and the tracks next to the band failing for some kind | fixed; the check also narrowed the pin band to tracks 4 … 7 (doc/template.md) |
 | R9 | VBIAS must be a rail pin of every row cell | every `lef/bu_*.lef` has PIN VBIAS, USE POWER, SHAPE ABUTMENT on its Metal2 rail; `tests/test_cells.py` checks the rail edge to edge in each GDS; signoff lvs matches VBIAS as a port of all eight row cells | row cells: fixed; straps in the block: open, `bulkrow:routed`, `brief:block:every_cell` |
 | R10 | bu_bdecap and bu_ant dropped the rails from their ports | the eight row cells drawn so far each have VBIAS VDD VSS ports (signoff lvs port_order) | bu_bdecap, bu_ant: open, `brief:cell:bu_bdecap`, `brief:cell:bu_ant` |
 
