@@ -1,8 +1,4 @@
-# bulkrow: IHP SG13G2 cells for the differential clock receiver's input path.
-#   make          venv, every row cell's GDS (Magic) and LEF, area table on stdout
-#   make test     pytest, then signoff run, then signoff/pending; fails on SIGNOFF FAIL/ERROR
-#   make views    copy the generated LEF from build/lef to lef/ (committed)
-#   make release  the whole sweep on this commit first, then signoff run --release
+# bulkrow: IHP SG13G2 cells for the differential clock receiver's input path
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 PY ?= python3
@@ -13,6 +9,9 @@ GDS := $(ROW:%=build/gds/%.gds)
 LEF := build/lef/bulkrow_site.lef $(ROW:%=build/lef/%.lef)
 GEN := template.py layout/rowcells.py
 export PYTHONDONTWRITEBYTECODE := 1
+# The kit's ngspice .spiceinit loads its models from $PDK_ROOT/$PDK, and the
+# shell may name another kit there.
+export PDK := ihp-sg13g2
 
 .PHONY: all test views signoff sweep release clean
 .DELETE_ON_ERROR:

@@ -1,9 +1,4 @@
-"""bulkrow row template: every number of the row cells, in um.
-
-Every generator, the LEF writer and the tests read this file; no number
-below is typed twice. A number changes only here, with its reason, before
-cells are drawn on it (doc/template.md states each one).
-"""
+"""Row template of bulkrow: every number of the row cells, in um (reasons in doc/template.md)."""
 import os
 import re
 
@@ -86,7 +81,7 @@ def m2_track(i):
     return round(M2_OFFSET + i * M2_PITCH, 4)
 
 
-# --- Via1 keep-out (design review R8) -------------------------------------
+# Via1 keep-out
 # A pin's access point on Metal1 track y takes a Via1 whose Metal2 pad reaches
 # `down` below and `up` above y. It must stay M2_SPACE from the VBIAS rail
 # below and from a power via's Metal2 pad on the VDD rail above.
@@ -130,6 +125,9 @@ KIT_TECH_LEF = os.path.join("$PDK_ROOT", "ihp-sg13g2", "libs.ref", "sg13g2_stdce
 # the template does not depend on the kit being present; tests compare it with
 # the LEF.
 VIA1_M2_REACH = 0.565
+
+# Metal1 pad of a single-cut Via1 (Via1_XX: 0.29 x 0.21; Via1_YY turns it upright)
+VIA1_M1_HALF = (0.145, 0.105)
 
 # The pin band: Metal1 tracks on which every Via1 kind keeps the keep-out.
 PIN_TRACKS = [i for i in range(0, 11)

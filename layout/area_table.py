@@ -1,11 +1,5 @@
-"""Print the row cells' sites and areas beside their kit counterparts' areas.
-
-    python3 layout/area_table.py [KIT_STDCELL_LEF]
-
-The kit counterpart's area is its SIZE in the kit's sg13g2_stdcell.lef
-(default: under $PDK_ROOT). A counterpart missing from that LEF, or a LEF
-that can't be read, ends the table with an error (exit 1).
-"""
+"""Table of the row cells' sites and areas beside those of their kit counterparts."""
+import argparse
 import os
 import re
 import sys
@@ -42,10 +36,22 @@ def rows(sizes):
     return out
 
 
+def parse_args(argv):
+    default = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref",
+                           "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+    parser = argparse.ArgumentParser(
+        prog="area_table.py",
+        description="Print a Markdown table of every row cell's sites and area beside the "
+                    "area of its kit counterpart, taken from the SIZE of that macro in the "
+                    "kit's standard-cell LEF. A counterpart missing from the LEF, or a LEF "
+                    "that cannot be read, ends the table with an error (exit 1).")
+    parser.add_argument("lef", metavar="KIT_STDCELL_LEF", nargs="?", default=default,
+                        help="the kit's sg13g2_stdcell.lef (default: under $PDK_ROOT)")
+    return parser.parse_args(argv)
+
+
 def main(argv):
-    lef = argv[1] if len(argv) > 1 else os.path.join(
-        os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef",
-        "sg13g2_stdcell.lef")
+    lef = parse_args(argv[1:]).lef
     try:
         table = rows(kit_sizes(lef))
     except (OSError, ValueError, KeyError) as e:

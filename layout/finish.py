@@ -1,15 +1,5 @@
-"""Finish a row cell's GDS written by Magic (KLayout Python).
-
-    python3 layout/finish.py CELL IN.gds OUT.gds
-
-Magic grows pSD around each P+ diffusion and gate; the row template wants
-one pSD band (template.PSD_Y) from edge to edge in every cell but bu_tap, so
-that implant edges match on both sides of every cell. This replaces pSD
-(14/0) by that band. For bu_tap it adds the kit LVS deck's tie markers: a
-TEXT (63/0) `well` on the NWell and `sub!` on the Substrate (40/0) of the P+
-tie, so that the kit's deck extracts ntap1 and ptap1. OUT is written only if
-every step succeeds.
-"""
+"""Finish a row cell's GDS from Magic: the pSD band, and bu_tap's tie markers."""
+import argparse
 import os
 import sys
 
@@ -34,10 +24,14 @@ def finish(cell, src, dst):
     w = T.width(cell)
     um = lambda v: int(round(v / ly.dbu))  # noqa: E731
     psd = ly.layer(*PSD)
+
+    # Magic grows pSD around each P+ diffusion and gate. We replace it by one
+    # band from edge to edge, so implant edges match on both sides of a cell.
     if cell != "bu_tap":
         top.shapes(psd).clear()
         top.shapes(psd).insert(db.Box(um(0), um(T.PSD_Y[0]), um(w), um(T.PSD_Y[1])))
     else:
+        # The kit deck extracts ntap1 and ptap1 only under these markers
         nw = top.bbox_per_layer(ly.layer(*NWELL))
         sub = top.bbox_per_layer(ly.layer(*SUBSTRATE))
         if nw.empty() or sub.empty():
@@ -51,10 +45,14 @@ def finish(cell, src, dst):
 
 
 def main(argv):
-    if len(argv) != 4:
-        sys.stderr.write("usage: finish.py CELL IN.gds OUT.gds\n")
-        return 2
-    finish(argv[1], argv[2], argv[3])
+    parser = argparse.ArgumentParser(
+        description="Replace pSD by the template's band (every cell but bu_tap) or add "
+                    "bu_tap's well and sub! markers; OUT is written only if every step succeeds.")
+    parser.add_argument("cell", metavar="CELL")
+    parser.add_argument("src", metavar="IN.gds")
+    parser.add_argument("dst", metavar="OUT.gds")
+    args = parser.parse_args(argv[1:])
+    finish(args.cell, args.src, args.dst)
     return 0
 
 

@@ -1,10 +1,5 @@
-"""Row cells of bulkrow as lists of shapes on the template of template.py.
-
-Each cell is a Cell: rectangles in Magic's IHP SG13G2 types (ndiff, pdiff,
-nsd, psd, ptap, nwell, pwell, poly, ndc, pdc, nsc, ptapc, pc, m1, m2), each
-with the net it belongs to, and the port labels. layout/magic_tcl.py paints
-them, lef/write_lef.py writes the abstract from the same list. All in um.
-"""
+"""Row cells of bulkrow as net-labelled rectangles in Magic's IHP SG13G2 types, in um."""
+import math
 import os
 import sys
 
@@ -18,6 +13,8 @@ POLY_ENC = 0.07   # Cnt.d
 GATE_CUT = 0.11   # Cnt.f: contact on Activ to GatPoly
 ENDCAP = 0.18     # Gat.c: GatPoly past Activ
 M1_END = 0.05     # M1.c1: Metal1 end-of-line enclosure of Cont
+M1_AREA = 0.09    # M1.d
+GATE_SPACE = 0.18  # Gat.b
 
 # Magic types and the layer of each (for the LEF writer and tests)
 LAYER_OF = {
@@ -173,11 +170,14 @@ def inv1():
     contact_column(c, "n", xs, T.NMOS_Y, "VSS", rail="VSS")
     contact_column(c, "p", xs, T.PMOS_Y, "VDD", rail="VDD")
     drains(c, xd, "Y")
-    # input: a poly pad left of the gate in the gap, pin over Metal2 column 0
-    yc = T.m1_track(T.PIN_TRACKS[0])
-    cut = poly_contact(c, xs, yc, "A")
-    c.rect("poly", cut[0] - POLY_ENC, yc - CUT / 2 - POLY_ENC, xg, yc + CUT / 2 + POLY_ENC, "A")
-    signal_pin(c, "A", (0.14, cut[2] + M1_END), (1.50, 2.28), "INPUT")
+    # Input
+    # The pin is one Via1 pad on Metal2 column 0 joined to the poly contact.
+    # A larger pin added 0.11 fF of wiring to A (doc/template.md).
+    ya = T.m1_track(T.PIN_TRACKS[0])
+    cut = poly_contact(c, xs, ya, "A")
+    c.rect("poly", cut[2], ya - CUT / 2 - POLY_ENC, xg, ya + CUT / 2 + POLY_ENC, "A")
+    pad_x, pad_y = T.VIA1_M1_HALF
+    signal_pin(c, "A", (T.m2_track(0) - pad_x, cut[2] + M1_END), (ya - pad_y, ya + pad_y), "INPUT")
     # output: drains joined, widened over Metal2 column 2
     signal_pin(c, "Y", (xd - CUT / 2, 1.305), (1.50, 3.10), "OUTPUT")
     return c
@@ -201,10 +201,16 @@ def buf2():
     g_lo, g_hi = T.NMOS_Y[0] - ENDCAP, T.PMOS_Y[1] + ENDCAP
     for xg, net in ((g1, "A"), (g2a, "n1"), (g2b, "n1")):
         gate(c, xg, g_lo, g_hi, net)
-    # A: poly pad right of gate 1, low in the gap; pin over Metal2 column 1
-    ya = 1.56
-    cut = poly_contact(c, g1 + 0.10, ya, "A")
-    signal_pin(c, "A", (c0 + CUT / 2 + 0.18, 0.87), (cut[1] - M1_END - 0.08, 1.90), "INPUT")
+    # A
+    # The poly contact sits on gate 1, Gat.b from gate 2; the pin is an upright
+    # Via1 pad on Metal2 column 1, widened to the right up to M1.d.
+    ya = T.m1_track(T.PIN_TRACKS[0])
+    xa = g2a - T.L_MIN / 2 - GATE_SPACE - POLY_ENC - CUT / 2
+    poly_contact(c, xa, ya, "A")
+    pad_x, pad_y = T.VIA1_M1_HALF
+    left = T.m2_track(1) - pad_y
+    right = left + T.on_grid(math.ceil(M1_AREA / (2 * pad_x) / T.GRID - 1e-6) * T.GRID)
+    signal_pin(c, "A", (left, right), (ya - pad_x, ya + pad_x), "INPUT")
     # n1: drains of stage 1 joined, to a poly bar over both stage-2 gates
     yn = 2.21
     cut = poly_contact(c, g2a - 0.11, yn, "n1")

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Draw one row cell: layout/magic_tcl.py writes the Tcl, Magic runs it in the
-# cell's own run folder, layout/finish.py writes build/gds/CELL.gds.
-# Any failure removes the cell's GDS, so no stale layout survives.
+# Draw one row cell into build/gds/CELL.gds, in its own run folder
 set -euo pipefail
 cell=$1
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -11,6 +9,7 @@ rc="${MAGICRC:-$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc}"
 PY="${PYTHON:-python3}"
 rm -f "$out"
 rm -rf "$run"; mkdir -p "$run" "$root/build/tcl" "$root/build/gds"
+# no stale layout survives a failure
 trap 'rm -f "$out"' ERR
 [ -f "$rc" ] || { echo "run_magic: no magicrc at $rc" >&2; exit 1; }
 "$PY" "$root/layout/magic_tcl.py" "$cell" "$root/build/tcl/$cell.tcl"

@@ -1,24 +1,5 @@
-"""Check that the kit's KLayout LVS deck sees both ties of a well-tap cell.
-
-    python3 measure/tap_ties.py GDS SCHEMATIC
-
-Runs the kit's $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
-with $PYTHON_EXE (--run_mode=deep) in a run folder of its own under
-build/tap_ties/, then reads what the deck wrote there:
-
-| file               | what is read                                          |
-| ------------------ | ----------------------------------------------------- |
-| CELL_extracted.cir | every line; the R elements of model ntap1 and ptap1   |
-| CELL.lvsdb         | the cross-reference: status of every circuit pair     |
-| CELL.log           | the deck's verdict, "Netlists match" or "don't match" |
-
-and prints `ntap1 = N`, `ptap1 = N`, `match = yes|no`. Exit 0 only if exactly
-one ntap1 and one ptap1 were extracted and both the report and the log say
-that layout and schematic match; 1 if they were read and the check failed;
-2 if the check could not run (a missing input, kit script, tool or output, a
-crash or a line that does not parse). run_lvs.py exits 0 on a
-mismatch too, so its exit code alone is never taken as a pass.
-"""
+"""Check that the kit's KLayout LVS deck extracts both ties of a well-tap cell."""
+import argparse
 import os
 import re
 import subprocess
@@ -199,12 +180,37 @@ def check(gds, schematic):
     return run, seconds, devices, count_ties(devices), match
 
 
+def parse_args(argv):
+    parser = argparse.ArgumentParser(
+        prog="tap_ties.py",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="""Run the kit's KLayout LVS deck (run_lvs.py under $PDK_ROOT, with $PYTHON_EXE,
+--run_mode=deep) on a well-tap cell in a run folder of its own under
+build/tap_ties/. The check passes if the extracted netlist holds exactly one
+ntap1 and one ptap1 and both the deck's report and its log say match.""",
+        epilog="""outputs read from the run folder:
+  CELL_extracted.cir  every line, and the R elements of model ntap1 and ptap1
+  CELL.lvsdb          the cross-reference, status of every circuit pair
+  CELL.log            the deck's verdict, "Netlists match" or "don't match"
+
+prints `ntap1 = N`, `ptap1 = N` and `match = yes|no`.
+
+exit status:
+  0  one ntap1, one ptap1, and the report and the log both say match
+  1  the outputs were read and the check failed
+  2  the check could not run: a missing or empty input, kit script, tool or
+     output, a crash of the deck, or a line that does not parse
+
+run_lvs.py exits 0 on a mismatch too, so its exit status is never taken as a pass.""")
+    parser.add_argument("gds", metavar="GDS", help="layout of the well-tap cell")
+    parser.add_argument("schematic", metavar="SCHEMATIC", help="its SPICE schematic")
+    return parser.parse_args(argv)
+
+
 def main(argv):
-    if len(argv) != 3:
-        sys.stderr.write("usage: tap_ties.py GDS SCHEMATIC\n")
-        return 2
+    args = parse_args(argv[1:])
     try:
-        run, seconds, devices, counts, match = check(argv[1], argv[2])
+        run, seconds, devices, counts, match = check(args.gds, args.schematic)
     except CheckError as e:
         sys.stderr.write(f"tap_ties: cannot check: {e}\n")
         return 2

@@ -1,10 +1,11 @@
-"""layout/area_table.py: kit sizes read from the LEF; a missing counterpart or a garbled LEF fails."""
+"""layout/area_table.py against the kit's standard-cell LEF."""
 import subprocess
 import sys
 
 import pytest
 
 import area_table as A
+import template as T
 from conftest import ROOT, STD_LEF
 
 
@@ -15,6 +16,19 @@ def test_kit_sizes_from_the_kit_lef():
     table = {r[0]: r for r in A.rows(sizes)}
     assert table["bu_inv1"][2] == pytest.approx(6.048)
     assert table["bu_inv1"][4] == pytest.approx(5.4432)
+
+
+@pytest.mark.parametrize("args", [[STD_LEF], []], ids=["lef_given", "lef_from_pdk_root"])
+def test_table_on_the_kit_lef_has_every_row(args):
+    r = subprocess.run([sys.executable, f"{ROOT}/layout/area_table.py", *args],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.splitlines()
+    assert lines[0] == "| cell | sites | area_um2 | kit cell | kit_area_um2 | ratio |"
+    assert lines[1] == "|---|---|---|---|---|---|"
+    assert [line.split("|")[1].strip() for line in lines[2:]] == T.ROW_CELLS
+    assert "| bu_tap | 2 | 4.032 | - | - | - |" in lines
+    assert "| bu_inv1 | 3 | 6.048 | sg13g2_inv_1 | 5.4432 | 1.11 |" in lines
 
 
 def test_missing_counterpart_fails(tmp_path):

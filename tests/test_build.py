@@ -2,7 +2,7 @@
 import os
 import subprocess
 
-from conftest import apply_patch
+from conftest import ROOT, apply_patch
 
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "magic",
                        "ihp-sg13g2.magicrc")
@@ -46,3 +46,11 @@ def test_tcl_error_fails_and_leaves_no_gds(repo_copy):
     assert r.returncode != 0
     assert "Magic failed on bu_tap" in r.stderr
     assert not gds.exists()
+
+
+def test_make_names_this_kit_whatever_the_shell_says():
+    env = dict(os.environ, PDK="nokit")
+    r = subprocess.run(["make", "-s", "--no-print-directory", "--eval", "show-pdk: ; @echo $$PDK",
+                        "show-pdk"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.strip() == "ihp-sg13g2"

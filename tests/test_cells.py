@@ -1,5 +1,4 @@
-"""Built row cells (build/gds, made by `make`): rails, VBIAS, NWell and the
-pSD band run edge to edge; every signal pin reaches an access point."""
+"""Row cells as built by make: rails, bands and pin access."""
 import os
 
 import klayout.db as db
@@ -7,7 +6,7 @@ import pytest
 
 import template as T
 import rowcells as R
-from conftest import ROOT, write_lef_module
+from conftest import ROOT, TECH_LEF, write_lef_module
 
 LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "NWell": (31, 0), "pSD": (14, 0),
           "Activ": (1, 0), "GatPoly": (5, 0)}
@@ -100,3 +99,66 @@ def test_cell_refuses_unknown_type_and_off_grid_edge():
         c.rect("m1", 0, 0, 0.4801, 1)
     with pytest.raises(KeyError):
         R.build("bu_nosuchcell")
+
+
+def via1_m1_pad(lef_path, name="Via1_XX"):
+    text = open(lef_path).read()
+    body = text.split(f"Via  {name} ")[1].split(f"END {name}")[0]
+    rect = body.split("LAYER Metal1 ;")[1].split(";")[0].split()[1:]
+    x1, y1, x2, y2 = (float(v) for v in rect)
+    return (x2 - x1) / 2, (y2 - y1) / 2
+
+
+def test_via1_pad_is_the_kits():
+    assert T.VIA1_M1_HALF == pytest.approx(via1_m1_pad(TECH_LEF, "Via1_XX"))
+    assert T.VIA1_M1_HALF[::-1] == pytest.approx(via1_m1_pad(TECH_LEF, "Via1_YY"))
+
+
+def whole_pads(cell, reg, dbu):
+    """Access points of a cell where a whole Via1 Metal1 pad, either way round, lies on reg."""
+    found = []
+    for x in (T.m2_track(i) for i in range(T.SITES[cell])):
+        for y in (T.m1_track(i) for i in T.PIN_TRACKS):
+            for hx, hy in (T.VIA1_M1_HALF, T.VIA1_M1_HALF[::-1]):
+                if covers(reg, dbu, x - hx, y - hy, x + hx, y + hy):
+                    found.append((x, y, hx, hy))
+    return found
+
+
+@pytest.mark.parametrize("cell", T.ROW_CELLS)
+def test_every_signal_pin_holds_a_whole_via1_pad(cell):
+    m1, dbu = region(cell, "Metal1")
+    for (name, typ, x1, y1, x2, y2, direction, use) in R.build(cell).ports:
+        if use != "SIGNAL":
+            continue
+        pin = db.Region(db.Box(*(int(round(v / dbu)) for v in (x1, y1, x2, y2))))
+        net = m1.interacting(pin)
+        assert whole_pads(cell, net, dbu), f"{cell} pin {name}: no Via1 pad fits on a band track"
+
+
+def test_a_pad_off_the_metal_is_not_found():
+    dbu = 0.001
+    hx, hy = T.VIA1_M1_HALF
+    x, y = T.m2_track(0), T.m1_track(T.PIN_TRACKS[0])
+    box = (x - hx, y - hy, x + hx, y + hy)
+    whole = db.Region(db.Box(*(int(round(v / dbu)) for v in box)))
+    short = db.Region(db.Box(*(int(round(v / dbu)) for v in (box[0] + 0.005,) + box[1:])))
+    assert whole_pads("bu_inv1", whole, dbu)
+    assert not whole_pads("bu_inv1", short, dbu)
+
+
+@pytest.mark.parametrize("cell", ["bu_inv1", "bu_buf2"])
+def test_input_pin_is_no_larger_than_access_needs(cell):
+    # One Via1 pad and the poly contact's Metal1, at least M1.d, on the 5 nm grid
+    m1, dbu = region(cell, "Metal1")
+    pin = next(p for p in R.build(cell).ports if p[0] == "A")
+    net = m1.interacting(db.Region(db.Box(*(int(round(v / dbu)) for v in pin[2:6]))))
+    x, y, hx, hy = whole_pads(cell, net, dbu)[0]
+    cut = next(s for s in R.build(cell).shapes if s[0] == "pc" and s[5] == "A")
+    ends = [(R.M1_END, 0), (0, R.M1_END)]
+    needed = min(
+        db.Box(*(int(round(v / dbu)) for v in (min(x - hx, cut[1] - ex), min(y - hy, cut[2] - ey),
+                                               max(x + hx, cut[3] + ex), max(y + hy, cut[4] + ey)))).area()
+        for ex, ey in ends) * dbu * dbu
+    slack = T.GRID * 2 * max(hx, hy)
+    assert net.area() * dbu * dbu <= max(R.M1_AREA, needed) + slack

@@ -1,20 +1,4 @@
-"""measure/tap_ties.py: the kit's KLayout LVS deck sees both ties of bu_tap.
-
-| test                    | input                                        | expected             |
-| ----------------------- | -------------------------------------------- | -------------------- |
-| fresh_build_passes      | bu_tap built by make, cells/bu_tap.spice     | exit 0, 1 and 1, yes |
-| no_ntap_fails           | copy patched with tap_no_ntap.patch, rebuilt | exit 1, ntap1 = 0    |
-| missing_gds_fails       | a GDS that does not exist                    | exit 2               |
-| missing_schematic_fails | a schematic that does not exist              | exit 2               |
-| not_a_gds_fails         | a text file named .gds (run_lvs.py crashes)  | exit 2               |
-| made_up_kit_fails       | PDK_ROOT pointing at a made-up `nokit` path  | exit 2               |
-| no_outputs_fails        | stand-in run_lvs.py: exits 0, writes nothing | exit 2               |
-| good_lines_parse        | parse_netlist() on two well-formed tie lines | 1 ntap1, 1 ptap1     |
-| garbled_line_fails      | parse_netlist() on a garbled extracted line  | ValueError           |
-
-Each kit LVS run on this cell takes seconds; the patched copy is built by Magic
-in its own folder.
-"""
+"""measure/tap_ties.py: the kit's KLayout LVS deck sees both ties of bu_tap."""
 import os
 import subprocess
 import sys
@@ -26,6 +10,10 @@ from conftest import apply_patch, load_module
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "bu_tap"
+FIXTURES = ROOT / "tests" / "fixtures"
+GOOD = (FIXTURES / f"{CELL}_extracted.cir").read_text()
+SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
+GOOD_LINE = "R$1 VDD \\$4 ntap1 A=0.435p P=3.5u"
 
 
 def build(root):
@@ -104,27 +92,113 @@ def test_made_up_kit_fails(tmp_path):
     assert "nokit" in r.stderr and "run_lvs.py" in r.stderr
 
 
-def test_no_outputs_fails(tmp_path):
+def fake_kit(tmp_path, outputs):
+    """A PDK_ROOT whose run_lvs.py exits 0 and copies `outputs` ({name: bytes}) into --run_dir."""
+    source = tmp_path / "outputs"
+    source.mkdir()
+    for name, data in outputs.items():
+        (source / name).write_bytes(data)
     script = tmp_path / "fakekit" / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs"
     script = script / "run_lvs.py"
     script.parent.mkdir(parents=True)
-    script.write_text("import sys\nsys.exit(0)\n")
-    env = dict(os.environ, PDK_ROOT=str(tmp_path / "fakekit"))
+    script.write_text(
+        "import shutil, sys\n"
+        "from pathlib import Path\n"
+        "run = [a.split('=', 1)[1] for a in sys.argv if a.startswith('--run_dir=')][0]\n"
+        f"for f in Path({str(source)!r}).iterdir():\n"
+        "    shutil.copy(f, run)\n")
+    return dict(os.environ, PDK_ROOT=str(tmp_path / "fakekit"), PYTHON_EXE=sys.executable)
+
+
+def deck_outputs(cir="bu_tap_extracted.cir", lvsdb="bu_tap_match.lvsdb", log="bu_tap_match.log"):
+    """What the deck writes for bu_tap, each from a fixture; a name of None writes 0 bytes."""
+    names = {f"{CELL}_extracted.cir": cir, f"{CELL}.lvsdb": lvsdb, f"{CELL}.log": log}
+    return {out: (FIXTURES / src).read_bytes() if src else b"" for out, src in names.items()}
+
+
+def check_fake(tmp_path, outputs, gds_data=b"x", schematic=None):
+    env = fake_kit(tmp_path, outputs)
     gds = tmp_path / f"{CELL}.gds"
-    gds.write_bytes(b"x")
-    r = check(ROOT, gds, ROOT / "cells" / f"{CELL}.spice", env=env)
+    gds.write_bytes(gds_data)
+    return check(ROOT, gds, schematic or SCHEMATIC, env=env)
+
+
+def test_no_outputs_fails(tmp_path):
+    r = check_fake(tmp_path, {})
     assert r.returncode == 2, r.stdout + r.stderr
     assert "extracted netlist" in r.stderr and "does not exist" in r.stderr
     assert "match = " not in r.stdout
 
 
-GOOD = """* Extracted by KLayout with SG13G2 LVS runset
+def test_fake_kit_with_matching_outputs_passes(tmp_path):
+    r = check_fake(tmp_path, deck_outputs())
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "match = yes" in r.stdout.splitlines()
 
-.SUBCKT bu_tap VDD VSS
-R$1 VDD \\$4 ntap1 A=0.435p P=3.5u
-R$2 VSS \\$5 ptap1 A=0.435p P=3.5u
-.ENDS bu_tap
-"""
+
+@pytest.mark.parametrize("lvsdb, log", [
+    ("bu_tap_match.lvsdb", "bu_tap_mismatch.log"),
+    ("bu_tap_mismatch.lvsdb", "bu_tap_match.log"),
+])
+def test_report_and_log_disagree_fails(tmp_path, lvsdb, log):
+    r = check_fake(tmp_path, deck_outputs(lvsdb=lvsdb, log=log))
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert "match = no" in r.stdout.splitlines()
+    assert "do not match" in r.stderr
+
+
+@pytest.mark.parametrize("empty, what", [("gds", "GDS"), ("schematic", "schematic")])
+def test_empty_input_fails(tmp_path, empty, what):
+    schematic = tmp_path / f"{CELL}.spice"
+    schematic.write_bytes(b"" if empty == "schematic" else SCHEMATIC.read_bytes())
+    gds_data = b"" if empty == "gds" else b"x"
+    r = check_fake(tmp_path, deck_outputs(), gds_data=gds_data, schematic=schematic)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert what in r.stderr and "is empty" in r.stderr
+
+
+@pytest.mark.parametrize("output, what", [
+    ("cir", "extracted netlist"),
+    ("lvsdb", "LVS report"),
+    ("log", "LVS log"),
+])
+def test_empty_deck_output_fails(tmp_path, output, what):
+    r = check_fake(tmp_path, deck_outputs(**{output: None}))
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert what in r.stderr and "is empty" in r.stderr
+    assert "match = " not in r.stdout
+
+
+def test_garbled_second_line_is_named(tmp_path):
+    outputs = deck_outputs()
+    lines = outputs[f"{CELL}_extracted.cir"].decode().splitlines(keepends=True)
+    lines[1] = "R$0 VDD ntap1\n"
+    outputs[f"{CELL}_extracted.cir"] = "".join(lines).encode()
+    r = check_fake(tmp_path, outputs)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert "line 2:" in r.stderr
+
+
+@pytest.mark.parametrize("verdicts", ["none", "both"])
+def test_log_without_a_single_verdict_fails(tmp_path, verdicts):
+    match = (FIXTURES / "bu_tap_match.log").read_text()
+    if verdicts == "none":
+        log = "".join(line for line in match.splitlines(keepends=True) if "Netlists" not in line)
+    else:
+        log = match + (FIXTURES / "bu_tap_mismatch.log").read_text()
+    outputs = deck_outputs()
+    outputs[f"{CELL}.log"] = log.encode()
+    r = check_fake(tmp_path, outputs)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert "tap_ties: cannot check" in r.stderr and "no single comparison verdict" in r.stderr
+    assert "Traceback" not in r.stderr
+
+
+def test_wrong_arguments_fail():
+    r = subprocess.run([sys.executable, str(ROOT / "measure" / "tap_ties.py"), "only.gds"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 2
+    assert "usage:" in r.stderr
 
 
 def test_good_lines_parse():
@@ -144,7 +218,26 @@ def test_good_lines_parse():
 ])
 def test_garbled_line_fails(line):
     mod = load_tap_ties()
-    text = GOOD.replace("R$1 VDD \\$4 ntap1 A=0.435p P=3.5u", line)
+    text = GOOD.replace(GOOD_LINE, line)
     assert line in text
     with pytest.raises(ValueError):
         mod.parse_netlist(text)
+
+
+@pytest.mark.parametrize("name, parses", [("R1", True), ("R", False)])
+def test_device_name_length(name, parses):
+    mod = load_tap_ties()
+    text = GOOD.replace(GOOD_LINE, GOOD_LINE.replace("R$1", name, 1))
+    assert f"\n{name} VDD" in text
+    if parses:
+        assert mod.count_ties(mod.parse_netlist(text)) == {"ntap1": 1, "ptap1": 1}
+    else:
+        with pytest.raises(ValueError, match="not a device line"):
+            mod.parse_netlist(text)
+
+
+def test_unsigned_exponent_parses():
+    mod = load_tap_ties()
+    text = GOOD.replace(GOOD_LINE, GOOD_LINE.replace("A=0.435p", "A=4.35e13"))
+    devices = mod.parse_netlist(text)
+    assert "A=4.35e13" in devices[0][4]

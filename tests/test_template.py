@@ -1,4 +1,4 @@
-"""Row template: keep-out on every pin track for every Via1 kind (R8), grid, bands."""
+"""Row template numbers, grid and Via1 keep-out."""
 import pytest
 
 import template as T
@@ -40,6 +40,16 @@ def test_keepout_just_past_each_limit():
     assert T.keepout_ok(T.m1_track(3), 0.1, 0.36)
 
 
+@pytest.mark.parametrize("short, ok", [(0.5e-9, True), (1.5e-9, False)])
+def test_keepout_float_tolerance(short, ok):
+    # gaps to VBIAS (low) and to a VDD power via pad (high), `short` under M2_SPACE
+    reach = 0.1
+    low = T.VBIAS_Y[1] + T.M2_SPACE + reach - short
+    high = T.VDD_Y[0] + T.RAIL_W / 2 - T.POWER_VIA_M2_HALF - T.M2_SPACE - reach + short
+    assert T.keepout_ok(low, reach, reach) == ok
+    assert T.keepout_ok(high, reach, reach) == ok
+
+
 def test_via1_reader_refuses_garbled_and_missing(tmp_path):
     empty = tmp_path / "empty.lef"
     empty.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
@@ -58,6 +68,16 @@ def test_off_grid_parameter_fails_with_a_clear_message():
     assert T.on_grid(0.745) == 0.745
     with pytest.raises(ValueError, match=r"VBIAS edge = 0.5721 um is off the 0.005 um grid"):
         T.on_grid(0.5721, "VBIAS edge")
+
+
+@pytest.mark.parametrize("offset, ok", [(0.9e-9, True), (-0.9e-9, True),
+                                         (1.1e-9, False), (-1.1e-9, False)])
+def test_on_grid_float_tolerance(offset, ok):
+    if ok:
+        assert T.on_grid(0.745 + offset) == 0.745
+    else:
+        with pytest.raises(ValueError, match="off the 0.005 um grid"):
+            T.on_grid(0.745 + offset)
 
 
 def test_bands_follow_the_deck_rules():

@@ -1,0 +1,176 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn (R0 to R10), again after a
+routing probe of the first row cells (R11, R12) and once more on the changed
+block flow (R13 to R17). A second reading of the plan found three more cases.
+Each row gives the failing case, how severe it is, the fix or the reason there
+is none, and what shows the fix holds. Where the part is not built yet, the
+row names the ``signoff/pending`` row that keeps it open.
+
+Severity is high where the fault would let a broken cell or block pass sign-off
+or fail on silicon, medium where it would block a check or a figure without
+hiding a fault, and low where it is a stated cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - R0
+     - KLayout's stock SPICE reader refuses the kit's three-node ESD form
+       (``'D' element must have two nodes``) and reads ``$[RR1]`` as a model
+       name without a word.
+     - High: a misread schematic is compared silently.
+     - ``netlist/reader.py``, a reader delegate that takes the ESD form and
+       refuses ``$`` parameters and bracketed models with file and line.
+     - Open: ``brief:reader:dollar_and_bracket``.
+   * - R1
+     - 60 fF of added capacitance per ESD leg is unreachable: the junctions
+       alone are 49 to 55 fF and the PCells' own pad metal adds about 28 fF.
+     - Medium: a limit that can't be met, no hidden fault.
+     - Limit set to 90 fF before drawing. The hand value is the model cards'
+       junction C plus the bare PCells' metal C.
+     - Open: ``bulkrow:spec:*``, ``brief:cell:bu_esdin_diff``.
+   * - R2
+     - A sweep miss had no legal place in the pending list, so the 90 % rule
+       was really 100 %.
+     - Medium: the sweep could never land.
+     - ``make sweep`` runs the variant ``bulkrow-sweep``. Each miss is a
+       ``bulkrow-sweep:spec:ROW/ITEM`` row and a line of ``reports/sweep.md``.
+     - Open: ``brief:sweep:make_target``, ``brief:sweep:ninety_percent``.
+   * - R3
+     - A CML tail on a fixed VBIAS voltage moves 1.54 times over process and
+       temperature, which leaves no window between swing and current.
+     - High: the buffer would miss its swing or current at a corner.
+     - VBIAS is the gate of a mirror whose master takes 100 uA. The ratio is
+       stated in ``doc/template.md`` when bu_cmlbuf is drawn.
+     - Open: ``brief:cell:bu_cmlbuf``, ``brief:cmlbuf:table``.
+   * - R4
+     - A decap hand value from a 10 by 10 um reference misses the edge terms
+       (leakage ratio up to 1.84 against a 0.70 to 1.30 window).
+     - Medium: the comparison would fail on a sound cell.
+     - Hand densities from a reference device with the cell's own finger
+       width and a 10 um length.
+     - Open: ``brief:cell:bu_decap4``, ``brief:cell:bu_bdecap``.
+   * - R5
+     - The CI budget left out ``make``, and one hung deck would end CI with no
+       verdict.
+     - High: a run that can't finish does not land.
+     - Budget split anew. Every deck is bounded by counts, never by a clock.
+     - ``.ci/run`` prints the seconds of each stage and is timed on two cores
+       for every issue (closing notes). Decks: open with their benches,
+       ``bulkrow:spec:*``.
+   * - R6
+     - Exchanging the two diode kinds inside one ESD leg gives the same
+       devices in the three-pin form, so LVS stays clean.
+     - Medium: a planted fault that can't fail.
+     - The fault exchanges PADP's diodevdd_2kv with PADN's diodevss_2kv. The
+       in-leg swap can't be caught in this form, and no check is claimed for
+       it.
+     - Open: ``brief:fault:esd_kinds_exchanged``.
+   * - R7
+     - The kit deck and kpex write ESD devices in the deck's terminal order
+       (``D$1 VSS VDD PAD diodevdd_2kv``), not the model's.
+     - High: PAD on VSS, or a forward-biased clamp body, in every simulation.
+     - ``netlist/from_deck.py`` rewrites to the model order and refuses any
+       line it does not know.
+     - Open: ``brief:cell:bu_esdin_diff``.
+   * - R8
+     - VBIAS at 0.69 to 0.99 um comes 0.125 um from a Via1 pad on pin
+       track 3, against 0.21 um of Metal2 space.
+     - High: every router via on that track is a DRC fault.
+     - VBIAS centred at 0.72 um. ``template.PIN_TRACKS`` keeps the pin band
+       where every kit Via1 kind holds the keep-out (tracks 4 to 7).
+     - ``tests/test_template.py``: every band track with every Via1 kind of
+       the kit's tech LEF, and the tracks next to the band failing.
+       ``tests/test_cells.py``: every signal pin holds a whole Via1 pad on a
+       band track.
+   * - R9
+     - VBIAS as an obstruction gives the block's straps nothing to land on.
+     - High: VBIAS open in a row without a bdecap.
+     - VBIAS is a rail pin (USE POWER, SHAPE ABUTMENT) of every row cell in
+       every view.
+     - Row cells: signoff lef and lvs, and ``tests/test_cells.py`` (the
+       rail edge to edge in each GDS). Block: open, ``bulkrow:routed``,
+       ``brief:block:every_cell``.
+   * - R10
+     - bu_bdecap and bu_ant listed no rails among their ports.
+     - Medium: signoff's lef check fails either way.
+     - Every row cell has the ports VBIAS, VDD and VSS.
+     - The eight row cells drawn: signoff lvs port order. bu_bdecap and
+       bu_ant: open, ``brief:cell:bu_bdecap``, ``brief:cell:bu_ant``.
+   * - R11
+     - pdngen can't strap VBIAS (PDN-0112, PDN-0213), so the block routes
+       clean with VBIAS open (PSM-0069).
+     - High: an open bias net passes DRC.
+     - The block script draws the VBIAS grid with odb and runs
+       ``check_power_grid -net VBIAS``.
+     - Open: ``brief:block:every_cell``, ``bulkrow:routed``.
+   * - R12
+     - The VBIAS rail takes most of Metal2 from the router (global-route
+       capacity 120 against 555 without it).
+     - Low: a stated cost. The probe routed clean up to 77 % utilisation.
+     - None needed. The routed block reports its overflow and detailed-route
+       iterations at its utilisation.
+     - Open: ``brief:block:every_cell``.
+   * - R13
+     - bu_cmlbuf's VBIAS pin sits on no row, so the row grid never reaches it.
+     - High: the CML tail gate floats.
+     - The script reaches every VBIAS pin off the rows with its own strap or
+       stub, and gives the block a VBIAS pin.
+     - Open: ``brief:cell:bu_cmlbuf``, ``brief:block:every_cell``.
+   * - R14
+     - Rows cut by bu_esdin_diff lose their strap, and stacks at fixed x land
+       on the diodes' pad metal.
+     - High: opens and shorts that neither DRT nor ``check_power_grid`` sees.
+     - The script walks row segments and puts a stack only on a VBIAS pin
+       shape.
+     - Open: ``brief:block:every_cell`` (the VBIAS check's planted open and
+       short).
+   * - R15
+     - VBIAS straps can overlap pdngen's TopMetal via stacks.
+     - High: a VBIAS short to VDD or VSS that no tool reports.
+     - Strap x midway between TopMetal1 straps. The VBIAS check queries every
+       VBIAS box against every other net's special wires.
+     - Open: ``brief:block:every_cell``.
+   * - R16
+     - Routed LVS can't show VBIAS connected, because no device of a row cell
+       sits on it.
+     - High: an open or shorted VBIAS passes LVS.
+     - The VBIAS check gates the build. The block's VBIAS pin and one
+       bu_bdecap in every row segment make VBIAS visible to LVS.
+     - Open: ``brief:block:every_cell``, ``brief:cell:bu_bdecap``.
+   * - R17
+     - The plan had two orders for the VBIAS grid, and the probe used a third.
+     - Medium: global route and antenna repair blind to the straps.
+     - One order: grid before placement, ``global_connect`` again after
+       fillers and after bu_ant is inserted.
+     - Open: ``brief:block:every_cell``, ``brief:block:repair_antennas``.
+   * - Case 1
+     - PADP and PADN reach bu_esdin_diff through ordinary 0.2 um routing, which
+       a 2 kV HBM strike (1.33 A) opens before the diodes clamp.
+     - High: the input fails on its first ESD event.
+     - The discharge path, cell pins and vias included, is sized for 1.33 A.
+       The block draws the pad nets as wide fixed routes and measures their
+       least width.
+     - Open: ``brief:cell:bu_esdin_diff``, ``brief:block:every_cell``.
+   * - Case 2
+     - ``make release`` read the pending list without running the sweep, so
+       a miss made after the last sweep could be released.
+     - High: a release with an unmet figure.
+     - ``release`` depends on ``sweep`` in the Makefile and refuses on any
+       miss.
+     - The Makefile rule. The sweep itself is open:
+       ``brief:sweep:make_target``.
+   * - Case 3
+     - bu_cmlbuf's input common mode was not stated. From the pads it is
+       0.6 V, where an NMOS pair leaves its tail about 0.1 V.
+     - Medium: the buffer would be judged at one common mode only.
+     - The datasheet states the range (0.6 to 1.05 V) and the least swing.
+       Every ``cml_*`` bench runs at both ends.
+     - Open: ``brief:cell:bu_cmlbuf``, ``brief:cmlbuf:table``.

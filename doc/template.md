@@ -52,6 +52,36 @@ every Via1 kind read from the kit's `sg13g2_tech.lef`.
 | bu_tiehi, bu_tielo | one sg13_lv_nmos 0.74 / 0.13, one sg13_lv_pmos 1.12 / 0.13, gates cross-coupled to the other's drain | the output is driven by a transistor whose gate never sees a net of the block; the row's diffusion heights |
 | bu_tap | N+ tie (Activ 0.30 × 1.45, 4 Cont) in the NWell; P+ tie (0.30 × 1.45, 4 Cont) in the substrate | 0.40 from the NWell edge on both sides (NW.e, NW.f 0.24). The NWell carries TEXT `well` and the tie's Substrate `sub!`, the kit deck's ntap1/ptap1 markers; `measure/tap_ties.py` requires the deck to extract one of each (A 0.435 um2, P 3.5 um) and match `cells/bu_tap.spice` |
 
+## Input pins
+
+An input pin is one Via1 pad on a band track, joined to its poly contact, and
+no larger. OpenROAD's pin access needs nothing more, and every extra square of
+Metal1 and poly on A is load on the gate that drives it. In bu_inv1 the pin is
+a Via1_XX pad on Metal2 column 0 (x 0.24, track 4) running right to the poly
+contact, 0.105 um2 of Metal1. In bu_buf2 the contact sits on gate 1, 0.18 from
+gate 2 (Gat.b), and the pin is an upright Via1_YY pad on column 1, widened to
+the right until it meets M1.d (0.09 um2). The first drawing had a 0.36 um2 pin
+on bu_inv1 that held no whole Via1 pad on a band track.
+
+Wiring capacitance on A from `signoff extract signoff/bulkrow.toml bu_inv1
+bu_buf2 sg13g2_inv_1 sg13g2_buf_2` (Magic), summed over the Cw elements on A,
+in fF. Before is the layout of commit e2dcc3b, after is the commit that
+redrew the pins.
+
+| cell | to VSS | to VDD | to the output | to n1 / net1 | to VBIAS | total |
+|------|--------|--------|---------------|--------------|----------|-------|
+| bu_inv1 before | 0.263 | 0.109 | 0.117 | | 0.012 | 0.501 |
+| bu_inv1 after | 0.237 | 0.093 | 0.053 | | 0.008 | 0.391 |
+| sg13g2_inv_1 | 0.178 | 0.110 | 0.072 | | | 0.361 |
+| bu_buf2 before | 0.167 | 0.060 | 0.047 | 0.297 | 0.008 | 0.579 |
+| bu_buf2 after | 0.162 | 0.060 | 0.031 | 0.217 | 0.007 | 0.477 |
+| sg13g2_buf_2 | 0.108 | 0.065 | | 0.261 | | 0.434 |
+
+Most of what is left to VSS on bu_inv1 is the gate's own poly over the field
+outside the NWell: 0.25 um2 against 0.16 um2 in sg13g2_inv_1 (both read from
+the GDS with KLayout). Our NMOS and PMOS rows are 1.34 apart, the kit's 0.75,
+so this goes only with a template change.
+
 ## VBIAS in the views
 
 | view | choice | why |
