@@ -65,7 +65,7 @@ on bu_inv1 that held no whole Via1 pad on a band track.
 
 Wiring capacitance on A from `signoff extract signoff/bulkrow.toml bu_inv1
 bu_buf2 sg13g2_inv_1 sg13g2_buf_2` (Magic), summed over the Cw elements on A,
-in fF. Before is the layout of commit e2dcc3b, after is the commit that
+in fF. Before is the layout of commit e2dcc3b, after that of commit 57dbd72, which
 redrew the pins.
 
 | cell | to VSS | to VDD | to the output | to n1 / net1 | to VBIAS | total |
