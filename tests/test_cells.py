@@ -23,10 +23,12 @@ def region(cell, layer):
     return reg.merged(), ly.dbu
 
 
+def box(dbu, x1, y1, x2, y2):
+    return db.Region(db.Box(*(int(round(v / dbu)) for v in (x1, y1, x2, y2))))
+
+
 def covers(reg, dbu, x1, y1, x2, y2):
-    box = db.Region(db.Box(int(round(x1 / dbu)), int(round(y1 / dbu)),
-                           int(round(x2 / dbu)), int(round(y2 / dbu))))
-    return (box - reg).is_empty()
+    return (box(dbu, x1, y1, x2, y2) - reg).is_empty()
 
 
 @pytest.mark.parametrize("cell", T.ROW_CELLS)
@@ -131,8 +133,7 @@ def test_every_signal_pin_holds_a_whole_via1_pad(cell):
     for (name, typ, x1, y1, x2, y2, direction, use) in R.build(cell).ports:
         if use != "SIGNAL":
             continue
-        pin = db.Region(db.Box(*(int(round(v / dbu)) for v in (x1, y1, x2, y2))))
-        net = m1.interacting(pin)
+        net = m1.interacting(box(dbu, x1, y1, x2, y2))
         assert whole_pads(cell, net, dbu), f"{cell} pin {name}: no Via1 pad fits on a band track"
 
 
@@ -140,25 +141,22 @@ def test_a_pad_off_the_metal_is_not_found():
     dbu = 0.001
     hx, hy = T.VIA1_M1_HALF
     x, y = T.m2_track(0), T.m1_track(T.PIN_TRACKS[0])
-    box = (x - hx, y - hy, x + hx, y + hy)
-    whole = db.Region(db.Box(*(int(round(v / dbu)) for v in box)))
-    short = db.Region(db.Box(*(int(round(v / dbu)) for v in (box[0] + 0.005,) + box[1:])))
-    assert whole_pads("bu_inv1", whole, dbu)
-    assert not whole_pads("bu_inv1", short, dbu)
+    assert whole_pads("bu_inv1", box(dbu, x - hx, y - hy, x + hx, y + hy), dbu)
+    assert not whole_pads("bu_inv1", box(dbu, x - hx + T.GRID, y - hy, x + hx, y + hy), dbu)
 
 
 @pytest.mark.parametrize("cell", ["bu_inv1", "bu_buf2"])
 def test_input_pin_is_no_larger_than_access_needs(cell):
     # One Via1 pad and the poly contact's Metal1, at least M1.d, on the 5 nm grid
     m1, dbu = region(cell, "Metal1")
-    pin = next(p for p in R.build(cell).ports if p[0] == "A")
-    net = m1.interacting(db.Region(db.Box(*(int(round(v / dbu)) for v in pin[2:6]))))
+    built = R.build(cell)
+    pin = next(p for p in built.ports if p[0] == "A")
+    net = m1.interacting(box(dbu, *pin[2:6]))
     x, y, hx, hy = whole_pads(cell, net, dbu)[0]
-    cut = next(s for s in R.build(cell).shapes if s[0] == "pc" and s[5] == "A")
-    ends = [(R.M1_END, 0), (0, R.M1_END)]
-    needed = min(
-        db.Box(*(int(round(v / dbu)) for v in (min(x - hx, cut[1] - ex), min(y - hy, cut[2] - ey),
-                                               max(x + hx, cut[3] + ex), max(y + hy, cut[4] + ey)))).area()
-        for ex, ey in ends) * dbu * dbu
+    _, cx1, cy1, cx2, cy2, _ = next(s for s in built.shapes if s[0] == "pc" and s[5] == "A")
+    # the contact's end-of-line enclosure may lie either way
+    needed = min((box(dbu, x - hx, y - hy, x + hx, y + hy)
+                  + box(dbu, cx1 - ex, cy1 - ey, cx2 + ex, cy2 + ey)).bbox().area()
+                 for ex, ey in ((R.M1_END, 0), (0, R.M1_END))) * dbu * dbu
     slack = T.GRID * 2 * max(hx, hy)
     assert net.area() * dbu * dbu <= max(R.M1_AREA, needed) + slack
