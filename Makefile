@@ -4,9 +4,16 @@ SHELL := bash
 PY ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
+# kpex needs Python 3.12, which pyenv provides beside the system's
+PEX_VENV := build/pexvenv
+KPEX := $(PEX_VENV)/bin/kpex
 ROW := bu_tap bu_tiehi bu_tielo bu_fill1 bu_fill2 bu_fill4 bu_inv1 bu_buf2
-GDS := $(ROW:%=build/gds/%.gds)
-LEF := build/lef/bulkrow_site.lef $(ROW:%=build/lef/%.lef)
+BLOCK := bu_esdin_diff
+GDS := $(ROW:%=build/gds/%.gds) $(BLOCK:%=build/gds/%.gds)
+ESD_MODELS := diodevdd_2kv diodevss_2kv
+PCELLS := $(ESD_MODELS:%=build/pcells/%.gds)
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LEF := build/lef/bulkrow_site.lef $(ROW:%=build/lef/%.lef) $(BLOCK:%=build/lef/%.lef)
 GEN := template.py layout/rowcells.py
 export PYTHONDONTWRITEBYTECODE := 1
 # The kit's ngspice .spiceinit loads its models from $PDK_ROOT/$PDK, and the
@@ -16,7 +23,7 @@ export PDK := ihp-sg13g2
 .PHONY: all test views signoff sweep release clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF)
+all: $(GDS) $(LEF) build/pex/bu_esdin_diff.spice build/reader.ok
 	@$(VPY) layout/area_table.py
 
 $(VPY): $(VENV)/.installed
@@ -25,11 +32,38 @@ $(VENV)/.installed: requirements.txt
 	$(VPY) -m pip install -q -r requirements.txt
 	touch $@
 
+$(KPEX): $(PEX_VENV)/.installed
+$(PEX_VENV)/.installed: requirements-pex.txt
+	PYENV_VERSION=3.12.1 python3 -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/python -m pip install -q -r requirements-pex.txt
+	touch $@
+
+# Every schematic through the strict reader
+build/reader.ok: netlist/reader.py $(wildcard cells/*.spice) | $(VPY)
+	$(VPY) netlist/reader.py cells/*.spice
+	touch $@
+
+# ESD cells: Magic can't extract the kit's ESD devices, kpex (2.5D) can
+build/pex/%.spice: build/gds/%.gds cells/%.spice | $(KPEX)
+	rm -rf build/run/pex/$* && mkdir -p build/run/pex/$* build/pex
+	cd build/run/pex/$* && $(CURDIR)/$(KPEX) extract --pdk ihp-sg13g2 --2.5D --threads 1 \
+	  --gds $(CURDIR)/build/gds/$*.gds --schematic $(CURDIR)/cells/$*.spice --cell $* \
+	  --out-dir out --out-netlist $(CURDIR)/$@ >kpex.log 2>&1 \
+	  || { tail -20 kpex.log >&2; exit 1; }
+
 build/gds/%.gds: $(GEN) layout/magic_tcl.py layout/finish.py layout/run_magic.sh | $(VPY)
 	PYTHON=$(CURDIR)/$(VPY) layout/run_magic.sh $*
 
-$(LEF) &: $(GEN) lef/write_lef.py | $(VPY)
-	$(VPY) lef/write_lef.py build/lef $(ROW)
+build/gds/bu_esdin_diff.gds: layout/esdcells.py $(PCELLS)
+
+# The kit's ESD devices, drawn by its own PCell code
+$(PCELLS) &: layout/pcells.py
+	mkdir -p build/pcells
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/pcells.py -rd out=build/pcells \
+	  -rd models="$(ESD_MODELS)"
+
+$(LEF) &: $(GEN) layout/esdcells.py $(PCELLS) lef/write_lef.py | $(VPY)
+	$(VPY) lef/write_lef.py build/lef $(ROW) $(BLOCK)
 
 views: $(LEF)
 	cp $(LEF) lef/

@@ -28,14 +28,18 @@ hiding a fault, and low where it is a stated cost.
      - High: a misread schematic is compared silently.
      - ``netlist/reader.py``, a reader delegate that takes the ESD form and
        refuses ``$`` parameters and bracketed models with file and line.
-     - Open: ``brief:reader:dollar_and_bracket``.
+     - ``tests/test_reader.py``: each refused form fails with its file and
+       line, the ESD form and every ``cells/*.spice`` read, and two cases
+       pin the stock reader's behaviour. ``make`` runs the reader on every
+       schematic.
    * - R1
      - 60 fF of added capacitance per ESD leg is unreachable: the junctions
        alone are 49 to 55 fF and the PCells' own pad metal adds about 28 fF.
      - Medium: a limit that can't be met, no hidden fault.
      - Limit set to 90 fF before drawing. The hand value is the model cards'
        junction C plus the bare PCells' metal C.
-     - Open: ``bulkrow:spec:*``, ``brief:cell:bu_esdin_diff``.
+     - Open: ``bulkrow:spec:*``. The drawn cell's kpex extraction in
+       ``make`` gives 25.3 fF of wiring on each pad (run of issue 3).
    * - R2
      - A sweep miss had no legal place in the pending list, so the 90 % rule
        was really 100 %.
@@ -72,14 +76,20 @@ hiding a fault, and low where it is a stated cost.
      - The fault exchanges PADP's diodevdd_2kv with PADN's diodevss_2kv. The
        in-leg swap can't be caught in this form, and no check is claimed for
        it.
-     - Open: ``brief:fault:esd_kinds_exchanged``.
+     - signoff's ``[[fault]]`` esd_kinds_exchanged fails lvs.
+       ``tests/test_esdin_diff.py::test_a_swap_inside_one_leg_is_the_same_circuit``
+       reads the in-leg swap as the same four devices, with the kit deck's
+       terminal mapping.
    * - R7
      - The kit deck and kpex write ESD devices in the deck's terminal order
        (``D$1 VSS VDD PAD diodevdd_2kv``), not the model's.
      - High: PAD on VSS, or a forward-biased clamp body, in every simulation.
      - ``netlist/from_deck.py`` rewrites to the model order and refuses any
        line it does not know.
-     - Open: ``brief:cell:bu_esdin_diff``.
+     - Open: ``bulkrow:spec:*`` (the ESD benches). In the run of issue 3,
+       kpex 0.6.12 wrote ``X$4 VDD PADP VSS diodevdd_2kv m=1``, already in the
+       model's order, and signoff's pex took it. The kit deck's own netlist
+       was not read.
    * - R8
      - VBIAS at 0.69 to 0.99 um comes 0.125 um from a Via1 pad on pin
        track 3, against 0.21 um of Metal2 space.
@@ -158,7 +168,11 @@ hiding a fault, and low where it is a stated cost.
      - The discharge path, cell pins and vias included, is sized for 1.33 A.
        The block draws the pad nets as wide fixed routes and measures their
        least width.
-     - Open: ``brief:cell:bu_esdin_diff``, ``brief:block:every_cell``.
+     - In the cell, every wire of our own is at least 3.6 um wide, the width
+       of the PCells' own terminals, and each pad has 360 Via2 cuts against
+       the 144 Via1 cuts of its two diodes (``tests/test_esdin_diff.py``).
+       Open: ``brief:block:every_cell``, which also states the current
+       density that judges both.
    * - Case 2
      - ``make release`` read the pending list without running the sweep, so
        a miss made after the last sweep could be released.

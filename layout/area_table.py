@@ -1,4 +1,4 @@
-"""Table of the row cells' sites and areas beside those of their kit counterparts."""
+"""Table of our cells' areas beside those of their kit counterparts."""
 import argparse
 import os
 import re
@@ -6,6 +6,9 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import template as T  # noqa: E402
+
+# Blocks and the kit IO cell that does the same job for one pad
+BLOCK_COUNTERPART = {"bu_esdin_diff": "sg13g2_IOPadIn"}
 
 
 def kit_sizes(lef_path):
@@ -36,9 +39,20 @@ def rows(sizes):
     return out
 
 
+def block_rows(io_sizes, lef_dir):
+    out = []
+    for cell, kit in BLOCK_COUNTERPART.items():
+        w, h = kit_sizes(os.path.join(lef_dir, f"{cell}.lef"))[cell]
+        if kit not in io_sizes:
+            raise KeyError(f"kit counterpart {kit} of {cell} is not in the kit IO LEF")
+        kw, kh = io_sizes[kit]
+        out.append((cell, round(w * h, 4), kit, round(kw * kh, 4)))
+    return out
+
+
 def parse_args(argv):
-    default = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref",
-                           "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref")
+    default = os.path.join(kit, "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
     parser = argparse.ArgumentParser(
         prog="area_table.py",
         description="Print a Markdown table of every row cell's sites and area beside the "
@@ -47,13 +61,18 @@ def parse_args(argv):
                     "that cannot be read, ends the table with an error (exit 1).")
     parser.add_argument("lef", metavar="KIT_STDCELL_LEF", nargs="?", default=default,
                         help="the kit's sg13g2_stdcell.lef (default: under $PDK_ROOT)")
+    parser.add_argument("--io-lef", default=os.path.join(kit, "sg13g2_io", "lef", "sg13g2_io.lef"),
+                        help="the kit's sg13g2_io.lef (default: under $PDK_ROOT)")
+    parser.add_argument("--lef-dir", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lef"),
+                        help="folder of our LEF views, for the blocks (default: the project's lef/)")
     return parser.parse_args(argv)
 
 
 def main(argv):
-    lef = parse_args(argv[1:]).lef
+    args = parse_args(argv[1:])
     try:
-        table = rows(kit_sizes(lef))
+        table = rows(kit_sizes(args.lef))
+        blocks = block_rows(kit_sizes(args.io_lef), args.lef_dir)
     except (OSError, ValueError, KeyError) as e:
         sys.stderr.write(f"area_table: {e}\n")
         return 1
@@ -62,6 +81,11 @@ def main(argv):
     for cell, sites, area, kit, karea in table:
         ratio = f"{area / karea:.2f}" if karea else "-"
         print(f"| {cell} | {sites} | {area:.3f} | {kit} | {karea if karea else '-'} | {ratio} |")
+    print()
+    print("| block | area_um2 | kit cell | kit_area_um2 | ratio |")
+    print("|---|---|---|---|---|")
+    for cell, area, kit, karea in blocks:
+        print(f"| {cell} | {area:.3f} | {kit} | {karea} | {area / karea:.2f} |")
     return 0
 
 

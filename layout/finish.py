@@ -1,4 +1,4 @@
-"""Finish a row cell's GDS from Magic: the pSD band, and bu_tap's tie markers."""
+"""Finish a cell's GDS from Magic: the pSD band, bu_tap's tie markers, block checks."""
 import argparse
 import os
 import sys
@@ -12,6 +12,8 @@ PSD = (14, 0)
 NWELL = (31, 0)
 SUBSTRATE = (40, 0)
 TEXT = (63, 0)
+RECOG_ESD = (99, 30)
+BLOCKS = {"bu_esdin_diff": ["diodevdd_2kv", "diodevss_2kv"]}
 
 
 def finish(cell, src, dst):
@@ -21,6 +23,10 @@ def finish(cell, src, dst):
     if len(tops) != 1 or tops[0].name != cell:
         raise ValueError(f"{src}: expected one top cell {cell}, found {[c.name for c in tops]}")
     top = tops[0]
+    if cell in BLOCKS:
+        check_block(ly, top, src)
+        write(ly, dst)
+        return
     w = T.width(cell)
     um = lambda v: int(round(v / ly.dbu))  # noqa: E731
     psd = ly.layer(*PSD)
@@ -39,6 +45,20 @@ def finish(cell, src, dst):
         txt = ly.layer(*TEXT)
         top.shapes(txt).insert(db.Text("well", db.Trans(nw.center())))
         top.shapes(txt).insert(db.Text("sub!", db.Trans(sub.center())))
+    write(ly, dst)
+
+
+def check_block(ly, top, src):
+    """Magic keeps read-only subcells as read: every kit device must still be there."""
+    children = sorted(ly.cell(i).name for i in top.each_child_cell())
+    if children != sorted(BLOCKS[top.name]):
+        raise ValueError(f"{src}: {top.name} holds {children}, not {sorted(BLOCKS[top.name])}")
+    recog = ly.find_layer(*RECOG_ESD)
+    if recog is None or top.dbbox_per_layer(recog).empty():
+        raise ValueError(f"{src}: {top.name} has no Recog.esd (99/30) in its devices")
+
+
+def write(ly, dst):
     tmp = dst + ".tmp.gds"
     ly.write(tmp)
     os.replace(tmp, dst)

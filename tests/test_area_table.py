@@ -23,12 +23,22 @@ def test_table_on_the_kit_lef_has_every_row(args):
     r = subprocess.run([sys.executable, f"{ROOT}/layout/area_table.py", *args],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    lines = r.stdout.splitlines()
+    cells, blocks = r.stdout.split("\n\n")
+    lines = cells.splitlines()
     assert lines[0] == "| cell | sites | area_um2 | kit cell | kit_area_um2 | ratio |"
     assert lines[1] == "|---|---|---|---|---|---|"
     assert [line.split("|")[1].strip() for line in lines[2:]] == T.ROW_CELLS
     assert "| bu_tap | 2 | 4.032 | - | - | - |" in lines
     assert "| bu_inv1 | 3 | 6.048 | sg13g2_inv_1 | 5.4432 | 1.11 |" in lines
+    assert blocks.splitlines()[2] == "| bu_esdin_diff | 1895.040 | sg13g2_IOPadIn | 14400.0 | 0.13 |"
+
+
+def test_block_without_its_kit_counterpart_fails(tmp_path):
+    io = tmp_path / "io.lef"
+    io.write_text("MACRO sg13g2_IOPadVdd\n  SIZE 80 BY 180 ;\nEND sg13g2_IOPadVdd\n")
+    r = subprocess.run([sys.executable, f"{ROOT}/layout/area_table.py", "--io-lef", str(io)],
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "sg13g2_IOPadIn" in r.stderr and "not in the kit IO LEF" in r.stderr
 
 
 def test_missing_counterpart_fails(tmp_path):

@@ -1,22 +1,26 @@
 # bulkrow
 
 Physical and protection cells on IHP SG13G2 for one block: the differential
-clock receiver of an optical-link chip. The row template and the eight row
-cells are drawn: bu_tap, bu_tiehi, bu_tielo, bu_fill1, bu_fill2, bu_fill4,
-bu_inv1, bu_buf2. Everything of the brief not built yet is a row of
-`signoff/pending`.
+clock receiver of an optical-link chip. The row template, the eight row
+cells (bu_tap, bu_tiehi, bu_tielo, bu_fill1, bu_fill2, bu_fill4, bu_inv1,
+bu_buf2) and the differential input protection bu_esdin_diff
+([doc/esdin_diff.md](doc/esdin_diff.md)) are drawn. Everything of the brief
+not built yet is a row of `signoff/pending`.
 
 ## Commands
 
 | command | does |
 |---------|------|
-| `make` | venv, every row cell's GDS (Magic) and LEF, the area table against the kit |
+| `make` | venvs, the kit's ESD devices (`layout/pcells.py`), every cell's GDS (Magic) and LEF, every schematic through `netlist/reader.py`, kpex extraction of bu_esdin_diff, the area table against the kit |
 | `make test` | pytest, then `signoff run signoff/bulkrow.toml`, then prints `signoff/pending`; fails on SIGNOFF FAIL or ERROR |
 | `make views` | copies the generated LEF from `build/lef` to `lef/`, where it is committed (signoff's rebuilt check compares the two) |
 | `make release` | the sweep on this commit, then `signoff run --release` |
 | `signoff extract signoff/bulkrow.toml CELL` | Magic's extracted netlist of a row cell or a kit cell, in `build/extracted/` |
+| `build/venv/bin/python netlist/reader.py FILE...` | reads schematics strictly; a refused line is printed as `FILE:LINE: reason` |
+| `build/venv/bin/python measure/junction_area.py GDS --cell CELL` | junction area of each ESD diode, per pad leg |
+| `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pcells.py -rd out=DIR -rd models="M ..."` | one flat GDS per kit ESD device (`make` runs it) |
 
-Each Python script under `layout/`, `lef/` and `measure/` takes `--help`. The Makefile exports `PDK=ihp-sg13g2`, because
+Each Python script under `layout/`, `lef/`, `netlist/` and `measure/` takes `--help`, except `layout/pcells.py`, which runs inside KLayout. The Makefile exports `PDK=ihp-sg13g2`, because
 the kit's ngspice `.spiceinit` reads `$PDK_ROOT/$PDK` and a shell may name
 another kit there.
 
@@ -25,6 +29,7 @@ another kit there.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic 8.3, KLayout,
   netgen and ngspice on PATH, `$PYTHON_EXE` (a Python with the klayout
   module, for the kit's LVS deck).
+- pyenv's Python 3.12.1, for the kpex venv (`requirements-pex.txt`).
 - The machine's `signoff` command. It is the project's sign-off: only a
   last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every check
   that failed is on the pending list `signoff/pending`; `make test` accepts
@@ -38,10 +43,11 @@ CI runs `.ci/run`, which installs what it uses and calls `make` and
 | folder | holds |
 |--------|-------|
 | `template.py` | every number of the row template ([doc/template.md](doc/template.md)) |
-| `layout/` | `rowcells.py` (shapes), `magic_tcl.py` (Magic Tcl), `run_magic.sh` (one run folder per cell), `finish.py` (KLayout: pSD band, tap markers), `area_table.py` |
+| `layout/` | `rowcells.py` (row cell shapes), `esdcells.py` (bu_esdin_diff: kit devices and our wiring), `pcells.py` (the kit's ESD PCells, in KLayout), `magic_tcl.py` (Magic Tcl), `run_magic.sh` (one run folder per cell), `finish.py` (KLayout: pSD band, tap markers, block checks), `area_table.py` |
 | `lef/` | `write_lef.py` and the LEF it writes (committed), antenna gate and diffusion areas included |
 | `cells/` | hand-written schematics, one `.subckt` per file |
-| `measure/` | own checks on the built GDS: `tap_ties.py` runs the kit's KLayout LVS deck on bu_tap and requires one ntap1 and one ptap1 (signoff's lvs takes ties as wires) |
+| `netlist/` | `reader.py`, the strict SPICE reader (kit ESD form accepted, `$` parameters and bracketed models refused) |
+| `measure/` | own checks on the built GDS: `tap_ties.py` runs the kit's KLayout LVS deck on bu_tap and requires one ntap1 and one ptap1 (signoff's lvs takes ties as wires); `junction_area.py` measures each ESD junction (signoff bench esd_geometry) |
 | `signoff/` | `bulkrow.toml`, the locked `bulkrow.limits.toml`, `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes (`faults/*.patch` are deliberate test bugs applied to copies), `tests/fixtures/` files taken from the kit's tools, with their source |
-| `doc/` | [template.md](doc/template.md), [design_review.rst](doc/design_review.rst) |
+| `doc/` | [template.md](doc/template.md), [esdin_diff.md](doc/esdin_diff.md), [design_review.rst](doc/design_review.rst) |

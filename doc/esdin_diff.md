@@ -1,0 +1,55 @@
+# bu_esdin_diff
+
+bu_esdin_diff protects the receiver's two clock inputs. Each pad has one
+diodevdd_2kv (P+ stripe in NWell, to VDD) and one diodevss_2kv (N+ stripe in
+the substrate, to VSS), both at m=1. The diodes are the kit's own, drawn by
+the `esd` PCell of the SG13_dev library (`layout/pcells.py`), and Magic
+places them as read-only subcells. We draw only the wiring
+(`layout/esdcells.py`).
+
+| port | use | LEF pin |
+|------|-----|---------|
+| PADP | signal | Metal3 bar over the PADP leg's two pad terminals |
+| PADN | signal | Metal3 bar over the PADN leg's two pad terminals |
+| VDD | power | top bus and the two outer risers, Metal3 |
+| VSS | ground | bottom bus and the centre riser, Metal3 |
+
+The schematic is `cells/bu_esdin_diff.spice` in the form of the kit's ESD
+documentation (IHP SG13G2 process documentation, section 4.7 "ESD Devices"),
+for example `DVP VDD PADP VSS diodevdd_2kv m=1`.
+
+## Layout
+
+From left to right the cell holds the PADP leg's diodevdd_2kv (mirrored),
+its diodevss_2kv, then the PADN leg as the mirror image about the vertical
+centre line. So the two pads see the same wiring, and the legs meet at a
+shared VSS riser in the middle. The pad terminals of a leg face each other
+and join under one bar. Each diodevdd_2kv's VSS guard ring goes down to the
+bottom bus with Via1, and each diodevss_2kv's VDD guard ring goes up to the
+top bus. The wells are tied inside the PCells.
+
+The cell is 45.12 by 42.00 um (94 sites by 10 rows), so it cuts whole rows
+when the block places it. It is a LEF `CLASS BLOCK`. Metal1 and Metal2 are
+obstructions over the whole cell, because the PCells' combs fill them.
+
+Our own wiring is never narrower than the PCells' own Metal2 terminals
+(3.60 um), which the kit draws for a 2 kV device. Each pad reaches its bar
+through 360 Via2 cuts, where its two diodes have 144 Via1 cuts between them.
+The current density that judges these widths for a 2 kV strike (1.33 A) is
+stated with the block's pad routes (`brief:block:every_cell`).
+
+## Figures
+
+| figure | value | source |
+|--------|-------|--------|
+| area | 1895.04 um2 | LEF; 0.13 of sg13g2_IOPadIn's 14400 um2 (`make` area table) |
+| junction of each diode | 35.0028 um2 | `measure/junction_area.py` on the built GDS, signoff bench esd_geometry |
+| wiring capacitance per pad | 25.3 fF (12.56 to VDD, 12.70 to VSS) | kpex 2.5D in `make` |
+
+The kit's sg13g2_IOPadIn also holds a level shifter and its guard rings. Its
+two diode cells alone, sg13g2_DCPDiode and sg13g2_DCNDiode, take 512 and
+558 um2 for one pad with two stripes each, read from the kit's IO GDS with
+KLayout. Our cell takes 948 um2 per pad with one stripe per diode.
+
+The documented junction, 27.78 by 1.26 um, is 35.0028 um2, which the
+documentation rounds to 35.00. The locked rows allow 1 %.
