@@ -7,13 +7,13 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import template as T  # noqa: E402
+import esdcells  # noqa: E402
 
 PSD = (14, 0)
 NWELL = (31, 0)
 SUBSTRATE = (40, 0)
 TEXT = (63, 0)
-RECOG_ESD = (99, 30)
-BLOCKS = {"bu_esdin_diff": ["diodevdd_2kv", "diodevss_2kv"]}
+BLOCKS = {esdcells.CELL: ["diodevdd_2kv", "diodevss_2kv"]}
 
 
 def finish(cell, src, dst):
@@ -53,7 +53,7 @@ def check_block(ly, top, src):
     children = sorted(ly.cell(i).name for i in top.each_child_cell())
     if children != sorted(BLOCKS[top.name]):
         raise ValueError(f"{src}: {top.name} holds {children}, not {sorted(BLOCKS[top.name])}")
-    recog = ly.find_layer(*RECOG_ESD)
+    recog = ly.find_layer(*esdcells.RECOG_ESD)
     if recog is None or top.dbbox_per_layer(recog).empty():
         raise ValueError(f"{src}: {top.name} has no Recog.esd (99/30) in its devices")
 
