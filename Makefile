@@ -20,7 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 # shell may name another kit there.
 export PDK := ihp-sg13g2
 
-.PHONY: all test views signoff sweep release clean
+.PHONY: all test views reports signoff sweep release clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) build/pex/bu_esdin_diff.spice build/reader.ok
@@ -43,13 +43,15 @@ build/reader.ok: netlist/reader.py $(wildcard cells/*.spice) | $(VPY)
 	$(VPY) netlist/reader.py cells/*.spice
 	touch $@
 
-# ESD cells: Magic can't extract the kit's ESD devices, kpex (2.5D) can
-build/pex/%.spice: build/gds/%.gds cells/%.spice | $(KPEX)
+# ESD cells: Magic can't extract the kit's ESD devices, kpex (2.5D) can.
+# from_deck.py puts every ESD device in its model's terminal order.
+build/pex/%.spice: build/gds/%.gds cells/%.spice netlist/from_deck.py | $(KPEX) $(VPY)
 	rm -rf build/run/pex/$* && mkdir -p build/run/pex/$* build/pex
 	cd build/run/pex/$* && $(CURDIR)/$(KPEX) extract --pdk ihp-sg13g2 --2.5D --threads 1 \
 	  --gds $(CURDIR)/build/gds/$*.gds --schematic $(CURDIR)/cells/$*.spice --cell $* \
-	  --out-dir out --out-netlist $(CURDIR)/$@ >kpex.log 2>&1 \
+	  --out-dir out --out-netlist kpex.spice >kpex.log 2>&1 \
 	  || { tail -20 kpex.log >&2; exit 1; }
+	$(VPY) netlist/from_deck.py build/run/pex/$*/kpex.spice $@
 
 build/gds/%.gds: $(GEN) layout/magic_tcl.py layout/finish.py layout/run_magic.sh | $(VPY)
 	PYTHON=$(CURDIR)/$(VPY) layout/run_magic.sh $*
@@ -67,6 +69,10 @@ $(LEF) &: $(GEN) layout/esdcells.py $(PCELLS) lef/write_lef.py | $(VPY)
 
 views: $(LEF)
 	cp $(LEF) lef/
+
+# Committed reports; a test compares each with a fresh run
+reports: all
+	$(VPY) reports/esd.py
 
 test: all
 	$(VPY) -m pytest -q tests

@@ -38,8 +38,11 @@ hiding a fault, and low where it is a stated cost.
      - Medium: a limit that can't be met, no hidden fault.
      - Limit set to 90 fF before drawing. The hand value is the model cards'
        junction C plus the bare PCells' metal C.
-     - Open: ``bulkrow:spec:*``. The drawn cell's kpex extraction in
-       ``make`` gives 25.3 fF of wiring on each pad (run of issue 3).
+     - Rows esd_cadd_p/n are met at both CI corners and four temperatures
+       (74.7 to 80.7 fF, ``reports/esd.md``). ``tests/test_esd_figures.py``
+       compares them with ``char/esd_hand.py`` at 27 and 150 C within 10 %
+       (77.1 against 79.7 fF at 27 C). The bare PCells' metal from Magic is
+       27.9 fF per leg, and kpex gives 25.3 fF of wiring per pad in the cell.
    * - R2
      - A sweep miss had no legal place in the pending list, so the 90 % rule
        was really 100 %.
@@ -67,7 +70,9 @@ hiding a fault, and low where it is a stated cost.
      - High: a run that can't finish does not land.
      - Budget split anew. Every deck is bounded by counts, never by a clock.
      - ``.ci/run`` prints the seconds of each stage and is timed on two cores
-       for every issue (closing notes). Decks: open with their benches,
+       for every issue (closing notes). ``benches/esd.sp`` runs one ``op`` and
+       one ``ac`` point, and ``benches/esd_rx.sp`` a transient of fixed step
+       and stop, both with itl limits. Later decks open with their benches,
        ``bulkrow:spec:*``.
    * - R6
      - Exchanging the two diode kinds inside one ESD leg gives the same
@@ -86,10 +91,13 @@ hiding a fault, and low where it is a stated cost.
      - High: PAD on VSS, or a forward-biased clamp body, in every simulation.
      - ``netlist/from_deck.py`` rewrites to the model order and refuses any
        line it does not know.
-     - Open: ``bulkrow:spec:*`` (the ESD benches). In the run of issue 3,
-       kpex 0.6.12 wrote ``X$4 VDD PADP VSS diodevdd_2kv m=1``, already in the
-       model's order, and signoff's pex took it. The kit deck's own netlist
-       was not read.
+     - The kit deck writes ``D$4 VSS VDD PADP diodevdd_2kv m=1`` for our
+       cell (fixture ``tests/fixtures/bu_esdin_diff_extracted.cir``), as found.
+       kpex 0.6.12 writes ``X$4 VDD PADP VSS diodevdd_2kv m=1``, already in
+       the model's order. ``make`` runs kpex's netlist through
+       ``netlist/from_deck.py``, and ``tests/test_from_deck.py`` rewrites the
+       deck's fixture to the schematic's connections and checks each kind,
+       the clamps and the refusals. signoff's pex passes.
    * - R8
      - VBIAS at 0.69 to 0.99 um comes 0.125 um from a Via1 pad on pin
        track 3, against 0.21 um of Metal2 space.

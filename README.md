@@ -14,13 +14,17 @@ not built yet is a row of `signoff/pending`.
 | `make` | venvs, the kit's ESD devices (`layout/pcells.py`), every cell's GDS (Magic) and LEF, every schematic through `netlist/reader.py`, kpex extraction of bu_esdin_diff, the area table against the kit |
 | `make test` | pytest, then `signoff run signoff/bulkrow.toml`, then prints `signoff/pending`; fails on SIGNOFF FAIL or ERROR |
 | `make views` | copies the generated LEF from `build/lef` to `lef/`, where it is committed (signoff's rebuilt check compares the two) |
+| `make reports` | rewrites `reports/esd.md` (our ESD figures at both CI corners, hand values, the kit IO cell's diodes); a test compares it with a fresh run |
 | `make release` | the sweep on this commit, then `signoff run --release` |
 | `signoff extract signoff/bulkrow.toml CELL` | Magic's extracted netlist of a row cell or a kit cell, in `build/extracted/` |
 | `build/venv/bin/python netlist/reader.py FILE...` | reads schematics strictly; a refused line is printed as `FILE:LINE: reason` |
 | `build/venv/bin/python measure/junction_area.py GDS --cell CELL` | junction area of each ESD diode, per pad leg |
+| `build/venv/bin/python netlist/from_deck.py IN OUT` | ESD devices of an extracted netlist in their models' terminal order |
+| `build/venv/bin/python char/esd_hand.py --temp T --vdd V` | hand values of one ESD pad: junction C and leakage from the kit's model cards, pad metal of the bare PCells from Magic |
+| `signoff sim signoff/bulkrow.toml esd esd_rx --corner CORNER` | the ESD benches on the extracted netlist, without a sign-off |
 | `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pcells.py -rd out=DIR -rd models="M ..."` | one flat GDS per kit ESD device (`make` runs it) |
 
-Each Python script under `layout/`, `lef/`, `netlist/` and `measure/` takes `--help`, except `layout/pcells.py`, which runs inside KLayout. The Makefile exports `PDK=ihp-sg13g2`, because
+Each Python script under `layout/`, `lef/`, `netlist/`, `measure/`, `char/` and `reports/` takes `--help`, except `layout/pcells.py`, which runs inside KLayout. The Makefile exports `PDK=ihp-sg13g2`, because
 the kit's ngspice `.spiceinit` reads `$PDK_ROOT/$PDK` and a shell may name
 another kit there.
 
@@ -46,7 +50,10 @@ CI runs `.ci/run`, which installs what it uses and calls `make` and
 | `layout/` | `rowcells.py` (row cell shapes), `esdcells.py` (bu_esdin_diff: kit devices and our wiring), `pcells.py` (the kit's ESD PCells, in KLayout), `magic_tcl.py` (Magic Tcl), `run_magic.sh` (one run folder per cell), `finish.py` (KLayout: pSD band, tap markers, block checks), `area_table.py` |
 | `lef/` | `write_lef.py` and the LEF it writes (committed), antenna gate and diffusion areas included |
 | `cells/` | hand-written schematics, one `.subckt` per file |
-| `netlist/` | `reader.py`, the strict SPICE reader (kit ESD form accepted, `$` parameters and bracketed models refused) |
+| `netlist/` | `reader.py`, the strict SPICE reader (kit ESD form accepted, `$` parameters and bracketed models refused); `from_deck.py`, extracted ESD devices in model order |
+| `benches/` | ngspice benches that signoff runs: `esd.sp` (leakage, added capacitance, mismatch), `esd_rx.sp` (delay added to a first-stage fixture) |
+| `char/` | `esd_hand.py`, hand values for the ESD benches |
+| `reports/` | committed reports with their generators: `esd.py` writes `esd.md` |
 | `measure/` | own checks on the built GDS: `tap_ties.py` runs the kit's KLayout LVS deck on bu_tap and requires one ntap1 and one ptap1 (signoff's lvs takes ties as wires); `junction_area.py` measures each ESD junction (signoff bench esd_geometry) |
 | `signoff/` | `bulkrow.toml`, the locked `bulkrow.limits.toml`, `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes (`faults/*.patch` are deliberate test bugs applied to copies), `tests/fixtures/` files taken from the kit's tools, with their source |

@@ -45,11 +45,29 @@ stated with the block's pad routes (`brief:block:every_cell`).
 | area | 1895.04 um2 | LEF; 0.13 of sg13g2_IOPadIn's 14400 um2 (`make` area table) |
 | junction of each diode | 35.0028 um2 | `measure/junction_area.py` on the built GDS, signoff bench esd_geometry |
 | wiring capacitance per pad | 25.3 fF (12.56 to VDD, 12.70 to VSS) | kpex 2.5D in `make` |
+| added capacitance per pad | 74.7 to 80.7 fF | `reports/esd.md`, benches esd at -40 to 150 C |
+| leakage per pad at 150 C | 0.040 nA | same |
+| delay added to the first stage | 3.7 to 4.1 ps | same, bench esd_rx |
 
 The kit's sg13g2_IOPadIn also holds a level shifter and its guard rings. Its
 two diode cells alone, sg13g2_DCPDiode and sg13g2_DCNDiode, take 512 and
 558 um2 for one pad with two stripes each, read from the kit's IO GDS with
 KLayout. Our cell takes 948 um2 per pad with one stripe per diode.
+
+## After extraction
+
+kpex extracts the cell in `make`, and `netlist/from_deck.py` puts each
+diode in its model's terminal order. The bench `benches/esd.sp` holds both
+pads at 0.6 V, the receiver's common mode. It reports the reverse current
+of each pad's two diodes (added, since they partly cancel in the pad's net
+current) and the capacitance at 1 GHz. `benches/esd_rx.sp` drives a
+resistively loaded NMOS pair, biased from the VBIAS fixture, from a 100 ohm
+differential source, with and without the cell on its inputs. The
+difference of the two delays is the figure. The bench's capacitance is
+about 2.6 fF below the hand value from the model cards and the bare PCells,
+because kpex finds 25.3 fF of wiring where Magic finds 27.9 fF on the bare
+PCells. An ideal capacitor of the bench's value gives the same delay within
+0.2 % (`tests/test_esd_figures.py`).
 
 The documented junction, 27.78 by 1.26 um, is 35.0028 um2, which the
 documentation rounds to 35.00. The locked rows allow 1 %.

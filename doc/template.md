@@ -92,5 +92,7 @@ so this goes only with a template change.
 | schematic | a port of every `.subckt`, a feed-through where no device uses it | signoff lvs matches it as a port |
 
 VBIAS is the gate of an NMOS current mirror: the block's bias generator
-forces 100 uA into a diode-connected master. Its size and bu_cmlbuf's
-mirror ratio are stated here when that cell is drawn (not drawn yet).
+forces 100 uA into a diode-connected master, an sg13_lv_nmos of W = 2 um
+and L = 0.5 um. Every bench that needs VBIAS builds it this way. The
+receiver's first stage in `benches/esd_rx.sp` mirrors it 1:4 (m = 4 of the
+same device). bu_cmlbuf's ratio is stated here when that cell is drawn.
