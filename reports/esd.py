@@ -134,10 +134,11 @@ def hand_figures(process, vdd, temp, metal_ff, gmin):
             "leak_hand_na": total * 1e9}
 
 
-def deck_gmin():
-    found = re.findall(r"^\.option .*\bgmin=(\S+)", open(os.path.join(ROOT, "benches", "esd.sp")).read(), re.M)
+def deck_gmin(deck=os.path.join(ROOT, "benches", "esd.sp")):
+    """The gmin the bench sets, so that the hand values carry the same one."""
+    found = re.findall(r"^\.option .*\bgmin=(\S+)", open(deck).read(), re.M)
     if len(found) != 1:
-        raise ValueError("benches/esd.sp sets gmin not exactly once")
+        raise ValueError(f"{deck} sets gmin {len(found)} times, not once")
     return float(found[0])
 
 

@@ -10,7 +10,7 @@ from conftest import ROOT, load_module
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
-RESULT = re.compile(r"^(\S+) (\S+) temp=(\S+): (.*)$")
+REPORT = load_module(os.path.join("reports", "esd.py"))
 
 
 def signoff_sim(benches, corner, temp):
@@ -18,24 +18,8 @@ def signoff_sim(benches, corner, temp):
     result = subprocess.run(["signoff", "sim", "signoff/bulkrow.toml", *benches, "--corner", corner,
                              "--at", f"temp={temp}"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    return parse_sim(result.stdout, corner)
-
-
-def parse_sim(text, corner):
-    figures = {}
-    for line in text.splitlines():
-        match = RESULT.match(line)
-        if not match or match.group(2) != corner:
-            continue
-        values = {}
-        for item in match.group(4).split(", "):
-            name, _, value = item.partition("=")
-            low, _, high = value.partition("..")
-            values[name] = [float(low)] + ([float(high)] if high else [])
-        figures[match.group(1)] = values
-    if not figures:
-        raise ValueError(f"no figures at {corner} in:\n{text}")
-    return figures
+    found = REPORT.parse_sim(result.stdout)
+    return {bench: found[(bench, corner, float(temp))] for bench in benches}
 
 
 def ideal_c_delay_ps(tmp_path, cap_p_ff, cap_n_ff, temp, vdd=1.2):
@@ -54,16 +38,6 @@ def ideal_c_delay_ps(tmp_path, cap_p_ff, cap_n_ff, temp, vdd=1.2):
     delays = [float(v) for v in re.findall(r"^delay_add_ps\s*=\s*(\S+)", run.stdout, re.M)]
     assert len(delays) == 2, run.stdout
     return delays
-
-
-def test_parse_sim_reads_ranges_and_refuses_other_output():
-    text = ("esd_rx tt temp=27: rise_a=1.45e-10, delay_add_ps=3.9345..3.9346\n"
-            "row esd_delay_add, met: 3.9 ps\n")
-    assert parse_sim(text, "tt") == {"esd_rx": {"rise_a": [1.45e-10], "delay_add_ps": [3.9345, 3.9346]}}
-    with pytest.raises(ValueError, match="no figures at ss"):
-        parse_sim(text, "ss")
-    with pytest.raises(ValueError):
-        parse_sim("esd_rx tt temp=27: delay_add_ps=garbled\n", "tt")
 
 
 @pytest.mark.parametrize("temp", [27, 150])
@@ -98,17 +72,10 @@ def pad_metal_ff(hand, tmp_path_factory):
                for cell in hand.PCELLS)
 
 
-def deck_gmin():
-    """The gmin that benches/esd.sp sets, so that the hand value carries the same one."""
-    found = re.findall(r"^\.option .*\bgmin=(\S+)", open(os.path.join(ROOT, "benches", "esd.sp")).read(), re.M)
-    assert len(found) == 1
-    return float(found[0])
-
-
 @pytest.mark.parametrize("temp", [27, 150])
 def test_cadd_against_the_model_cards_and_the_bare_pcells(hand, pad_metal_ff, temp):
     figures = signoff_sim(["esd"], "typ_1p20V_27C", temp)["esd"]
-    diodes = hand.pad_values("tt", 1.2, 0.6, temp, deck_gmin())
+    diodes = hand.pad_values("tt", 1.2, 0.6, temp, REPORT.deck_gmin())
     expected = sum(d.cap for d in diodes.values()) * 1e15 + pad_metal_ff
     for name in ("cadd_p_ff", "cadd_n_ff"):
         for value in figures[name]:
@@ -117,7 +84,7 @@ def test_cadd_against_the_model_cards_and_the_bare_pcells(hand, pad_metal_ff, te
 
 def leakage_case(hand, temp):
     figures = signoff_sim(["esd"], "typ_1p20V_27C", temp)["esd"]
-    diodes = hand.pad_values("tt", 1.2, 0.6, temp, deck_gmin())
+    diodes = hand.pad_values("tt", 1.2, 0.6, temp, REPORT.deck_gmin())
     total, _net = hand.leakage(diodes["diodevdd_2kv"].drawn, diodes["diodevss_2kv"].drawn)
     expected = total * 1e9
     for name in ("leak_p_na", "leak_n_na"):

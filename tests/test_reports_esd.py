@@ -62,6 +62,15 @@ def test_report_row_format():
     assert "| typ_1p20V_27C | 27 | 1 | 1 | 1.0 | 1.0 | 1.00 | 4.25 | 0.04 | 79.7 | 0.1 | 61.0 |" in text
 
 
+def test_gmin_is_read_from_the_bench(tmp_path):
+    assert ESD.deck_gmin() == 1e-18
+    deck = tmp_path / "esd.sp"
+    for text, times in (("* no option\n", 0), (".option gmin=1e-18\n.option gmin=1e-15\n", 2)):
+        deck.write_text(text)
+        with pytest.raises(ValueError, match=f"gmin {times} times"):
+            ESD.deck_gmin(str(deck))
+
+
 def test_committed_report_is_the_generated_one(tmp_path):
     out = tmp_path / "esd.md"
     assert ESD.main(["esd.py", str(out)]) == 0
