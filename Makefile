@@ -70,9 +70,41 @@ $(LEF) &: $(GEN) layout/esdcells.py $(PCELLS) lef/write_lef.py | $(VPY)
 views: $(LEF)
 	cp $(LEF) lef/
 
+# Liberty of the row cells, characterised on the netlists that signoff
+# extracts and simulates. `make liberty` copies the CI corners' files to
+# lib/, where they are committed (signoff's rebuilt check compares the two).
+CHAR := char/characterise.py char/waveform.py char/liberty_text.py
+CHAR_CELLS := bu_tiehi bu_tielo bu_inv1 bu_buf2
+CHAR_IN := $(CHAR) $(CHAR_CELLS:%=build/extracted/%.spice) $(ROW:%=lef/%.lef) \
+  signoff/bulkrow.toml signoff/bulkrow.limits.toml
+LIBERTY := build/lib/bulkrow_typ_1p20V_27C.lib build/lib/bulkrow_slow_1p08V_125C.lib
+SWEEP_LIBERTY := build/sweep/lib/bulkrow_fast_1p32V_m40C.lib build/sweep/lib/bulkrow_slow_1p08V_150C.lib
+
+.PHONY: liberty sweep-liberty
+all: $(LIBERTY)
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/bulkrow.toml $*
+
+$(LIBERTY) &: $(CHAR_IN) | $(VPY)
+	$(VPY) char/characterise.py --out-dir build/lib typ_1p20V_27C slow_1p08V_125C
+
+liberty: $(LIBERTY)
+	mkdir -p lib
+	cp $(LIBERTY) lib/
+
+# The sweep's other corners, which no configuration lists yet. Built apart
+# from build/lib, whose files the rebuilt check pairs with lib/, and never committed.
+sweep-liberty: $(SWEEP_LIBERTY)
+
+$(SWEEP_LIBERTY) &: $(CHAR_IN) | $(VPY)
+	$(VPY) char/characterise.py --out-dir build/sweep/lib \
+	  fast_1p32V_m40C:ff:1.32:-40 slow_1p08V_150C:ss:1.08:150
+
 # Committed reports; a test compares each with a fresh run
 reports: all
 	$(VPY) reports/esd.py
+	$(VPY) reports/vs_kit.py
 
 test: all
 	$(VPY) -m pytest -q tests

@@ -1,0 +1,6 @@
+* bu_inv1 whose transistors drive an inner node; Y is held at VSS
+.subckt bu_inv1 A Y VBIAS VDD VSS
+X0 n A VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u pre_layout=0
+X1 n A VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u pre_layout=0
+R0 Y VSS 1k
+.ends bu_inv1

@@ -96,3 +96,6 @@ forces 100 uA into a diode-connected master, an sg13_lv_nmos of W = 2 um
 and L = 0.5 um. Every bench that needs VBIAS builds it this way. The
 receiver's first stage in `benches/esd_rx.sp` mirrors it 1:4 (m = 4 of the
 same device). bu_cmlbuf's ratio is stated here when that cell is drawn.
+The Liberty's `voltage_map` gives VBIAS the master's gate voltage at each
+corner (0.6813 V at typ_1p20V_27C, 0.7760 V at slow_1p08V_125C, from
+`char/characterise.py`), and the characteriser holds the rail there.
