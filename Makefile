@@ -20,7 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 # shell may name another kit there.
 export PDK := ihp-sg13g2
 
-.PHONY: all test views reports signoff sweep release clean
+.PHONY: all test views reports block signoff sweep release clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) build/pex/bu_esdin_diff.spice build/reader.ok
@@ -101,12 +101,28 @@ $(SWEEP_LIBERTY) &: $(CHAR_IN) | $(VPY)
 	$(VPY) char/characterise.py --out-dir build/sweep/lib \
 	  fast_1p32V_m40C:ff:1.32:-40 slow_1p08V_150C:ss:1.08:150
 
+# The routed block rx_input, its GDS and its timing at every Liberty corner
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK_LEF := lef/bulkrow_site.lef $(ROW:%=lef/%.lef) $(BLOCK:%=lef/%.lef)
+block: build/block/rx_input.gds build/block/sta.log
+
+build/block/rx_input.gds: block/rx_input.v block/flow.tcl block/vbias_grid.tcl block/vbias_check.py \
+  block/merge_gds.py template.py $(BLOCK_LEF) $(GDS) | $(VPY)
+	mkdir -p build/block
+	openroad -no_init -exit block/flow.tcl 2>&1 | tee build/block/flow.log
+	$(VPY) block/merge_gds.py build/block/rx_input.def $@ --lef $(KIT_LEF) $(BLOCK_LEF) \
+	  --gds $(GDS) --map $(KIT_KLAYOUT)/tech/sg13g2.map
+
+build/block/sta.log: build/block/rx_input.gds block/sta.tcl block/rx_input.sdc $(wildcard lib/bulkrow_*.lib)
+	openroad -no_init -exit block/sta.tcl 2>&1 | tee $@.tmp && mv $@.tmp $@
+
 # Committed reports; a test compares each with a fresh run
-reports: all
+reports: all block
 	$(VPY) reports/esd.py
 	$(VPY) reports/vs_kit.py
+	$(VPY) block/report.py
 
-test: all
+test: all block
 	$(VPY) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 

@@ -1,0 +1,201 @@
+# rx_input from netlist to routed block, run from the project root
+set kit $::env(PDK_ROOT)/ihp-sg13g2
+set out build/block
+file mkdir $out
+set_thread_count [exec nproc]
+source block/vbias_grid.tcl
+
+# Views: the kit's tech LEF as it is, then ours
+read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef lef/bulkrow_site.lef
+foreach lef [lsort [glob lef/bu_*.lef]] {
+  read_lef $lef
+}
+read_verilog block/rx_input.v
+link_design rx_input
+set block [ord::get_db_block]
+
+# Row template numbers
+lassign [exec python3 -c {import template as t; print(*(round(v, 4) for v in (t.SITE_W, t.HEIGHT,
+  t.RAIL_W, t.M1_PITCH, t.M1_OFFSET, t.M2_PITCH, t.M2_OFFSET, t.TAP_INTERVAL)))}] \
+  site_width row_height rail_width m1_pitch m1_offset m2_pitch m2_offset tap_interval
+
+# Floorplan in sites and rows. The rows on each side of the macro are a
+# column of 13 sites, wide enough for a VDD/VSS pair of TopMetal1 straps
+# (2 x 2.2 um and 1.84 um between them).
+set column_sites 13
+set halo_sites 2
+set esd [$block findInst u_esd]
+set esd_sites [expr {round([ord::dbu_to_microns [[$esd getMaster] getWidth]] / $site_width)}]
+set esd_rows [expr {round([ord::dbu_to_microns [[$esd getMaster] getHeight]] / $row_height)}]
+set core_sites [expr {2 * ($column_sites + $halo_sites) + $esd_sites}]
+set core_width [expr {$core_sites * $site_width}]
+set core_height [expr {($esd_rows + 1) * $row_height}]
+set margin_x [expr {4 * $site_width}]
+set margin_y $row_height
+set die_width [expr {$core_width + 2 * $margin_x}]
+set die_height [expr {$core_height + 2 * $margin_y}]
+initialize_floorplan -site bu_site \
+  -die_area [list 0 0 $die_width $die_height] \
+  -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
+
+# Tracks as the row template states (Metal1, Metal2); Metal3 to Metal5 on
+# the same grid, TopMetal as the kit's tech LEF has them
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset $m2_offset -x_pitch $m2_pitch -y_offset $m1_offset -y_pitch $m1_pitch
+}
+make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
+
+# ESD macro, fixed in rows 1 to 10
+set esd_x [expr {$margin_x + ($column_sites + $halo_sites) * $site_width}]
+set esd_y [expr {$margin_y + $row_height}]
+$esd setOrient R0
+$esd setLocation [ord::microns_to_dbu $esd_x] [ord::microns_to_dbu $esd_y]
+$esd setPlacementStatus FIRM
+
+# Taps and row ends. tapcell's distance is half the in-row pitch
+# (checkerboard), so half the template's interval gives a tap every 28.8 um
+# in each row, staggered by 14.4. A cell's P+ Activ lies 0.18 from its
+# side, and only a neighbour's NWell gives it the 0.31 of NW.c, so every
+# row ends in a bu_fill1.
+set halo [expr {$halo_sites * $site_width}]
+tapcell -distance [expr {$tap_interval / 2}] -tapcell_master bu_tap -endcap_master bu_fill1 \
+  -halo_width_x $halo -halo_width_y 0
+
+# tapcell starts each row 14.4 or 28.8 um in, so it leaves the 6.24 um
+# segments beside the macro bare; each gets one tap in its middle.
+set tap_master [[ord::get_db] findMaster bu_tap]
+set extra_taps 0
+foreach row [$block getRows] {
+  set box [$row getBBox]
+  set tapped 0
+  foreach inst [$block getInsts] {
+    set ibox [$inst getBBox]
+    if {[$inst getMaster] eq $tap_master && [$ibox yMin] == [$box yMin]
+        && [$ibox xMin] >= [$box xMin] && [$ibox xMax] <= [$box xMax]} {
+      set tapped 1
+    }
+  }
+  if {$tapped} {
+    continue
+  }
+  set sites [expr {[$row getSiteCount] - [$tap_master getWidth] / [$row getSpacing]}]
+  set x [expr {[$box xMin] + ($sites / 2) * [$row getSpacing]}]
+  set tap [odb::dbInst_create $block $tap_master "TAP_SEGMENT_$extra_taps"]
+  $tap setOrient [$row getOrient]
+  $tap setLocation $x [$box yMin]
+  $tap setPlacementStatus FIRM
+  incr extra_taps
+}
+puts "taps: $extra_taps added to segments that tapcell left bare"
+
+# Supplies. VBIAS is a power net to global_connect, but in no voltage
+# domain, so pdngen leaves it alone.
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+add_global_connection -net VBIAS -pin_pattern {^VBIAS$} -power
+global_connect
+
+# PDN: Metal1 followpins and TopMetal1 straps at the kit's width, a
+# VDD/VSS pair over each column and one over the macro. The kit's
+# 75.6 um pitch would leave the cut rows without a strap. TopMetal2 joins
+# the macro's pair to the others, because the rail under the macro's
+# lower edge gets no via (the macro obstructs Metal1 and Metal2).
+# pdngen measures the offset to a strap's centre.
+set strap_width 2.2
+set column_width [expr {$column_sites * $site_width}]
+set column_pitch [expr {($core_width - $column_width) / 2}]
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name core -voltage_domains CORE -pins {TopMetal1}
+add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
+add_pdn_stripe -grid core -layer TopMetal1 -width $strap_width -pitch $column_pitch \
+  -spacing [expr {$column_width - 2 * $strap_width}] -offset [expr {$strap_width / 2}]
+add_pdn_stripe -grid core -layer TopMetal2 -width $strap_width -pitch [expr {$core_height / 2}] \
+  -offset [expr {$core_height / 4}]
+add_pdn_connect -grid core -layers {Metal1 TopMetal1}
+add_pdn_connect -grid core -layers {TopMetal1 TopMetal2}
+define_pdn_grid -name esd -macro -instances u_esd -grid_over_boundary
+add_pdn_connect -grid esd -layers {Metal3 TopMetal1}
+pdngen
+
+# VBIAS grid, before placement so that the router sees it
+vbias::draw
+
+# Pins: the pads and the receiver's inputs above and below the macro's pad
+# bars, the clocks on the sides
+proc pin_at {name layer x y} {
+  place_pin -pin_name $name -layer $layer -location [list $x $y] -force_to_die_boundary
+}
+foreach pad {PADP PADN} receiver {RXP RXN} {
+  set bar [[$esd findITerm $pad] getBBox]
+  set x [ord::dbu_to_microns [expr {([$bar xMin] + [$bar xMax]) / 2}]]
+  pin_at $pad Metal4 $x $die_height
+  pin_at $receiver Metal4 $x 0
+}
+pin_at CLK_RX Metal3 0 [expr {$margin_y + $core_height / 2}]
+for {set lane 0} {$lane < 8} {incr lane} {
+  pin_at "CLK\[$lane\]" Metal3 $die_width [expr {$margin_y + ($lane + 1.5) * $core_height / 10}]
+}
+
+# Pad routes. PADP and PADN will be drawn here as wide fixed routes from
+# their pins to the macro's pad bars; until then the router takes them.
+
+# Placement
+global_placement -density 0.8
+detailed_placement
+check_placement -verbose
+
+# Global route
+set_routing_layers -signal Metal2-Metal5
+global_route -congestion_iterations 30 -verbose
+
+# Fillers, then every new rail pin onto its net
+filler_placement {bu_fill4 bu_fill2 bu_fill1}
+global_connect
+check_placement -verbose
+
+# VBIAS check, then pdngen's own view of the three nets; either stops the
+# build before detailed routing
+write_db $out/rx_input_filled.odb
+exec openroad -python -exit block/vbias_check.py $out/rx_input_filled.odb >@ stdout 2>@ stderr
+check_power_grid -net VDD
+check_power_grid -net VSS
+check_power_grid -net VBIAS
+
+# Detailed route
+detailed_route -output_drc $out/drt.rpt -or_seed 1 -droute_end_iter 64 -verbose 1
+
+# Antennas, from the antenna data of the kit's tech LEF and our cell LEFs
+check_antennas -report_file $out/antenna.rpt
+
+# Row use and cell count by kind, fillers apart
+set row_sites 0
+foreach row [$block getRows] {
+  incr row_sites [$row getSiteCount]
+}
+set used_sites 0
+array set kinds {}
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[$master isBlock]} {
+    continue
+  }
+  set name [$master getName]
+  if {![info exists kinds($name)]} {
+    set kinds($name) 0
+  }
+  incr kinds($name)
+  if {![string match bu_fill* $name]} {
+    incr used_sites [expr {[$master getWidth] / [ord::microns_to_dbu $site_width]}]
+  }
+}
+foreach name [lsort [array names kinds]] {
+  puts "cells: $name $kinds($name)"
+}
+puts [format "rows: %d sites in %d segments, %d used without fillers (%.1f %%)" $row_sites \
+  [llength [$block getRows]] $used_sites [expr {100.0 * $used_sites / $row_sites}]]
+report_design_area
+write_db $out/rx_input.odb
+write_def $out/rx_input.def
+exec openroad -python -exit block/vbias_check.py $out/rx_input.odb >@ stdout 2>@ stderr

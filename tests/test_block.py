@@ -1,0 +1,188 @@
+"""The routed block: the flow on a copy of the project, its planted VBIAS faults, its GDS and its report."""
+import glob
+import os
+import re
+import shutil
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from conftest import KIT, ROOT, TECH_LEF, apply_patch
+
+ROW_CELLS = ["bu_tap", "bu_tiehi", "bu_tielo", "bu_fill1", "bu_fill2", "bu_fill4", "bu_inv1", "bu_buf2"]
+CELLS = ROW_CELLS + ["bu_esdin_diff"]
+ENV = dict(os.environ, PDK="ihp-sg13g2")
+
+
+def copy_project(dst):
+    dst.mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, "template.py"), dst)
+    for folder in ("block", "lef", "lib"):
+        shutil.copytree(os.path.join(ROOT, folder), dst / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return dst
+
+
+def run(repo, *command):
+    return subprocess.run(list(command), cwd=repo, env=ENV, capture_output=True, text=True)
+
+
+def flow(repo):
+    return run(repo, "openroad", "-no_init", "-exit", "block/flow.tcl")
+
+
+def merge(repo, gds):
+    lefs = [TECH_LEF, "lef/bulkrow_site.lef"] + [f"lef/{cell}.lef" for cell in CELLS]
+    return run(repo, os.path.join(ROOT, "build", "venv", "bin", "python"), "block/merge_gds.py",
+               "build/block/rx_input.def", "build/block/rx_input.gds", "--lef", *lefs, "--gds", *gds,
+               "--map", os.path.join(KIT, "libs.tech", "klayout", "tech", "sg13g2.map"))
+
+
+def cell_gds():
+    return [os.path.join(ROOT, "build", "gds", f"{cell}.gds") for cell in CELLS]
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    repo = copy_project(tmp_path_factory.mktemp("block") / "repo")
+    result = flow(repo)
+    (repo / "build" / "block" / "flow.log").write_text(result.stdout + result.stderr)
+    return repo, result
+
+
+# the clean block
+
+def test_block_routes_with_no_violation(routed):
+    repo, result = routed
+    assert result.returncode == 0, result.stderr[-2000:]
+    violations = re.findall(r"Number of violations = (\d+)", result.stdout)
+    assert violations and violations[-1] == "0"
+    assert result.stdout.count("VBIAS check: 0 opens, 0 shorts") == 2
+    assert sorted(re.findall(r"All shapes on net (\S+) are connected", result.stdout)) == ["VBIAS", "VDD", "VSS"]
+
+
+def test_rows_are_at_least_60_percent_used(routed):
+    used = re.search(r"^rows: \d+ sites in \d+ segments, \d+ used without fillers \(([\d.]+) %\)", routed[1].stdout, re.M)
+    assert used and float(used[1]) >= 60
+
+
+def test_every_row_cell_is_placed(routed):
+    placed = dict(re.findall(r"^cells: (\S+) (\d+)$", routed[1].stdout, re.M))
+    assert sorted(placed) == sorted(ROW_CELLS)
+    assert all(int(count) > 0 for count in placed.values())
+
+
+def test_routed_database_passes_the_vbias_check(routed):
+    repo, _ = routed
+    result = run(repo, "openroad", "-python", "-exit", "block/vbias_check.py", "build/block/rx_input.odb")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "VBIAS check: 0 opens, 0 shorts" in result.stdout
+
+
+def test_cut_short_database_fails_the_vbias_check(routed, tmp_path):
+    repo, _ = routed
+    data = (repo / "build" / "block" / "rx_input.odb").read_bytes()
+    (tmp_path / "cut.odb").write_bytes(data[: len(data) // 2])
+    result = run(repo, "openroad", "-python", "-exit", "block/vbias_check.py", str(tmp_path / "cut.odb"))
+    assert result.returncode != 0
+    assert "0 opens, 0 shorts" not in result.stdout
+
+
+# planted faults: each stops the flow at the VBIAS check, before detailed routing
+
+def test_dropped_stack_is_an_open(tmp_path):
+    repo = copy_project(tmp_path / "repo")
+    apply_patch(repo, "tests/cases/faults/vbias_drop_stack.patch")
+    result = flow(repo)
+    assert result.returncode != 0
+    assert "does not reach the block pin" in result.stdout
+    assert re.search(r"VBIAS check: [1-9]\d* opens, 0 shorts", result.stdout)
+    assert "DRT-0195" not in result.stdout
+
+
+def test_stack_in_the_macro_is_a_short(tmp_path):
+    repo = copy_project(tmp_path / "repo")
+    apply_patch(repo, "tests/cases/faults/vbias_stack_in_macro.patch")
+    result = flow(repo)
+    assert result.returncode != 0
+    assert "against u_esd/" in result.stdout
+    assert re.search(r"VBIAS check: 0 opens, [1-9]\d* shorts", result.stdout)
+    assert "DRT-0195" not in result.stdout
+
+
+# the GDS
+
+def test_merged_gds_holds_every_cell_as_drawn(routed):
+    repo, _ = routed
+    result = merge(repo, cell_gds())
+    assert result.returncode == 0, result.stderr
+    block = db.Layout()
+    block.read(str(repo / "build" / "block" / "rx_input.gds"))
+    for cell in CELLS:
+        drawn = db.Layout()
+        drawn.read(os.path.join(ROOT, "build", "gds", f"{cell}.gds"))
+        here = block.cell(cell)
+        assert here is not None, cell
+        for index in drawn.layer_indexes():
+            info = drawn.get_info(index)
+            mine = db.Region(here.begin_shapes_rec(block.layer(info)))
+            theirs = db.Region(drawn.top_cell().begin_shapes_rec(index))
+            assert (mine ^ theirs).is_empty(), f"{cell} {info}"
+
+
+def test_merge_without_a_cell_gds_fails(routed):
+    repo, _ = routed
+    result = merge(repo, [path for path in cell_gds() if not path.endswith("bu_tap.gds")])
+    assert result.returncode == 1
+    assert "no GDS for bu_tap" in result.stderr
+
+
+def test_merge_refuses_a_cell_read_twice(routed):
+    repo, _ = routed
+    result = merge(repo, cell_gds() + [cell_gds()[0]])
+    assert result.returncode == 1
+    assert "already in the block" in result.stderr
+
+
+# the report
+
+@pytest.fixture(scope="module")
+def timed(routed):
+    repo, _ = routed
+    result = run(repo, "openroad", "-no_init", "-exit", "block/sta.tcl")
+    assert result.returncode == 0, result.stderr[-2000:]
+    return repo
+
+
+def test_report_matches_a_fresh_run(timed, tmp_path):
+    result = run(timed, os.path.join(ROOT, "build", "venv", "bin", "python"), "block/report.py",
+                 "--no-picture", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "block.md").read_text() == open(os.path.join(ROOT, "reports", "block.md")).read()
+
+
+def test_report_without_the_route_table_fails(timed, tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(timed / "build" / "block", build)
+    log = (build / "flow.log").read_text()
+    (build / "flow.log").write_text(log.replace("Final congestion report", "(cut)"))
+    result = run(timed, os.path.join(ROOT, "build", "venv", "bin", "python"), "block/report.py",
+                 "--no-picture", "--build", str(build), "--out", str(tmp_path))
+    assert result.returncode == 1
+    assert "global-route congestion table" in result.stderr
+    assert not (tmp_path / "block.md").exists()
+
+
+def test_report_without_timing_fails(timed, tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(timed / "build" / "block", build)
+    for path in glob.glob(str(build / "sta_*.json")):
+        os.remove(path)
+    result = run(timed, os.path.join(ROOT, "build", "venv", "bin", "python"), "block/report.py",
+                 "--no-picture", "--build", str(build), "--out", str(tmp_path))
+    assert result.returncode == 1
+    assert "STA reports" in result.stderr
+
+
+def test_picture_is_small():
+    assert os.path.getsize(os.path.join(ROOT, "reports", "block.png")) < 300_000
