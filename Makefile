@@ -20,7 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 # shell may name another kit there.
 export PDK := ihp-sg13g2
 
-.PHONY: all test views reports block signoff sweep release clean
+.PHONY: all test views reports block block-lvs signoff sweep release clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) build/pex/bu_esdin_diff.spice build/reader.ok
@@ -115,6 +115,11 @@ build/block/rx_input.gds: block/rx_input.v block/flow.tcl block/vbias_grid.tcl b
 
 build/block/sta.log: build/block/rx_input.gds block/sta.tcl block/rx_input.sdc $(wildcard lib/bulkrow_*.lib)
 	openroad -no_init -exit block/sta.tcl 2>&1 | tee $@.tmp && mv $@.tmp $@
+
+# The kit's KLayout LVS of the routed block, standing in for signoff's routed
+# LVS, which can't extract the ESD diodes (pytest runs it too)
+block-lvs: build/block/rx_input.gds | $(VPY)
+	$(VPY) block/lvs_kit.py
 
 # Committed reports; a test compares each with a fresh run
 reports: all block

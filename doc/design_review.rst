@@ -114,8 +114,8 @@ hiding a fault, and low where it is a stated cost.
      - VBIAS is a rail pin (USE POWER, SHAPE ABUTMENT) of every row cell in
        every view.
      - Row cells: signoff lef and lvs, and ``tests/test_cells.py`` (the
-       rail edge to edge in each GDS). Block: open, ``bulkrow:routed``,
-       ``brief:block:every_cell``.
+       rail edge to edge in each GDS). Block: the VBIAS check finds all 155
+       instance pins joined to the block pin (``reports/block.md``).
    * - R10
      - bu_bdecap and bu_ant listed no rails among their ports.
      - Medium: signoff's lef check fails either way.
@@ -128,47 +128,61 @@ hiding a fault, and low where it is a stated cost.
      - High: an open bias net passes DRC.
      - The block script draws the VBIAS grid with odb and runs
        ``check_power_grid -net VBIAS``.
-     - Open: ``brief:block:every_cell``, ``bulkrow:routed``.
+     - ``make block``: two Metal4 straps and 22 stacks, ``check_power_grid``
+       finds VDD, VSS and VBIAS connected, and ``block/vbias_check.py`` finds
+       0 opens and 0 shorts before and after detailed routing
+       (``reports/block.md``).
    * - R12
      - The VBIAS rail takes most of Metal2 from the router (global-route
        capacity 120 against 555 without it).
      - Low: a stated cost. The probe routed clean up to 77 % utilisation.
      - None needed. The routed block reports its overflow and detailed-route
        iterations at its utilisation.
-     - Open: ``brief:block:every_cell``.
+     - ``reports/block.md``: 65.1 % of the row sites used, no global-route
+       overflow on any layer (Metal2 has 132 resources), and detailed
+       routing ends clean after 6 iterations.
    * - R13
      - bu_cmlbuf's VBIAS pin sits on no row, so the row grid never reaches it.
      - High: the CML tail gate floats.
      - The script reaches every VBIAS pin off the rows with its own strap or
        stub, and gives the block a VBIAS pin.
-     - Open: ``brief:cell:bu_cmlbuf``, ``brief:block:every_cell``.
+     - The block pin VBIAS exists. A pin off the rows would show as an open
+       in the VBIAS check, but none exists until bu_cmlbuf is drawn. Open:
+       ``brief:cell:bu_cmlbuf``, ``brief:block:every_cell``.
    * - R14
      - Rows cut by bu_esdin_diff lose their strap, and stacks at fixed x land
        on the diodes' pad metal.
      - High: opens and shorts that neither DRT nor ``check_power_grid`` sees.
      - The script walks row segments and puts a stack only on a VBIAS pin
        shape.
-     - Open: ``brief:block:every_cell`` (the VBIAS check's planted open and
-       short).
+     - signoff's faults vbias_drop_stack (an open) and vbias_stack_in_macro
+       (a stack inside bu_esdin_diff) are both caught by the VBIAS check.
+       ``tests/test_vbias_grid.py`` exercises a segment with no strap on a
+       floorplan of its own, because rx_input does not need one.
    * - R15
      - VBIAS straps can overlap pdngen's TopMetal via stacks.
      - High: a VBIAS short to VDD or VSS that no tool reports.
      - Strap x midway between TopMetal1 straps. The VBIAS check queries every
        VBIAS box against every other net's special wires.
-     - Open: ``brief:block:every_cell``.
+     - ``tests/test_vbias_check.py``: a strap one grid step too near a power
+       stack is a short, and space at the rule passes. The straps of
+       rx_input lie midway by construction.
    * - R16
      - Routed LVS can't show VBIAS connected, because no device of a row cell
        sits on it.
      - High: an open or shorted VBIAS passes LVS.
      - The VBIAS check gates the build. The block's VBIAS pin and one
        bu_bdecap in every row segment make VBIAS visible to LVS.
-     - Open: ``brief:block:every_cell``, ``brief:cell:bu_bdecap``.
+     - The VBIAS check gates ``make block`` and the block has its VBIAS pin.
+       Open: ``brief:cell:bu_bdecap`` (no bu_bdecap in the segments yet).
    * - R17
      - The plan had two orders for the VBIAS grid, and the probe used a third.
      - Medium: global route and antenna repair blind to the straps.
      - One order: grid before placement, ``global_connect`` again after
        fillers and after bu_ant is inserted.
-     - Open: ``brief:block:every_cell``, ``brief:block:repair_antennas``.
+     - ``block/flow.tcl`` draws the grid after pdngen and before placement,
+       and runs ``global_connect`` again after the fillers. Open:
+       ``brief:block:repair_antennas`` (bu_ant and its insertion).
    * - Case 1
      - PADP and PADN reach bu_esdin_diff through ordinary 0.2 um routing, which
        a 2 kV HBM strike (1.33 A) opens before the diodes clamp.

@@ -14,6 +14,7 @@ not built yet is a row of `signoff/pending`.
 | `make` | venvs, the kit's ESD devices (`layout/pcells.py`), every cell's GDS (Magic) and LEF, every schematic through `netlist/reader.py`, kpex extraction of bu_esdin_diff, the area table against the kit |
 | `make test` | pytest, then `signoff run signoff/bulkrow.toml`, then prints `signoff/pending`; fails on SIGNOFF FAIL or ERROR |
 | `make block` | the routed block rx_input in `build/block/`: `block/flow.tcl` (floorplan, taps, PDN, VBIAS grid, place, route, the VBIAS check gating detailed routing), `block/merge_gds.py` for the GDS and `block/sta.tcl` for timing at every Liberty corner in `lib/`; `make test` runs it |
+| `make block-lvs` | `block/lvs_kit.py`: the kit's KLayout LVS deck on the routed block against a flat netlist from `block/rx_input.v`, the DEF and `cells/`; it stands in for signoff's routed LVS, which can't extract the ESD diodes |
 | `openroad -python -exit block/vbias_check.py ODB` | the VBIAS check on one database: opens to the block pin and shorts to other nets' fixed metal; exit 1 on any, 2 if it cannot read the database |
 | `make liberty` | copies the Liberty that `make` characterises at the CI corners (`build/lib/`) to `lib/`, where it is committed (rebuilt compares the two) |
 | `make sweep-liberty` | Liberty at the sweep corners fast_1p32V_m40C and slow_1p08V_150C, in `build/sweep/lib/` (not committed) |
