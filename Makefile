@@ -75,8 +75,8 @@ views: $(LEF)
 # lib/, where they are committed (signoff's rebuilt check compares the two).
 CHAR := char/characterise.py char/waveform.py char/liberty_text.py
 CHAR_CELLS := bu_tiehi bu_tielo bu_inv1 bu_buf2
-CHAR_IN := $(CHAR) $(CHAR_CELLS:%=build/extracted/%.spice) $(ROW:%=lef/%.lef) \
-  signoff/bulkrow.toml signoff/bulkrow.limits.toml
+CHAR_IN := $(CHAR) $(CHAR_CELLS:%=build/extracted/%.spice) $(ROW:%=lef/%.lef) lef/bu_esdin_diff.lef \
+  build/pex/bu_esdin_diff.spice signoff/bulkrow.toml signoff/bulkrow.limits.toml
 LIBERTY := build/lib/bulkrow_typ_1p20V_27C.lib build/lib/bulkrow_slow_1p08V_125C.lib
 SWEEP_LIBERTY := build/sweep/lib/bulkrow_fast_1p32V_m40C.lib build/sweep/lib/bulkrow_slow_1p08V_150C.lib
 
@@ -107,13 +107,15 @@ BLOCK_LEF := lef/bulkrow_site.lef $(ROW:%=lef/%.lef) $(BLOCK:%=lef/%.lef)
 block: build/block/rx_input.gds build/block/sta.log
 
 build/block/rx_input.gds: block/rx_input.v block/flow.tcl block/vbias_grid.tcl block/vbias_check.py \
+  block/pad_routes.tcl block/pad_check.py block/esd_rule.py \
   block/merge_gds.py template.py $(BLOCK_LEF) $(GDS) | $(VPY)
 	mkdir -p build/block
 	openroad -no_init -exit block/flow.tcl 2>&1 | tee build/block/flow.log
 	$(VPY) block/merge_gds.py build/block/rx_input.def $@ --lef $(KIT_LEF) $(BLOCK_LEF) \
 	  --gds $(GDS) --map $(KIT_KLAYOUT)/tech/sg13g2.map
 
-build/block/sta.log: build/block/rx_input.gds block/sta.tcl block/rx_input.sdc $(wildcard lib/bulkrow_*.lib)
+build/block/sta.log: build/block/rx_input.gds block/sta.tcl block/sta_corner.tcl block/pad_routes.tcl \
+  block/rx_input.sdc $(wildcard lib/bulkrow_*.lib)
 	openroad -no_init -exit block/sta.tcl 2>&1 | tee $@.tmp && mv $@.tmp $@
 
 # The kit's KLayout LVS of the routed block, standing in for signoff's routed

@@ -4,6 +4,7 @@ set out build/block
 file mkdir $out
 set_thread_count [exec nproc]
 source block/vbias_grid.tcl
+source block/pad_routes.tcl
 
 # Views: the kit's tech LEF as it is, then ours
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -102,7 +103,9 @@ global_connect
 # 75.6 um pitch would leave the cut rows without a strap. TopMetal2 joins
 # the macro's pair to the others, because the rail under the macro's
 # lower edge gets no via (the macro obstructs Metal1 and Metal2).
-# pdngen measures the offset to a strap's centre.
+# pdngen measures the offset to a strap's centre. The macro's own buses
+# reach the grid through pads::draw_supplies below, not through a pdngen
+# macro grid, whose stacks of a few dozen cuts are too small for a strike.
 set strap_width 2.2
 set column_width [expr {$column_sites * $site_width}]
 set column_pitch [expr {($core_width - $column_width) / 2}]
@@ -115,31 +118,25 @@ add_pdn_stripe -grid core -layer TopMetal2 -width $strap_width -pitch [expr {$co
   -offset [expr {$core_height / 4}]
 add_pdn_connect -grid core -layers {Metal1 TopMetal1}
 add_pdn_connect -grid core -layers {TopMetal1 TopMetal2}
-define_pdn_grid -name esd -macro -instances u_esd -grid_over_boundary
-add_pdn_connect -grid esd -layers {Metal3 TopMetal1}
 pdngen
 
 # VBIAS grid, before placement so that the router sees it
 vbias::draw
 
-# Pins: the pads and the receiver's inputs above and below the macro's pad
-# bars, the clocks on the sides
+# Pad routes with their pins, the pads on the top edge over the macro's pad
+# bars and the receiver's inputs on the bottom edge, then the macro's
+# supplies onto the grid. Both stay fixed through routing.
+pads::draw_routes $block $esd {PADP RXP PADN RXN}
+pads::draw_supplies $block $esd
+
+# Clock pins on the sides
 proc pin_at {name layer x y} {
   place_pin -pin_name $name -layer $layer -location [list $x $y] -force_to_die_boundary
-}
-foreach pad {PADP PADN} receiver {RXP RXN} {
-  set bar [[$esd findITerm $pad] getBBox]
-  set x [ord::dbu_to_microns [expr {([$bar xMin] + [$bar xMax]) / 2}]]
-  pin_at $pad Metal4 $x $die_height
-  pin_at $receiver Metal4 $x 0
 }
 pin_at CLK_RX Metal3 0 [expr {$margin_y + $core_height / 2}]
 for {set lane 0} {$lane < 8} {incr lane} {
   pin_at "CLK\[$lane\]" Metal3 $die_width [expr {$margin_y + ($lane + 1.5) * $core_height / 10}]
 }
-
-# Pad routes. PADP and PADN will be drawn here as wide fixed routes from
-# their pins to the macro's pad bars; until then the router takes them.
 
 # Placement
 global_placement -density 0.8
@@ -155,10 +152,11 @@ filler_placement {bu_fill4 bu_fill2 bu_fill1}
 global_connect
 check_placement -verbose
 
-# VBIAS check, then pdngen's own view of the three nets; either stops the
-# build before detailed routing
+# VBIAS and pad checks, then pdngen's own view of the three nets; any of
+# them stops the build before detailed routing
 write_db $out/rx_input_filled.odb
 exec openroad -python -exit block/vbias_check.py $out/rx_input_filled.odb >@ stdout 2>@ stderr
+exec openroad -python -exit block/pad_check.py $out/rx_input_filled.odb >@ stdout 2>@ stderr
 check_power_grid -net VDD
 check_power_grid -net VSS
 check_power_grid -net VBIAS
@@ -199,3 +197,4 @@ report_design_area
 write_db $out/rx_input.odb
 write_def $out/rx_input.def
 exec openroad -python -exit block/vbias_check.py $out/rx_input.odb >@ stdout 2>@ stderr
+exec openroad -python -exit block/pad_check.py $out/rx_input.odb >@ stdout 2>@ stderr

@@ -6,6 +6,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import hand_sum  # noqa: E402
+
 FLOW = "`make block` (block/flow.tcl, log build/block/flow.log)"
 STA = "`make block` (block/sta.tcl on build/block/rx_input.odb)"
 
@@ -64,6 +67,21 @@ def read_flow_log(text):
     log["segment_taps"] = int(taps[1])
     endcaps = need(re.search(r"TAP-0004\] Inserted (\d+) endcaps", text), "endcap count")
     log["endcaps"] = int(endcaps[1])
+    log["pad_routes"] = re.findall(r"^pad routes: (\S+) ([\d.]+) um wide on (\S+), (\d+) (\S+) cuts onto the bar", text, re.M)
+    if len(log["pad_routes"]) != 2:
+        raise Missing("pad routes lines for PADP and PADN")
+    log["supplies"] = re.findall(r"^macro supplies: (\S+) (\d+) Via3, (\d+) Via4, (\d+) TopVia1 cuts$", text, re.M)
+    if len(log["supplies"]) != 2:
+        raise Missing("macro supplies lines for VDD and VSS")
+    runs = re.findall(r"((?:^pad check: .*\n)+)", text, re.M)
+    if len(runs) != 2 or not runs[1].rstrip().endswith("0 failures"):
+        raise Missing("two pad check results (before and after detailed routing), the second without failure")
+    log["pad_check"] = [(net, layer, float(value), float(needed)) for net, layer, value, needed in
+                        re.findall(r"^pad check: (\S+): (\S+) least width ([\d.]+) um, needs ([\d.]+) um$", runs[1], re.M)]
+    log["pad_cuts"] = [(net, layer, int(value), int(needed)) for net, layer, value, needed in
+                       re.findall(r"^pad check: (\S+): (\S+) (\d+) cuts on every path, needs (\d+)$", runs[1], re.M)]
+    if not log["pad_check"] or not log["pad_cuts"]:
+        raise Missing("pad check figures")
     return log
 
 
@@ -84,30 +102,77 @@ def read_antenna_data(lef_paths):
     return gate, diff
 
 
-def read_sta(paths):
-    """{corner: {lane: (least delay, greatest delay)}} in ps, from OpenSTA's JSON path reports."""
+def read_json(path):
+    with open(path) as f:
+        checks = json.load(f).get("checks", [])
+    if not checks:
+        raise Missing(f"paths in {path}")
+    return checks
+
+
+def read_sta(build):
+    """{corner: {"lanes": {lane: (least, greatest) ps}, "slowest": check, "paths": [(check, edge, name,
+    arrival, required, slack) ps]}} from OpenSTA's JSON reports."""
     corners = {}
-    for path in sorted(paths):
-        corner = re.match(r"sta_(.*)\.json$", os.path.basename(path))[1]
-        checks = json.load(open(path)).get("checks", [])
-        if not checks:
-            raise Missing(f"paths in {path}")
+    for path in sorted(glob.glob(os.path.join(build, "sta_lanes_*.json"))):
+        corner = re.match(r"sta_lanes_(.*)\.json$", os.path.basename(path))[1]
         lanes = {}
+        checks = read_json(path)
         for check in checks:
-            delay = (check["data_arrival_time"] - check["source_clock_path"][0]["arrival"]) * 1e12
+            delay = (check["source_path"][-1]["arrival"] - check["source_path"][0]["arrival"]) * 1e12
             low, high = lanes.get(check["endpoint"], (delay, delay))
             lanes[check["endpoint"]] = (min(low, delay), max(high, delay))
-        corners[corner] = lanes
+        paths = []
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                for check in read_json(os.path.join(build, f"sta_{kind}_{edge}_{corner}.json")):
+                    paths.append((kind, edge, f"{check['startpoint']} to {check['endpoint']}",
+                                  check["data_arrival_time"] * 1e12, check["required_time"] * 1e12,
+                                  check["slack"] * 1e12))
+        corners[corner] = {"lanes": lanes, "slowest": hand_sum.slowest(checks), "paths": paths}
     if not corners:
-        raise Missing("STA reports (build/block/sta_*.json)")
+        raise Missing("STA reports (build/block/sta_lanes_*.json)")
     return corners
+
+
+def pad_drive(sdc):
+    """The pads' drive resistance in ohm, from block/rx_input.sdc."""
+    found = re.search(r"^set_drive (\S+) \[get_ports \{PADP PADN\}\]", sdc, re.M)
+    if not found:
+        raise Missing("set_drive of PADP and PADN in the SDC")
+    return float(found[1]) * 1e3
+
+
+def timing_checks(sta, build, sdc):
+    """Per corner: hand sum of the slowest lane, and R times C of the pad nets."""
+    spef = hand_sum.read_spef(os.path.join(build, "rx_input.spef"))
+    cells = hand_sum.cells_of(os.path.join("block", "rx_input.v"))
+    drive = pad_drive(sdc)
+    result = {}
+    for corner, figures in sta.items():
+        liberty = hand_sum.read_liberty(os.path.join("lib", f"bulkrow_{corner}.lib"))
+        check = figures["slowest"]
+        hand = hand_sum.hand_sum(check, liberty, spef, cells, 4 * liberty["bu_inv1"]["pins"]["A"])
+        ours = hand_sum.sta_stages(check)
+        pads = {}
+        for pad in ("PADP", "PADN"):
+            wire = spef.get(pad, (None,))[0]
+            if wire is None:
+                raise Missing(f"SPEF net {pad}")
+            pin = liberty.get("bu_esdin_diff", {}).get("pins", {}).get(pad)
+            if pin is None:
+                raise Missing(f"bu_esdin_diff/{pad} in lib/bulkrow_{corner}.lib")
+            pads[pad] = (pin * 1e3, wire * 1e3, drive * (pin + wire))
+        result[corner] = {"hand": hand, "sta": ours, "check": check, "pads": pads,
+                          "difference": hand_sum.largest_difference([stage[5] for stage in hand], ours)}
+    return result
 
 
 def lane_key(name):
     return int(re.search(r"\[(\d+)\]", name)[1]) if re.search(r"\[(\d+)\]", name) else -1
 
 
-def markdown(log, size, antenna_data, sta, electrical):
+def markdown(log, size, antenna_data, sta, checks, electrical):
     cells = log["cells"]
     logic = {name: count for name, count in cells.items() if not name.startswith(("bu_fill", "bu_tap"))}
     lines = [
@@ -116,10 +181,15 @@ def markdown(log, size, antenna_data, sta, electrical):
         "rx_input is the receiver's input path on bulkrow's rows. bu_esdin_diff sits in the middle as a",
         "fixed macro and cuts ten rows, so each of those rows has a segment on either side. A full row runs",
         "under the macro. The left and right columns each carry a VDD/VSS pair of TopMetal1 straps, and a",
-        "third pair over the macro feeds its Metal3 buses. TopMetal2 joins the pairs. The clock from",
-        "CLK_RX fans out through bu_buf2 and bu_inv1 stages to CLK[7:0], and six groups of spare gates,",
-        "their inputs held by bu_tiehi and bu_tielo, fill the rest of the rows. PADP and PADN reach the",
-        "macro's pad bars and the ports RXP and RXN, which stand for the receiver's inputs.",
+        "third pair runs over the macro. TopMetal2 joins the pairs. The clock from CLK_RX fans out through",
+        "bu_buf2 and bu_inv1 stages to CLK[7:0], and six groups of spare gates, their inputs held by",
+        "bu_tiehi and bu_tielo, fill the rest of the rows. PADP and PADN come in on the top edge and run",
+        "as wide fixed routes onto the macro's pad bars, and a narrow branch of each goes on to RXP and",
+        "RXN on the bottom edge, which stand for the receiver's inputs.",
+        "",
+        "The pad routes and the macro's supply connections are drawn by `block/pad_routes.tcl` before",
+        "placement, sized for a 2 kV strike as [doc/block.md](../doc/block.md) explains, and",
+        "`block/pad_check.py` checks them before detailed routing and again on the routed block.",
         "",
         "VBIAS is drawn by `block/vbias_grid.tcl` before placement. A Metal4 strap runs midway between",
         "the two TopMetal1 straps of each column, a fixed bu_tap is placed where a strap crosses a row",
@@ -170,6 +240,36 @@ def markdown(log, size, antenna_data, sta, electrical):
         f"{len(log['drt_violations'])} iterations, with these violation counts after each: {counts}.",
         f"It ended with {log['drt_violations'][-1]} violations.",
         "",
+        "## Strike paths",
+        "",
+        "Each pad route is drawn on Metal4 and lands on its pad bar through one Via3 array. The macro's",
+        "VDD bus (top) and VSS bus (bottom) each get Metal4 and Metal5 over them, joined by Via3 and Via4",
+        "arrays, and TopMetal1 plates with TopVia1 arrays onto the net's TopMetal1 straps.",
+        "",
+        "| route | width | cuts onto the bar |",
+        "|-------|-------|-------------------|",
+    ]
+    lines += [f"| {net} | {width} um on {layer} | {cuts} {cut} |" for net, width, layer, cuts, cut in log["pad_routes"]]
+    lines += [
+        "",
+        "| supply | Via3 | Via4 | TopVia1 |",
+        "|--------|------|------|---------|",
+    ]
+    lines += [f"| {net} | {via3} | {via4} | {top} |" for net, via3, via4, top in log["supplies"]]
+    lines += [
+        "",
+        "The pad check on the routed block, per layer on every path from the block pin (pads) or the",
+        "macro's pin (supplies) to the macro's pin or the TopMetal1 straps:",
+        "",
+        "| net | layer | least width or cuts | needed |",
+        "|-----|-------|---------------------|--------|",
+    ]
+    for net in ("PADP", "PADN", "VDD", "VSS"):
+        lines += [f"| {name} | {layer} | {value:.3f} um | {needed:.3f} um |" for name, layer, value, needed in log["pad_check"]
+                  if name == net]
+        lines += [f"| {name} | {layer} | {value} | {needed} |" for name, layer, value, needed in log["pad_cuts"] if name == net]
+    lines += [
+        "",
         "## VBIAS",
         "",
         "| item | value |",
@@ -197,17 +297,74 @@ def markdown(log, size, antenna_data, sta, electrical):
         "",
         "## Timing",
         "",
-        f"From {STA}, with parasitics from the kit's OpenRCX rules and the constraints of",
-        "`block/rx_input.sdc`. The delay is from CLK_RX to each lane's output, over both edges.",
+        f"From {STA}, one OpenSTA session per corner, with parasitics from OpenRCX on the kit's rules",
+        "and the tech LEF's sheet resistance (`-lef_res`), and the constraints of `block/rx_input.sdc`.",
+        "The constrained paths are the pad paths from PADP and PADN to RXP and RXN, driven by 50 ohm.",
+        "Their setup check allows 5 ps (limit row esd_delay_add) and their hold check 0 ps, so the hold",
+        "slack is the delay itself. With two nets and two edges there are four such paths per check.",
+        "",
+        "| corner | worst setup slack | worst hold slack |",
+        "|--------|-------------------|------------------|",
+    ]
+    for corner, figures in sta.items():
+        setup = min(slack for kind, _, _, _, _, slack in figures["paths"] if kind == "setup")
+        hold = min(slack for kind, _, _, _, _, slack in figures["paths"] if kind == "hold")
+        lines.append(f"| {corner} | {setup:.2f} ps | {hold:.2f} ps |")
+    lines += [
+        "",
+        "The worst paths of each corner, by slack:",
+        "",
+        "| corner | check | path | edge | arrival | required | slack |",
+        "|--------|-------|------|------|---------|----------|-------|",
+    ]
+    for corner, figures in sta.items():
+        for kind in ("setup", "hold"):
+            paths = sorted((path for path in figures["paths"] if path[0] == kind), key=lambda path: (path[5], path[2], path[1]))
+            lines += [f"| {corner} | {kind} | {name} | {edge} | {arrival:.2f} ps | {required:.2f} ps | {slack:.2f} ps |"
+                      for kind, edge, name, arrival, required, slack in paths[:5]]
+    lines += [
+        "",
+        "A pad path's delay is the 50 ohm drive times the capacitance it charges, the ESD cell's pin",
+        "(Liberty, from the extracted netlist) and the wiring (SPEF). The hand value takes the product:",
+        "",
+        "| corner | pad | ESD pin | wiring | R times C | OpenSTA |",
+        "|--------|-----|---------|--------|-----------|---------|",
+    ]
+    for corner, figures in checks.items():
+        for pad, (pin, wire, product) in figures["pads"].items():
+            ours = max(arrival for kind, _, name, arrival, _, _ in sta[corner]["paths"] if kind == "setup" and name.startswith(pad))
+            lines.append(f"| {corner} | {pad} | {pin:.1f} fF | {wire:.1f} fF | {product:.2f} ps | {ours:.2f} ps |")
+    lines += [
+        "",
+        "The lanes' clocks are not constrained. Their delay from CLK_RX to each lane's output, over",
+        "both edges:",
         "",
         "| corner | least delay | greatest delay | spread between lanes |",
         "|--------|-------------|----------------|----------------------|",
     ]
-    for corner, lanes in sta.items():
+    for corner, figures in sta.items():
+        lanes = figures["lanes"]
         least = min(low for low, _ in lanes.values())
         greatest = max(high for _, high in lanes.values())
         spread = max(high for _, high in lanes.values()) - min(high for _, high in lanes.values())
         lines.append(f"| {corner} | {least:.1f} ps | {greatest:.1f} ps | {spread:.1f} ps |")
+    lines += [
+        "",
+        "The slowest lane path is checked by hand (`block/hand_sum.py`): each cell's Liberty delay at",
+        "its load (SPEF wire plus the pins on the net), with slews from the tables. A cell may differ",
+        f"from OpenSTA by {hand_sum.AGREE:.0%}, since the hand sum takes the whole load where OpenSTA takes",
+        "an effective capacitance.",
+        "",
+        "| corner | path | cell | edge | load | hand | OpenSTA |",
+        "|--------|------|------|------|------|------|---------|",
+    ]
+    for corner, figures in checks.items():
+        name = f"{figures['check']['startpoint']} to {figures['check']['endpoint']}"
+        for (instance, cell, pin, edge, load, delay), theirs in zip(figures["hand"], figures["sta"]):
+            lines.append(f"| {corner} | {name} | {instance} ({cell}) | {pin} {edge} | {load * 1e3:.2f} fF | "
+                         f"{delay * 1e12:.1f} ps | {theirs * 1e12:.1f} ps |")
+    lines += [""]
+    lines += [f"At {corner} the largest difference is {figures['difference']:.1%}." for corner, figures in checks.items()]
     lines += [
         "",
         "No pin breaks a Liberty slew or capacitance limit." if not electrical.strip()
@@ -244,7 +401,7 @@ def main(argv=None):
     parser.add_argument("--no-picture", action="store_true", help="write block.md only")
     args = parser.parse_args(argv)
     try:
-        for name in ("flow.log", "rx_input.def", "rx_input.gds", "sta_electrical.txt"):
+        for name in ("flow.log", "rx_input.def", "rx_input.gds", "rx_input.spef"):
             if not os.path.isfile(os.path.join(args.build, name)):
                 raise Missing(os.path.join(args.build, name))
         log = read_flow_log(open(os.path.join(args.build, "flow.log")).read())
@@ -252,10 +409,16 @@ def main(argv=None):
         lefs = sorted(glob.glob("lef/bu_*.lef"))
         if not lefs:
             raise Missing("cell LEF in lef/")
-        sta = read_sta(glob.glob(os.path.join(args.build, "sta_*.json")))
-        electrical = open(os.path.join(args.build, "sta_electrical.txt")).read()
-        text = markdown(log, size, read_antenna_data(lefs), sta, electrical)
-    except (Missing, KeyError, json.JSONDecodeError) as error:
+        sta = read_sta(args.build)
+        checks = timing_checks(sta, args.build, open(os.path.join("block", "rx_input.sdc")).read())
+        electrical = ""
+        for corner in sta:
+            path = os.path.join(args.build, f"sta_electrical_{corner}.txt")
+            if not os.path.isfile(path):
+                raise Missing(path)
+            electrical += open(path).read()
+        text = markdown(log, size, read_antenna_data(lefs), sta, checks, electrical)
+    except (Missing, KeyError, OSError, json.JSONDecodeError, hand_sum.HandError) as error:
         print(f"report: cannot write the block report: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(args.out, "block.md"), "w") as out:

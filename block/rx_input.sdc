@@ -1,4 +1,4 @@
-# rx_input: the recovered clock through the lane buffers
+# rx_input: the pad path into the receiver and the recovered clock through the lane buffers
 
 # 5 GHz, the clock of a 10 Gb/s 1010 pattern (spec row cml_rate)
 create_clock -name clk_rx -period 0.200 [get_ports CLK_RX]
@@ -7,3 +7,19 @@ create_clock -name clk_rx -period 0.200 [get_ports CLK_RX]
 # bu_buf2, and each lane's clock input to load like four bu_inv1 inputs.
 set_driving_cell -lib_cell bu_buf2 -pin X [get_ports CLK_RX]
 set_load [expr {4 * [get_property [lindex [get_lib_pins */bu_inv1/A] 0] capacitance]}] [get_ports {CLK[*]}]
+
+# The pads: each is one side of the 100 ohm differential source of
+# benches/esd_rx.sp, 50 ohm (Liberty resistance is in kohm). The receiver's
+# input capacitance is not known until bu_cmlbuf is drawn, so RXP and RXN
+# carry no load of their own, and the pad path's delay is what the ESD cell
+# and the wiring add.
+set_drive 0.05 [get_ports {PADP PADN}]
+set_input_delay 0 -clock clk_rx [get_ports {PADP PADN}]
+set_output_delay 0 -clock clk_rx [get_ports {RXP RXN}]
+
+# The ESD cell may add at most 5 ps to the receiver's first stage (limit row
+# esd_delay_add). We give the whole pad path that budget, which is stricter,
+# since it holds the wiring's share too. The hold check asks only that the
+# delay is not negative.
+set_max_delay 0.005 -from [get_ports {PADP PADN}] -to [get_ports {RXP RXN}]
+set_min_delay 0 -from [get_ports {PADP PADN}] -to [get_ports {RXP RXN}]

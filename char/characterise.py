@@ -1,4 +1,4 @@
-"""NLDM Liberty of the row cells from ngspice runs on their extracted netlists."""
+"""NLDM Liberty of the row cells, and bu_esdin_diff's pad capacitance, from ngspice runs on extracted netlists."""
 import argparse
 import math
 import os
@@ -51,6 +51,20 @@ SETTLE_PER_FARAD = 5e4
 SETTLE_TRIES = 3
 SETTLED = 0.01
 LOGIC_LEVEL = 0.1
+
+
+# bu_esdin_diff has no arcs. Its Liberty entry gives each pad's capacitance,
+# measured as benches/esd.sp measures it: the imaginary part of the pad's
+# current at 1 GHz with both pads at the receiver's common mode.
+ESD = "bu_esdin_diff"
+ESD_PADS = ("PADP", "PADN")
+ESD_RAILS = ("VDD", "VSS")
+ESD_COMMON_MODE = 0.6
+ESD_FREQUENCY = 1e9
+DIODE_LIB = "cornerDIO.lib"
+# The kit's diode library has tt, ss and ff only, so the skewed MOS corners
+# take its typical diodes.
+DIODE_CORNERS = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 
 
 class CharError(Exception):
@@ -423,9 +437,92 @@ def measure_arc(cell, corner, columns, slew, settle, thresholds):
     return results
 
 
+# The ESD cell's pads
+
+def esd_ports(path):
+    """Port names of bu_esdin_diff's .subckt in path: both pads and both rails, in any order."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as error:
+        raise CharError(f"{path}: {error.strerror}") from None
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == ESD:
+            ports = words[2:]
+            break
+    else:
+        raise CharError(f"{path}: no .subckt {ESD}")
+    needed = ESD_PADS + ESD_RAILS
+    if sorted(ports) != sorted(needed):
+        raise CharError(f"{path}: {ESD} ports {' '.join(ports)}, not {' '.join(needed)}")
+    return ports
+
+
+def esd_deck(corner, netlist, ports):
+    """One instance per pad, that pad driven by the AC source and the other held, as in benches/esd.sp."""
+    deck = [f"* {ESD} pad capacitance, {corner.name}",
+            f".lib {DIODE_LIB} {DIODE_CORNERS[corner.process]}",
+            f".include {netlist}",
+            f".temp {corner.temp:g}",
+            f"vdd vdd 0 {corner.vdd:g}"]
+    vectors = []
+    for index, driven in enumerate(ESD_PADS):
+        nodes = {"VDD": "vdd", "VSS": "0"}
+        for pad in ESD_PADS:
+            nodes[pad] = f"{pad.lower()}{index}"
+            deck.append(f"v{pad.lower()}{index} {nodes[pad]} 0 dc {ESD_COMMON_MODE:g} "
+                        f"ac {1 if pad == driven else 0}")
+        deck.append(f"x{index} {' '.join(nodes[p] for p in ports)} {ESD}")
+        vectors.append(f"c_{driven.lower()}")
+    deck += [".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"ac lin 1 {ESD_FREQUENCY:g} {ESD_FREQUENCY:g}"]
+    for index, driven in enumerate(ESD_PADS):
+        deck.append(f"let c_{driven.lower()} = abs(imag(i(v{driven.lower()}{index}))) / (2 * pi * frequency)")
+    deck += [f"wrdata esd.txt {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def read_ac_point(path, names):
+    """{name: value} from a wrdata file of one AC point, whose complex vectors take two columns
+    under one name; the first of the two is the real part."""
+    with open(path) as f:
+        lines = [line.split() for line in f.read().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise CharError(f"{path}: {max(len(lines) - 1, 0)} data rows, not one")
+    header, row = lines
+    if len(row) != len(header):
+        raise CharError(f"{path}: {len(row)} values for {len(header)} columns")
+    values = {}
+    for name in names:
+        if name not in header:
+            raise CharError(f"{path}: no {name}")
+        word = row[header.index(name)]
+        try:
+            value = float(word)
+        except ValueError:
+            raise CharError(f"{path}: {name} {word!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise CharError(f"{path}: {name} = {word}")
+        values[name] = value
+    return values
+
+
+def esd_job(folder, corner, netlist, ports):
+    """{pad: capacitance in F} of bu_esdin_diff at one corner."""
+    if corner.process not in DIODE_CORNERS:
+        raise CharError(f"{ESD}: no diode models for process {corner.process!r}")
+    run_ngspice(folder, "esd.sp", esd_deck(corner, netlist, ports), ["esd.txt"])
+    values = read_ac_point(os.path.join(folder, "esd.txt"), [f"c_{pad.lower()}" for pad in ESD_PADS])
+    return {pad: values[f"c_{pad.lower()}"] for pad in ESD_PADS}
+
+
 # Jobs
 
-RUNNERS = {"vbias": vbias_job, "leak": leakage_job, "arc": arc_job}
+RUNNERS = {"vbias": vbias_job, "leak": leakage_job, "arc": arc_job, "esd": esd_job}
 
 
 def job(task):
@@ -473,9 +570,11 @@ def assemble(cell, corner, area, leakage, arcs):
     return figures
 
 
-def characterise(corners, netlists, lef_dir, run_dir, workers, thresholds):
-    """{corner name: [CellFigures]} for every corner."""
+def characterise(corners, netlists, lef_dir, run_dir, workers, thresholds, esd_netlist):
+    """{corner name: [CellFigures]} for every corner, the row cells and then bu_esdin_diff."""
     areas = {cell.name: lef_area(os.path.join(lef_dir, f"{cell.name}.lef"), cell.name) for cell in ROW}
+    areas[ESD] = lef_area(os.path.join(lef_dir, f"{ESD}.lef"), ESD)
+    esd_ports_found = esd_ports(esd_netlist)
     simulated = [cell for cell in ROW if cell.kind != "physical"]
     ports = {cell.name: subckt_ports(os.path.join(netlists, f"{cell.name}.spice"), cell)
              for cell in simulated}
@@ -497,6 +596,9 @@ def characterise(corners, netlists, lef_dir, run_dir, workers, thresholds):
                 for i in range(len(SLEWS)):
                     tasks.append(((corner.name, cell.name, i),
                                   ("arc", (os.path.join(folder, f"slew{i}"), *common, i, thresholds))))
+        tasks.append(((corner.name, ESD, "esd"),
+                      ("esd", (os.path.join(run_dir, corner.name, ESD), corner, os.path.abspath(esd_netlist),
+                               esd_ports_found))))
     values = run_jobs(tasks, workers)
 
     result = {}
@@ -513,6 +615,8 @@ def characterise(corners, netlists, lef_dir, run_dir, workers, thresholds):
                 continue
             arcs = [values[(corner.name, cell.name, i)] for i in range(len(SLEWS))]
             cells.append(assemble(cell, corner, areas[cell.name], leakage, arcs))
+        pads = {pad: farads * 1e12 for pad, farads in values[(corner.name, ESD, "esd")].items()}
+        cells.append(CellFigures(ESD, areas[ESD], "pads", pad_capacitance=pads))
         result[corner.name] = cells
     return result
 
@@ -532,6 +636,8 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted",
                         help="folder of CELL.spice from signoff extract")
     parser.add_argument("--lef", default="lef", help="folder of CELL.lef, for the areas")
+    parser.add_argument("--esd-netlist", default="build/pex/bu_esdin_diff.spice",
+                        help="extracted netlist of bu_esdin_diff, for its pads' capacitance")
     parser.add_argument("--run-dir", default="build/run/char", help="one ngspice folder per job below this")
     parser.add_argument("--jobs", type=int, default=workers_available(),
                         help="parallel ngspice runs, one thread each (default: the CPUs this process may use)")
@@ -547,7 +653,8 @@ def main(argv=None):
         if args.jobs < 1:
             raise CharError(f"--jobs {args.jobs}")
         thresholds = Thresholds()
-        figures = characterise(corners, args.netlists, args.lef, args.run_dir, args.jobs, thresholds)
+        figures = characterise(corners, args.netlists, args.lef, args.run_dir, args.jobs, thresholds,
+                               args.esd_netlist)
         texts = {}
         for corner in corners:
             texts[corner.name] = liberty_text.library(

@@ -1,8 +1,9 @@
-"""Liberty text of the row cells from characterised figures."""
+"""Liberty text of the row cells and bu_esdin_diff from characterised figures."""
 import math
 from dataclasses import dataclass, field
 
 PG_PINS = (("VBIAS", "primary_power"), ("VDD", "primary_power"), ("VSS", "primary_ground"))
+PAD_PG_PINS = (("VDD", "primary_power"), ("VSS", "primary_ground"))
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "energy_7x7"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -38,7 +39,7 @@ class Thresholds:
 class CellFigures:
     name: str
     area: float
-    kind: str                      # physical, tie or logic
+    kind: str                      # physical, tie, logic or pads
     input: str = ""
     output: str = ""
     function: str = ""
@@ -49,6 +50,7 @@ class CellFigures:
     rise_capacitance: list = field(default_factory=list)
     fall_capacitance: list = field(default_factory=list)
     leakage: list = field(default_factory=list)     # (when, pW), when empty for a tie
+    pad_capacitance: dict = field(default_factory=dict)    # pin: pF, kind pads
 
 
 def number(value):
@@ -107,9 +109,9 @@ def span(values):
     return min(values), max(values)
 
 
-def pg_pin_lines():
+def pg_pin_lines(pins=PG_PINS):
     lines = []
-    for name, kind in PG_PINS:
+    for name, kind in pins:
         lines += [f"    pg_pin ({name}) {{",
                   f"      pg_type : {kind};",
                   f"      voltage_name : {name};",
@@ -175,6 +177,26 @@ def logic_cell_lines(cell, max_transition):
     return lines
 
 
+def pad_cell_lines(cell):
+    """Pins that only load their nets: a direction and a capacitance, no arc."""
+    if not cell.pad_capacitance:
+        raise LibertyError(f"{cell.name}: no pad capacitance")
+    lines = pg_pin_lines(PAD_PG_PINS)
+    for pin, capacitance in cell.pad_capacitance.items():
+        try:
+            value = number(capacitance)
+        except LibertyError as error:
+            raise LibertyError(f"{cell.name}/{pin}: {error}") from None
+        if not capacitance > 0:
+            raise LibertyError(f"{cell.name}/{pin}: capacitance {value}")
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : inout;",
+                  *signal_pin_links(),
+                  f"      capacitance : {value};",
+                  "    }"]
+    return lines
+
+
 def cell_lines(cell, max_transition):
     if not cell.area > 0:
         raise LibertyError(f"{cell.name}: area {cell.area!r}")
@@ -193,6 +215,8 @@ def cell_lines(cell, max_transition):
         lines += leakage_lines(cell)
         lines += pg_pin_lines()
         lines += logic_cell_lines(cell, max_transition)
+    elif cell.kind == "pads":
+        lines += pad_cell_lines(cell)
     else:
         raise LibertyError(f"{cell.name}: unknown kind {cell.kind!r}")
     lines.append("  }")

@@ -190,11 +190,13 @@ hiding a fault, and low where it is a stated cost.
      - The discharge path, cell pins and vias included, is sized for 1.33 A.
        The block draws the pad nets as wide fixed routes and measures their
        least width.
-     - In the cell, every wire of our own is at least 3.6 um wide, the width
-       of the PCells' own terminals, and each pad has 360 Via2 cuts against
-       the 144 Via1 cuts of its two diodes (``tests/test_esdin_diff.py``).
-       Open: ``brief:block:every_cell``, which also states the current
-       density that judges both.
+     - ``doc/block.md`` states the rule, measured on the kit's
+       sg13g2_IOPadIn (0.529 A per um on Metal2 to Metal5, 342 cuts per via
+       array). ``block/pad_check.py`` finds every strike path of the routed
+       block within it, and fault pad_route_narrow (a pad route one grid step
+       too narrow) is caught. Our own wiring in bu_esdin_diff meets the rule.
+       The kit PCells' own Via1 (72 and 144 cuts) do not: a listed miss in
+       ``tests/test_pad_rule.py``, open under ``brief:cell:bu_esdin_diff``.
    * - Case 2
      - ``make release`` read the pending list without running the sweep, so
        a miss made after the last sweep could be released.

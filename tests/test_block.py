@@ -1,5 +1,6 @@
-"""The routed block: the flow on a copy of the project, its planted VBIAS faults, its GDS and its report."""
+"""The routed block: the flow on a copy of the project, its planted faults, its GDS, its timing and its report."""
 import glob
+import json
 import os
 import re
 import shutil
@@ -8,7 +9,9 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from conftest import KIT, ROOT, TECH_LEF, apply_patch
+from conftest import KIT, ROOT, TECH_LEF, apply_patch, load_module
+
+hand_sum = load_module(os.path.join("block", "hand_sum.py"))
 
 ROW_CELLS = ["bu_tap", "bu_tiehi", "bu_tielo", "bu_fill1", "bu_fill2", "bu_fill4", "bu_inv1", "bu_buf2"]
 CELLS = ROW_CELLS + ["bu_esdin_diff"]
@@ -58,7 +61,19 @@ def test_block_routes_with_no_violation(routed):
     violations = re.findall(r"Number of violations = (\d+)", result.stdout)
     assert violations and violations[-1] == "0"
     assert result.stdout.count("VBIAS check: 0 opens, 0 shorts") == 2
+    assert result.stdout.count("pad check: 4 nets, 0 failures") == 2
     assert sorted(re.findall(r"All shapes on net (\S+) are connected", result.stdout)) == ["VBIAS", "VDD", "VSS"]
+
+
+def test_pad_nets_carry_only_their_fixed_wiring(routed):
+    repo, _ = routed
+    text = (repo / "build" / "block" / "rx_input.def").read_text()
+    nets = text[text.index("\nNETS "):]
+    for pad in ("PADP", "PADN"):
+        entry = re.search(rf"^    - {pad} .*?;$", nets, re.M | re.S)[0]
+        assert "ROUTED" not in entry and "FIXED" not in entry
+        special = re.search(rf"^    - {pad} .*?;$", text[text.index("SPECIALNETS"):], re.M | re.S)[0]
+        assert "+ FIXED Metal4" in special and "IOWIRE" in special
 
 
 def test_rows_are_at_least_60_percent_used(routed):
@@ -97,6 +112,16 @@ def test_dropped_stack_is_an_open(tmp_path):
     assert result.returncode != 0
     assert "does not reach the block pin" in result.stdout
     assert re.search(r"VBIAS check: [1-9]\d* opens, 0 shorts", result.stdout)
+    assert "DRT-0195" not in result.stdout
+
+
+def test_narrow_pad_route_fails_the_pad_check(tmp_path):
+    repo = copy_project(tmp_path / "repo")
+    apply_patch(repo, "tests/cases/faults/pad_route_narrow.patch")
+    result = flow(repo)
+    assert result.returncode != 0
+    assert "FAIL PADP: Metal4 least width 2.515 um, needs 2.520 um" in result.stdout
+    assert "FAIL PADN: Metal4 least width 2.515 um, needs 2.520 um" in result.stdout
     assert "DRT-0195" not in result.stdout
 
 
@@ -173,15 +198,114 @@ def test_report_without_the_route_table_fails(timed, tmp_path):
     assert not (tmp_path / "block.md").exists()
 
 
-def test_report_without_timing_fails(timed, tmp_path):
+def report_on(timed, tmp_path, damage):
+    """report.py on a copy of the flow's outputs, after damage(folder)."""
     build = tmp_path / "build"
     shutil.copytree(timed / "build" / "block", build)
-    for path in glob.glob(str(build / "sta_*.json")):
-        os.remove(path)
-    result = run(timed, os.path.join(ROOT, "build", "venv", "bin", "python"), "block/report.py",
-                 "--no-picture", "--build", str(build), "--out", str(tmp_path))
+    damage(build)
+    return run(timed, os.path.join(ROOT, "build", "venv", "bin", "python"), "block/report.py",
+               "--no-picture", "--build", str(build), "--out", str(tmp_path))
+
+
+def test_report_without_timing_fails(timed, tmp_path):
+    result = report_on(timed, tmp_path, lambda build: [os.remove(path) for path in glob.glob(str(build / "sta_*.json"))])
     assert result.returncode == 1
     assert "STA reports" in result.stderr
+    assert not (tmp_path / "block.md").exists()
+
+
+def test_report_without_a_hold_report_fails(timed, tmp_path):
+    result = report_on(timed, tmp_path, lambda build: os.remove(build / "sta_hold_fall_typ_1p20V_27C.json"))
+    assert result.returncode == 1
+    assert "sta_hold_fall_typ_1p20V_27C.json" in result.stderr
+
+
+def test_report_without_the_routed_pad_check_fails(timed, tmp_path):
+    def cut(build):
+        log = (build / "flow.log").read_text()
+        (build / "flow.log").write_text(log[:log.rindex("pad check: PADP")])
+    result = report_on(timed, tmp_path, cut)
+    assert result.returncode == 1
+    assert "two pad check results" in result.stderr
+
+
+# timing
+
+CORNERS = ("typ_1p20V_27C", "slow_1p08V_125C")
+
+
+def sta_json(timed, name):
+    with open(timed / "build" / "block" / name) as f:
+        return json.load(f)["checks"]
+
+
+def liberty(corner):
+    return hand_sum.read_liberty(os.path.join(ROOT, "lib", f"bulkrow_{corner}.lib"))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pad_paths_meet_their_budget(timed, corner):
+    for check, delay in (("setup", "max"), ("hold", "min")):
+        for edge in ("rise", "fall"):
+            paths = sta_json(timed, f"sta_{check}_{edge}_{corner}.json")
+            assert sorted(path["endpoint"] for path in paths) == ["RXN", "RXP"]
+            assert all(path["path_type"] == delay and path["slack"] >= 0 for path in paths)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_each_corner_charges_its_own_esd_capacitance(timed, corner):
+    # one OpenSTA session with both corners took the first library's pin capacitance at both
+    spef = hand_sum.read_spef(str(timed / "build" / "block" / "rx_input.spef"))
+    pins = liberty(corner)["bu_esdin_diff"]["pins"]
+    for path in sta_json(timed, f"sta_setup_rise_{corner}.json"):
+        pad = path["startpoint"]
+        charged = path["source_path"][0]["capacitance"] * 1e12
+        assert charged == pytest.approx(pins[pad] + spef[pad][0], abs=2e-5)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pad_delay_is_the_drive_times_what_it_charges(timed, corner):
+    spef = hand_sum.read_spef(str(timed / "build" / "block" / "rx_input.spef"))
+    pins = liberty(corner)["bu_esdin_diff"]["pins"]
+    for path in sta_json(timed, f"sta_setup_rise_{corner}.json"):
+        pad = path["startpoint"]
+        assert path["data_arrival_time"] * 1e12 == pytest.approx(50 * (pins[pad] + spef[pad][0]), rel=0.05)
+
+
+def lane_hand_sum(timed, corner, swap=False):
+    check = hand_sum.slowest(sta_json(timed, f"sta_lanes_{corner}.json"))
+    lib = liberty(corner)
+    spef = hand_sum.read_spef(str(timed / "build" / "block" / "rx_input.spef"))
+    cells = hand_sum.cells_of(os.path.join(ROOT, "block", "rx_input.v"))
+    hand = hand_sum.hand_sum(check, lib, spef, cells, 4 * lib["bu_inv1"]["pins"]["A"], swap)
+    return [stage[5] for stage in hand], hand_sum.sta_stages(check)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hand_sum_agrees_with_sta_cell_by_cell(timed, corner):
+    hand, sta = lane_hand_sum(timed, corner)
+    assert len(hand) == 4
+    assert hand_sum.largest_difference(hand, sta) <= hand_sum.AGREE
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hand_sum_with_swapped_edges_is_caught(timed, corner):
+    hand, sta = lane_hand_sum(timed, corner, swap=True)
+    assert hand_sum.largest_difference(hand, sta) > hand_sum.AGREE
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_hand_sum_a_factor_of_two_off_is_caught(timed, corner, factor):
+    hand, sta = lane_hand_sum(timed, corner)
+    assert hand_sum.largest_difference([delay * factor for delay in hand], sta) > hand_sum.AGREE
+
+
+def test_lane_load_of_the_sdc_is_what_the_hand_sum_takes():
+    sdc = open(os.path.join(ROOT, "block", "rx_input.sdc")).read()
+    assert "set_load [expr {4 * [get_property [lindex [get_lib_pins */bu_inv1/A] 0] capacitance]}] " \
+           "[get_ports {CLK[*]}]" in sdc
+    assert re.search(r"^set_drive 0.05 \[get_ports \{PADP PADN\}\]$", sdc, re.M)
 
 
 def test_picture_is_small():

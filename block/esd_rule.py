@@ -1,0 +1,174 @@
+"""The 2 kV strike rule for the pad and supply wiring, and its measurement on the kit's input pad cell."""
+import argparse
+import math
+import sys
+
+STRIKE_VOLTS = 2000
+HBM_OHMS = 1500
+CURRENT = STRIKE_VOLTS / HBM_OHMS
+
+# What sg13g2_IOPadIn gives its pad on the way to its diodes, as --measure
+# finds it in the kit's IO GDS: the least Metal2 cross-section (two 1.26 um
+# fingers to sg13g2_DCPDiode) and the fewest Via1 cuts into one diode
+# (sg13g2_DCNDiode). We take that path as sized for the same 1.33 A.
+KIT_CELL = "sg13g2_IOPadIn"
+KIT_WIDTH_UM = 2.52
+KIT_CUTS = 342
+
+# Layer thickness in nm, SG13G2 Process Specification Rev. 1.2, section 2.16
+THICKNESS_NM = {"Metal1": 420, "Metal2": 490, "Metal3": 490, "Metal4": 490, "Metal5": 490,
+                "TopMetal1": 2000, "TopMetal2": 3000}
+# DC limit per cut in mA, section 2.15 of the same document
+CUT_LIMIT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10}
+
+GRID_UM = 0.005
+GDS_LAYERS = {"Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50,
+              "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134}
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+         "TopMetal1", "TopVia2", "TopMetal2")
+KIT_DIODES = ("sg13g2_DCNDiode", "sg13g2_DCPDiode")
+
+
+class RuleError(ValueError):
+    pass
+
+
+def density(layer):
+    """Strike current per um of width on a metal layer, in A/um. A thicker layer carries more in
+    proportion, because heating in a short pulse goes with the current per cross-section."""
+    if layer not in THICKNESS_NM:
+        raise RuleError(f"no thickness for {layer}")
+    return CURRENT / KIT_WIDTH_UM * THICKNESS_NM[layer] / THICKNESS_NM["Metal2"]
+
+
+def least_width(layer):
+    """Least width in um that carries the strike, up to the next grid step."""
+    width = CURRENT / density(layer)
+    return math.ceil(round(width / GRID_UM, 6)) * GRID_UM
+
+
+def cut_current(layer):
+    """Strike current per cut in A. Cuts of other kinds scale with their DC limits."""
+    if layer not in CUT_LIMIT_MA:
+        raise RuleError(f"no current limit for {layer}")
+    return CURRENT / KIT_CUTS * CUT_LIMIT_MA[layer] / CUT_LIMIT_MA["Via1"]
+
+
+def least_cuts(layer):
+    return math.ceil(round(CURRENT / cut_current(layer), 6))
+
+
+# Measurement on the kit's IO cell
+
+def pad_net(layout, cell):
+    """(LayoutToNetlist, {layer: region handle}, net) of the pad, traced from the middle of its pin."""
+    import klayout.db as db
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    regions = {}
+    for name in STACK:
+        index = layout.find_layer(GDS_LAYERS[name], 0)
+        if index is None:
+            raise RuleError(f"{cell.name}: no {name} ({GDS_LAYERS[name]}/0)")
+        regions[name] = l2n.make_layer(index, name)
+        l2n.connect(regions[name])
+    for lower, cut, upper in zip(STACK[0::2], STACK[1::2], STACK[2::2]):
+        l2n.connect(regions[lower], regions[cut])
+        l2n.connect(regions[cut], regions[upper])
+    l2n.extract_netlist()
+    top = db.Region(cell.begin_shapes_rec(layout.find_layer(GDS_LAYERS["TopMetal2"], 0)))
+    pin = [polygon.bbox() for polygon in top.each() if polygon.bbox().bottom == cell.bbox().bottom]
+    if len(pin) != 1:
+        raise RuleError(f"{cell.name}: {len(pin)} TopMetal2 shapes on the lower edge, not one pad pin")
+    net = l2n.probe_net(regions["TopMetal2"], pin[0].center())
+    if net is None:
+        raise RuleError(f"{cell.name}: nothing under the pad pin")
+    return l2n, regions, net, pin[0]
+
+
+def least_cross_section(region, x1, x2, y1, y2):
+    """Least summed width of region on a horizontal line between y1 and y2, within x1 to x2."""
+    import klayout.db as db
+
+    inside = region & db.Region(db.Box(x1, y1, x2, y2))
+    ys = sorted({point.y for polygon in inside.each() for point in polygon.each_point_hull()} | {y1, y2})
+    least = None
+    for low, high in zip(ys, ys[1:]):
+        if high <= low:
+            continue
+        middle = (low + high) // 2
+        line = inside & db.Region(db.Box(x1, middle, x2, middle + 1))
+        width = sum(polygon.bbox().width() for polygon in line.merged().each())
+        least = width if least is None else min(least, width)
+    return least or 0
+
+
+def measure(gds, cell_name=KIT_CELL):
+    """Per layer, what the pad net gives each diode: {layer: {diode: um or cuts}}, from the pad
+    pin on the cell's lower edge to the diode's lowest Via1."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise RuleError(f"{gds}: no cell {cell_name}")
+    l2n, regions, net, pin = pad_net(layout, cell)
+    dbu = layout.dbu
+    diodes = {inst.cell.name: inst.bbox() for inst in cell.each_inst() if inst.cell.name in KIT_DIODES}
+    if sorted(diodes) != sorted(KIT_DIODES):
+        raise RuleError(f"{cell_name}: diodes {sorted(diodes)}, not {list(KIT_DIODES)}")
+    via1 = l2n.shapes_of_net(net, regions["Via1"], True)
+    found = {}
+    for layer in STACK:
+        shapes = l2n.shapes_of_net(net, regions[layer], True)
+        found[layer] = {"reach": shapes.bbox().top * dbu if not shapes.is_empty() else 0.0}
+        for diode, box in diodes.items():
+            cuts = via1 & db.Region(box)
+            if cuts.is_empty():
+                raise RuleError(f"{cell_name}: no Via1 of the pad over {diode}")
+            if layer.startswith(("Via", "TopVia")):
+                found[layer][diode] = (shapes & db.Region(box)).count()
+                continue
+            top = cuts.bbox().bottom
+            found[layer][diode] = least_cross_section(shapes, box.left, box.right, pin.bottom, top) * dbu
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Prints the strike current, and per layer the density, least width and least cut count "
+                    "of the rule. With --measure GDS, also what the kit's input pad cell gives each of its "
+                    "diodes per layer (the least Metal2 cross-section within the diode's width, between the "
+                    "pad pin and the diode's lowest Via1, and the Via1 cuts over the diode), and exits 1 "
+                    "if the figures that the rule takes from it differ.")
+    parser.add_argument("--measure", metavar="GDS", help="the kit's sg13g2_io.gds")
+    args = parser.parse_args(argv)
+    print(f"strike: {STRIKE_VOLTS} V / {HBM_OHMS} ohm = {CURRENT:.3f} A")
+    for layer in STACK:
+        if layer in THICKNESS_NM:
+            print(f"rule: {layer} {density(layer):.3f} A/um, least width {least_width(layer):.3f} um")
+        else:
+            print(f"rule: {layer} {cut_current(layer) * 1e3:.2f} mA per cut, least {least_cuts(layer)} cuts")
+    if not args.measure:
+        return 0
+    try:
+        found = measure(args.measure)
+    except (RuleError, RuntimeError, OSError) as error:
+        print(f"esd rule: {error}", file=sys.stderr)
+        return 2
+    for layer in STACK:
+        unit = "cuts" if layer.startswith(("Via", "TopVia")) else "um"
+        figures = ", ".join(f"{diode} {found[layer][diode]:g} {unit}" for diode in KIT_DIODES)
+        print(f"{KIT_CELL}: {layer} up to y = {found[layer]['reach']:g} um; {figures}")
+    width = min(found["Metal2"][diode] for diode in KIT_DIODES)
+    cuts = min(found["Via1"][diode] for diode in KIT_DIODES)
+    if not math.isclose(width, KIT_WIDTH_UM, abs_tol=GRID_UM / 2) or cuts != KIT_CUTS:
+        print(f"esd rule: measured {width:g} um and {cuts} cuts, the rule takes {KIT_WIDTH_UM} um and "
+              f"{KIT_CUTS} cuts", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,401 @@
+"""Strike check of a block database: least width and cuts on every path from the pads and the ESD cell's supplies."""
+import argparse
+import math
+import os
+import sys
+from collections import defaultdict, deque
+from dataclasses import dataclass, field
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import esd_rule  # noqa: E402
+
+MACRO = "bu_esdin_diff"
+PADS = ("PADP", "PADN")
+SUPPLIES = ("VDD", "VSS")
+# A supply's strike path is our BLOCKWIRE from the ESD cell's pins to the
+# net's STRIPE straps on GRID_LAYER. The rest of the grid is left out, so
+# that no path runs on through the rails and back to a strap.
+GRID_LAYER = "TopMetal1"
+BIN = 5000  # dbu per bin of the neighbour search
+
+
+@dataclass(frozen=True)
+class Box:
+    layer: str
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+
+@dataclass
+class Node:
+    """A metal shape, or a via with its cut count and the metal boxes it brings on either side."""
+    boxes: list
+    owner: str
+    cut_layer: str = ""
+    cuts: int = 0
+
+
+@dataclass
+class Net:
+    name: str
+    nodes: list
+    source: list          # indices of the nodes where the strike enters
+    sink: list            # indices of the nodes it must reach
+    judge_source: bool    # the source is our own metal (a block pin), not the ESD cell's
+    problems: list = field(default_factory=list)
+
+
+def touching(a, b):
+    """Boxes on one layer that overlap or share an edge of some length."""
+    if a.layer != b.layer:
+        return False
+    dx = max(a.x1, b.x1) - min(a.x2, b.x2)
+    dy = max(a.y1, b.y1) - min(a.y2, b.y2)
+    return dx <= 0 and dy <= 0 and (dx < 0 or dy < 0)
+
+
+def neighbours(nodes):
+    """Adjacency lists: nodes that share metal on some layer."""
+    grid = defaultdict(set)
+    for index, node in enumerate(nodes):
+        for box in node.boxes:
+            for bx in range(box.x1 // BIN, box.x2 // BIN + 1):
+                for by in range(box.y1 // BIN, box.y2 // BIN + 1):
+                    grid[box.layer, bx, by].add(index)
+    links = [set() for _ in nodes]
+    for index, node in enumerate(nodes):
+        for box in node.boxes:
+            for bx in range(box.x1 // BIN, box.x2 // BIN + 1):
+                for by in range(box.y1 // BIN, box.y2 // BIN + 1):
+                    for other in grid[box.layer, bx, by]:
+                        if other != index and other not in links[index] and \
+                                any(touching(box, theirs) for theirs in nodes[other].boxes):
+                            links[index].add(other)
+                            links[other].add(index)
+    return links
+
+
+def on_paths(links, source, sink):
+    """Nodes on some simple path from source to sink. With an extra edge from source to sink,
+    these are the vertices of the biconnected block that holds that edge (Tarjan, iterative)."""
+    count = len(links)
+    start, end = count, count + 1
+    graph = [list(adjacent) for adjacent in links] + [list(source) + [end], list(sink) + [start]]
+    for index in source:
+        graph[index].append(start)
+    for index in sink:
+        graph[index].append(end)
+    order = [0] * len(graph)
+    low = [0] * len(graph)
+    counter = 1
+    edges = []
+    found = set()
+    order[start] = low[start] = counter
+    stack = [(start, -1, iter(graph[start]))]
+    while stack:
+        vertex, parent, adjacent = stack[-1]
+        advanced = False
+        for other in adjacent:
+            if other == parent:
+                continue
+            if order[other] == 0:
+                counter += 1
+                order[other] = low[other] = counter
+                edges.append((vertex, other))
+                stack.append((other, vertex, iter(graph[other])))
+                advanced = True
+                break
+            if order[other] < order[vertex]:
+                edges.append((vertex, other))
+                low[vertex] = min(low[vertex], order[other])
+        if advanced:
+            continue
+        stack.pop()
+        if parent < 0:
+            continue
+        low[parent] = min(low[parent], low[vertex])
+        if low[vertex] >= order[parent]:
+            block = set()
+            while edges:
+                edge = edges.pop()
+                block.update(edge)
+                if edge == (parent, vertex):
+                    break
+            if start in block and end in block:
+                found = block
+    return sorted(index for index in found if index < count)
+
+
+def boundary_edges(boxes):
+    """Edges of the union of boxes, as (x or y, low, high, side), side +1 where the inside lies
+    toward higher coordinates. Vertical edges first, then horizontal ones."""
+    xs = sorted({v for box in boxes for v in (box.x1, box.x2)})
+    ys = sorted({v for box in boxes for v in (box.y1, box.y2)})
+    covered = [[False] * (len(ys) - 1) for _ in range(len(xs) - 1)]
+    for box in boxes:
+        for i in range(xs.index(box.x1), xs.index(box.x2)):
+            for j in range(ys.index(box.y1), ys.index(box.y2)):
+                covered[i][j] = True
+
+    def inside(i, j):
+        return 0 <= i < len(xs) - 1 and 0 <= j < len(ys) - 1 and covered[i][j]
+
+    vertical, horizontal = [], []
+    for i in range(len(xs)):
+        for j in range(len(ys) - 1):
+            left, right = inside(i - 1, j), inside(i, j)
+            if left != right:
+                side = 1 if right else -1
+                if vertical and vertical[-1][0] == xs[i] and vertical[-1][2] == ys[j] and vertical[-1][3] == side:
+                    vertical[-1] = (xs[i], vertical[-1][1], ys[j + 1], side)
+                else:
+                    vertical.append((xs[i], ys[j], ys[j + 1], side))
+    for j in range(len(ys)):
+        for i in range(len(xs) - 1):
+            below, above = inside(i, j - 1), inside(i, j)
+            if below != above:
+                side = 1 if above else -1
+                if horizontal and horizontal[-1][0] == ys[j] and horizontal[-1][2] == xs[i] and horizontal[-1][3] == side:
+                    horizontal[-1] = (ys[j], horizontal[-1][1], xs[i + 1], side)
+                else:
+                    horizontal.append((ys[j], xs[i], xs[i + 1], side))
+    return vertical, horizontal
+
+
+def least_width(boxes):
+    """Least width of the union of boxes, as a DRC width check measures it: the shortest distance
+    between two edges that face each other across the inside, corner to corner where their
+    spans do not overlap."""
+    least = math.inf
+    for edges in boundary_edges(boxes):
+        for at, low, high, side in edges:
+            if side < 0:
+                continue
+            for other_at, other_low, other_high, other_side in edges:
+                if other_side > 0 or other_at <= at:
+                    continue
+                gap = max(0, max(low, other_low) - min(high, other_high))
+                least = min(least, math.hypot(other_at - at, gap))
+    return least
+
+
+def least_cuts(nodes, links, source, sink, cut_layer):
+    """The fewest cuts of one layer that separate source from sink (a maximum flow, in which only
+    vias of that layer limit the flow); None where a path crosses no such via."""
+    unlimited = sum(node.cuts for node in nodes) + 1
+    count = len(nodes)
+    start, end = 2 * count, 2 * count + 1
+    capacity = defaultdict(int)
+    graph = defaultdict(set)
+
+    def arc(a, b, value):
+        capacity[a, b] += value
+        graph[a].add(b)
+        graph[b].add(a)
+
+    for index, node in enumerate(nodes):
+        arc(2 * index, 2 * index + 1, node.cuts if node.cut_layer == cut_layer else unlimited)
+        for other in links[index]:
+            arc(2 * index + 1, 2 * other, unlimited)
+    for index in source:
+        arc(start, 2 * index, unlimited)
+    for index in sink:
+        arc(2 * index + 1, end, unlimited)
+
+    flow = 0
+    while flow < unlimited:
+        parent = {start: None}
+        queue = deque([start])
+        while queue and end not in parent:
+            here = queue.popleft()
+            for there in graph[here]:
+                if there not in parent and capacity[here, there] > 0:
+                    parent[there] = here
+                    queue.append(there)
+        if end not in parent:
+            break
+        bottleneck, here = unlimited, end
+        while parent[here] is not None:
+            bottleneck = min(bottleneck, capacity[parent[here], here])
+            here = parent[here]
+        here = end
+        while parent[here] is not None:
+            capacity[parent[here], here] -= bottleneck
+            capacity[here, parent[here]] += bottleneck
+            here = parent[here]
+        flow += bottleneck
+    return None if flow >= unlimited else flow
+
+
+def judge(net, dbu):
+    """Lines of the net's figures and the list of its failures."""
+    lines, failures = [], list(net.problems)
+    if failures:
+        return lines, failures
+    links = neighbours(net.nodes)
+    path = on_paths(links, net.source, net.sink)
+    if not path:
+        return lines, [f"{net.name}: no path from {net.nodes[net.source[0]].owner} to {net.nodes[net.sink[0]].owner}"]
+    judged = set(path) - set(net.sink) - (set() if net.judge_source else set(net.source))
+    by_layer = defaultdict(list)
+    for index in judged:
+        for box in net.nodes[index].boxes:
+            by_layer[box.layer].append(box)
+    cut_layers = sorted({net.nodes[index].cut_layer for index in path if net.nodes[index].cut_layer})
+    for layer in sorted(by_layer):
+        if layer in cut_layers or layer in esd_rule.CUT_LIMIT_MA:
+            continue
+        width = least_width(by_layer[layer]) / dbu
+        needed = esd_rule.least_width(layer)
+        lines.append(f"{net.name}: {layer} least width {width:.3f} um, needs {needed:.3f} um")
+        if width < needed - esd_rule.GRID_UM / 2:
+            failures.append(f"{net.name}: {layer} least width {width:.3f} um, needs {needed:.3f} um")
+    for layer in cut_layers:
+        cuts = least_cuts(net.nodes, links, net.source, net.sink, layer)
+        if cuts is None:
+            continue
+        needed = esd_rule.least_cuts(layer)
+        lines.append(f"{net.name}: {layer} {cuts} cuts on every path, needs {needed}")
+        if cuts < needed:
+            failures.append(f"{net.name}: {layer} {cuts} cuts on every path, needs {needed}")
+    return lines, failures
+
+
+def read_nets(path):
+    """The pad and supply nets of an OpenROAD database, as Net objects."""
+    import odb
+
+    db = odb.dbDatabase.create()
+    odb.read_db(db, path)
+    chip = db.getChip()
+    if chip is None or chip.getBlock() is None:
+        raise ValueError(f"{path} holds no block")
+    block = chip.getBlock()
+    tech = db.getTech()
+    cut_layers = {layer.getName() for layer in tech.getLayers() if layer.getType() == "CUT"}
+
+    def box_of(box, dx=0, dy=0):
+        return Box(box.getTechLayer().getName(), box.xMin() + dx, box.yMin() + dy, box.xMax() + dx, box.yMax() + dy)
+
+    def via_node(parts, owner):
+        cuts = [part for part in parts if part.layer in cut_layers]
+        metal = [part for part in parts if part.layer not in cut_layers]
+        layers = {part.layer for part in cuts}
+        if len(layers) != 1:
+            raise ValueError(f"{owner}: a via with cuts on {sorted(layers) or 'no layer'}")
+        return Node(metal, owner, layers.pop(), len(cuts))
+
+    def wiring(net):
+        """Nodes of the net's special wiring, then of its regular wiring."""
+        nodes = []
+        for wire in net.getSWires():
+            for box in wire.getWires():
+                if box.isVia():
+                    via = box.getBlockVia() or box.getTechVia()
+                    x, y = box.getViaXY()
+                    nodes.append(via_node([box_of(part, x, y) for part in via.getBoxes()],
+                                          f"{net.getName()} {box.getWireShapeType()} via"))
+                else:
+                    nodes.append(Node([box_of(box)], f"{net.getName()} {box.getWireShapeType()}"))
+        wire = net.getWire()
+        if wire is not None:
+            paths = odb.dbWirePathItr()
+            paths.begin(wire)
+            path_item = odb.dbWirePath()
+            while paths.getNextPath(path_item):
+                shape = odb.dbWirePathShape()
+                while paths.getNextShape(shape):
+                    item = shape.shape
+                    if item.isVia():
+                        via = item.getTechVia() or item.getVia()
+                        outline = via.getBBox()
+                        dx, dy = item.xMin() - outline.xMin(), item.yMin() - outline.yMin()
+                        nodes.append(via_node([box_of(part, dx, dy) for part in via.getBoxes()],
+                                              f"{net.getName()} routed via"))
+                    else:
+                        nodes.append(Node([box_of(item)], f"{net.getName()} routed"))
+        return nodes
+
+    def placed(inst, box):
+        low, high = odb.Point(box.xMin(), box.yMin()), odb.Point(box.xMax(), box.yMax())
+        inst.getTransform().apply(low)
+        inst.getTransform().apply(high)
+        return Box(box.getTechLayer().getName(), min(low.getX(), high.getX()), min(low.getY(), high.getY()),
+                   max(low.getX(), high.getX()), max(low.getY(), high.getY()))
+
+    macros = [inst for inst in block.getInsts() if inst.getMaster().getName() == MACRO]
+    nets = []
+    for name in PADS + SUPPLIES:
+        net = block.findNet(name)
+        if net is None:
+            nets.append(Net(name, [], [], [], False, [f"{name}: the block has no net {name}"]))
+            continue
+        if len(macros) != 1 or not macros[0].isPlaced():
+            nets.append(Net(name, [], [], [], False, [f"{name}: {len(macros)} placed {MACRO}, not one"]))
+            continue
+        macro = macros[0]
+        nodes = wiring(net)
+        if name in SUPPLIES:
+            nodes = [node for node in nodes if node.owner in (f"{name} BLOCKWIRE", f"{name} BLOCKWIRE via")
+                     or node.owner == f"{name} STRIPE" and node.boxes[0].layer == GRID_LAYER]
+        term = macro.findITerm(name)
+        cell_pin = [] if term is None or term.getNet() is None or term.getNet().getName() != name else \
+            [placed(macro, box) for mpin in term.getMTerm().getMPins() for box in mpin.getGeometry()
+             if box.getTechLayer() is not None]
+        problems = [] if cell_pin else [f"{name}: {macro.getName()}/{name} is not on net {name}"]
+        pin_nodes = list(range(len(nodes), len(nodes) + len(cell_pin)))
+        nodes += [Node([box], f"{macro.getName()}/{name}") for box in cell_pin]
+        if name in PADS:
+            block_pin = [box_of(box) for term in net.getBTerms() if term.getName() == name
+                         for pin in term.getBPins() for box in pin.getBoxes()]
+            others = [box_of(box) for term in net.getBTerms() if term.getName() != name
+                      for pin in term.getBPins() for box in pin.getBoxes()]
+            if not block_pin:
+                problems.append(f"{name}: no block pin {name}")
+            source = list(range(len(nodes), len(nodes) + len(block_pin)))
+            nodes += [Node([box], f"pin {name}") for box in block_pin] + [Node([box], "other pin") for box in others]
+            nets.append(Net(name, nodes, source, pin_nodes, True, problems))
+        else:
+            grid = [index for index, node in enumerate(nodes) if node.owner == f"{name} STRIPE"]
+            if not grid:
+                problems.append(f"{name}: no {GRID_LAYER} strap")
+            nets.append(Net(name, nodes, pin_nodes, grid, False, problems))
+    return nets, block.getDbUnitsPerMicron()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description=f"Checks the strike paths of a block database: from the block pins PADP and PADN to "
+                    f"the pins of {MACRO}, and from its VDD and VSS pins to the nets' {GRID_LAYER} straps. "
+                    f"On every such path each metal layer must be as wide, and each cut layer hold as many "
+                    f"cuts, as block/esd_rule.py asks. Exits 0 when all hold, 1 on any failure or missing "
+                    f"net, 2 when the database cannot be read.")
+    parser.add_argument("odb", help="the block's .odb")
+    args = parser.parse_args(argv)
+    if not os.path.isfile(args.odb) or os.path.getsize(args.odb) == 0:
+        print(f"pad check: cannot read {args.odb}: no such file, or empty", file=sys.stderr)
+        return 2
+    try:
+        nets, dbu = read_nets(args.odb)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"pad check: cannot read {args.odb}: {error}", file=sys.stderr)
+        return 2
+    failures = []
+    for net in nets:
+        lines, failed = judge(net, dbu)
+        for line in lines:
+            print(f"pad check: {line}")
+        failures += failed
+    for failure in failures:
+        print(f"pad check: FAIL {failure}")
+    print(f"pad check: {len(nets)} nets, {len(failures)} failures")
+    if failures:
+        print("pad check FAILED", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

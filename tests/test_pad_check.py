@@ -1,0 +1,221 @@
+"""block/pad_check.py: widths, cuts and paths on hand-made shapes, and on small databases built in OpenROAD."""
+import os
+import subprocess
+
+import pytest
+
+from conftest import ROOT, load_module
+
+check = load_module(os.path.join("block", "pad_check.py"))
+Box, Node, Net = check.Box, check.Node, check.Net
+ENV = dict(os.environ, PDK="ihp-sg13g2")
+NEEDED = 2520  # dbu, Metal4
+
+
+def metal(x1, y1, x2, y2, layer="Metal4", owner="route"):
+    return Node([Box(layer, x1, y1, x2, y2)], owner)
+
+
+def via(x1, y1, x2, y2, cuts, layer="Via3"):
+    """A via of some cuts whose Metal3 and Metal4 boxes both cover x1, y1 to x2, y2."""
+    return Node([Box("Metal3", x1, y1, x2, y2), Box("Metal4", x1, y1, x2, y2)], "via", layer, cuts)
+
+
+def pad_net(nodes, source, sink):
+    return Net("PADP", nodes, source, sink, True)
+
+
+def straight(width=4000, cuts=360):
+    """Pin, route and via down to a 4 um Metal3 bar, as the block draws them."""
+    nodes = [metal(0, 50000, width, 51000, owner="pin PADP"), metal(0, 10000, width, 51000),
+             via(0, 12000, width, 28000, cuts), metal(0, 10000, 4000, 30000, "Metal3", "u_esd/PADP")]
+    return nodes
+
+
+def verdict(net):
+    return check.judge(net, 1000)
+
+
+# widths
+
+def test_width_at_the_rule_passes():
+    lines, failures = verdict(pad_net(straight(width=NEEDED, cuts=342), [0], [3]))
+    assert failures == []
+    assert "PADP: Metal4 least width 2.520 um, needs 2.520 um" in lines
+
+
+def test_width_one_grid_step_under_the_rule_fails():
+    _, failures = verdict(pad_net(straight(width=NEEDED - 5, cuts=342), [0], [3]))
+    assert "PADP: Metal4 least width 2.515 um, needs 2.520 um" in failures
+
+
+def test_least_width_of_a_rectangle_either_way_round():
+    assert check.least_width([Box("Metal4", 0, 0, 4000, 30000)]) == 4000
+    assert check.least_width([Box("Metal4", 0, 0, 30000, 4000)]) == 4000
+
+
+def test_least_width_of_an_l_takes_the_narrower_arm():
+    arms = [Box("Metal4", 0, 0, 4000, 30000), Box("Metal4", 0, 0, 30000, 3000)]
+    assert check.least_width(arms) == 3000
+    assert check.least_width(arms[::-1]) == 3000
+
+
+def test_a_diagonal_neck_between_offset_boxes_counts_corner_to_corner():
+    # 4 um boxes that overlap by 2 um each way leave a neck of 2 * sqrt(2)
+    boxes = [Box("Metal4", 0, 0, 4000, 10000), Box("Metal4", 2000, 8000, 6000, 20000)]
+    assert check.least_width(boxes) == pytest.approx(2828.4, abs=0.1)
+
+
+def test_a_box_inside_another_does_not_narrow_it():
+    assert check.least_width([Box("Metal4", 0, 0, 4000, 30000), Box("Metal4", 500, 500, 3500, 1000)]) == 4000
+
+
+# cuts
+
+def test_cuts_at_the_rule_pass():
+    lines, failures = verdict(pad_net(straight(cuts=342), [0], [3]))
+    assert failures == [] and "PADP: Via3 342 cuts on every path, needs 342" in lines
+
+
+def test_one_cut_short_fails():
+    _, failures = verdict(pad_net(straight(cuts=341), [0], [3]))
+    assert failures == ["PADP: Via3 341 cuts on every path, needs 342"]
+
+
+@pytest.mark.parametrize("first, second", [(200, 150), (150, 200)])
+def test_arrays_side_by_side_add_up(first, second):
+    nodes = [metal(0, 50000, 10000, 51000, owner="pin PADP"), metal(0, 10000, 10000, 51000),
+             via(500, 18500, 3500, 21500, first), via(6500, 18500, 9500, 21500, second),
+             metal(0, 10000, 10000, 30000, "Metal3", "u_esd/PADP")]
+    links = check.neighbours(nodes)
+    assert check.least_cuts(nodes, links, [0], [4], "Via3") == 350
+
+
+@pytest.mark.parametrize("first, second", [(400, 350), (350, 400)])
+def test_arrays_one_after_the_other_count_the_smaller(first, second):
+    # Metal4 down to a Metal3 hop, back up to a second Metal4 piece that
+    # reaches the cell's pin (taken on Metal4 here)
+    nodes = [metal(0, 50000, 4000, 51000, owner="pin PADP"), metal(0, 40000, 4000, 51000),
+             via(500, 40500, 3500, 43500, first), metal(0, 20000, 4000, 44000, "Metal3", "hop"),
+             via(500, 20500, 3500, 23500, second), metal(0, 15000, 4000, 24000, "Metal4", "route 2"),
+             metal(0, 10000, 4000, 16000, "Metal4", "u_esd/PADP")]
+    links = check.neighbours(nodes)
+    assert check.least_cuts(nodes, links, [0], [6], "Via3") == 350
+
+
+def test_a_path_without_the_layer_asks_nothing_of_it():
+    nodes = straight()
+    links = check.neighbours(nodes)
+    assert check.least_cuts(nodes, links, [0], [3], "Via4") is None
+
+
+def test_disconnected_ends_carry_no_cut():
+    nodes = straight()[:2] + [metal(0, 0, 4000, 5000, "Metal3", "u_esd/PADP")]
+    links = check.neighbours(nodes)
+    assert check.least_cuts(nodes, links, [0], [2], "Via3") == 0
+    _, failures = verdict(pad_net(nodes, [0], [2]))
+    assert failures == ["PADP: no path from pin PADP to u_esd/PADP"]
+
+
+# paths
+
+def test_a_thin_branch_off_the_path_is_not_judged():
+    nodes = straight() + [metal(1850, 0, 2150, 10000, owner="branch to RXP"),
+                          metal(1850, 0, 2150, 1000, owner="other pin")]
+    lines, failures = verdict(pad_net(nodes, [0], [3]))
+    assert failures == []
+    assert check.on_paths(check.neighbours(nodes), [0], [3]) == [0, 1, 2, 3]
+
+
+def test_a_thin_wire_beside_the_route_is_judged():
+    nodes = straight() + [metal(3000, 20000, 3300, 51000, "Metal5", "router"),
+                          Node([Box("Metal4", 3000, 20000, 3300, 20300), Box("Metal5", 3000, 20000, 3300, 20300)],
+                               "via4", "Via4", 1),
+                          Node([Box("Metal4", 3000, 50700, 3300, 51000), Box("Metal5", 3000, 50700, 3300, 51000)],
+                               "via4", "Via4", 1)]
+    _, failures = verdict(pad_net(nodes, [0], [3]))
+    assert "PADP: Metal5 least width 0.300 um, needs 2.520 um" in failures
+
+
+def test_the_source_is_judged_for_a_pad_but_not_for_the_cell():
+    # a pin 1 um wide on top of the route
+    nodes = [metal(0, 51000, 1000, 52000, owner="pin PADP")] + straight()[1:]
+    _, failures = verdict(pad_net(nodes, [0], [3]))
+    assert failures == ["PADP: Metal4 least width 1.000 um, needs 2.520 um"]
+    _, failures = verdict(Net("VDD", nodes, [0], [3], False))
+    assert failures == []
+
+
+def test_a_net_with_a_problem_fails_unjudged():
+    _, failures = verdict(Net("PADN", [], [], [], True, ["PADN: the block has no net PADN"]))
+    assert failures == ["PADN: the block has no net PADN"]
+
+
+# databases
+
+def build_case(tmp_path, width="4.0", cuts="360", straps="1", drop="", wire="special"):
+    out = tmp_path / "case.odb"
+    env = dict(ENV, PAD_WIDTH=width, PAD_CUTS=cuts, PAD_STRAPS=straps, PAD_DROP=drop, PAD_WIRE=wire,
+               PAD_OUT=str(out))
+    result = subprocess.run(["openroad", "-no_init", "-exit", "tests/cases/block/pad_case.tcl"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return out
+
+
+def run_check(path):
+    return subprocess.run(["openroad", "-python", "-exit", "block/pad_check.py", str(path)], cwd=ROOT, env=ENV,
+                          capture_output=True, text=True)
+
+
+def test_database_at_the_limits_passes(tmp_path):
+    result = run_check(build_case(tmp_path, width="2.52", cuts="342"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "pad check: 4 nets, 0 failures" in result.stdout
+    assert "pad check: VDD: TopVia1 176 cuts on every path, needs 98" in result.stdout
+
+
+def test_database_route_one_grid_step_narrow_fails(tmp_path):
+    result = run_check(build_case(tmp_path, width="2.515", cuts="342"))
+    assert result.returncode == 1
+    assert "FAIL PADP: Metal4 least width 2.515 um, needs 2.520 um" in result.stdout
+    assert "FAIL PADN: Metal4 least width 2.515 um, needs 2.520 um" in result.stdout
+
+
+def test_database_via_one_cut_short_fails(tmp_path):
+    result = run_check(build_case(tmp_path, width="2.52", cuts="341"))
+    assert result.returncode == 1
+    assert "FAIL PADP: Via3 341 cuts on every path, needs 342" in result.stdout
+
+
+def test_database_with_router_wiring_on_the_pads_fails(tmp_path):
+    result = run_check(build_case(tmp_path, wire="routed"))
+    assert result.returncode == 1
+    assert "FAIL PADP: Metal4 least width 0.200 um, needs 2.520 um" in result.stdout
+    assert "FAIL PADP: Via3 1 cuts on every path, needs 342" in result.stdout
+
+
+def test_database_without_a_pad_net_fails(tmp_path):
+    result = run_check(build_case(tmp_path, drop="PADN"))
+    assert result.returncode == 1
+    assert "FAIL PADN: the block has no net PADN" in result.stdout
+
+
+def test_database_without_supply_straps_fails(tmp_path):
+    result = run_check(build_case(tmp_path, straps="0"))
+    assert result.returncode == 1
+    assert "FAIL VDD: no TopMetal1 strap" in result.stdout and "FAIL VSS: no TopMetal1 strap" in result.stdout
+
+
+def test_missing_database_cannot_be_read(tmp_path):
+    result = run_check(tmp_path / "none.odb")
+    assert result.returncode == 2
+    assert "cannot read" in result.stderr
+
+
+def test_cut_short_database_cannot_be_read(tmp_path):
+    data = build_case(tmp_path).read_bytes()
+    (tmp_path / "cut.odb").write_bytes(data[: len(data) // 2])
+    result = run_check(tmp_path / "cut.odb")
+    assert result.returncode != 0
+    assert "0 failures" not in result.stdout

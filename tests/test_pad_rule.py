@@ -1,0 +1,134 @@
+"""block/esd_rule.py: the strike rule per layer, its measurement on the kit's input pad cell, and the ESD cell against it."""
+import os
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from conftest import KIT, ROOT, load_module
+
+rule = load_module(os.path.join("block", "esd_rule.py"))
+IO_GDS = os.path.join(KIT, "libs.ref", "sg13g2_io", "gds", "sg13g2_io.gds")
+PYTHON = os.path.join(ROOT, "build", "venv", "bin", "python")
+
+
+def test_strike_current():
+    assert rule.CURRENT == pytest.approx(1.3333, abs=1e-4)
+
+
+@pytest.mark.parametrize("layer, width", [("Metal2", 2.52), ("Metal3", 2.52), ("Metal4", 2.52), ("Metal5", 2.52),
+                                          ("Metal1", 2.94), ("TopMetal1", 0.62), ("TopMetal2", 0.415)])
+def test_least_width_follows_the_thickness(layer, width):
+    assert rule.least_width(layer) == pytest.approx(width, abs=1e-9)
+
+
+@pytest.mark.parametrize("layer, cuts", [("Via1", 342), ("Via2", 342), ("Via3", 342), ("Via4", 342),
+                                         ("TopVia1", 98), ("TopVia2", 14), ("Cont", 456)])
+def test_least_cuts_follow_the_dc_limits(layer, cuts):
+    assert rule.least_cuts(layer) == cuts
+
+
+def test_one_cut_less_carries_more_than_the_kit_cell():
+    assert rule.CURRENT / (rule.least_cuts("Via3") - 1) > rule.CURRENT / rule.KIT_CUTS
+
+
+@pytest.mark.parametrize("ask", [rule.least_width, rule.least_cuts, rule.density, rule.cut_current])
+def test_unknown_layer_fails(ask):
+    with pytest.raises(rule.RuleError):
+        ask("nokit_metal")
+
+
+def test_kit_input_pad_cell_gives_what_the_rule_takes():
+    result = subprocess.run([PYTHON, "block/esd_rule.py", "--measure", IO_GDS], cwd=ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "sg13g2_IOPadIn: Metal2 up to y = 141.42 um; sg13g2_DCNDiode 2.52 um, sg13g2_DCPDiode 2.52 um" in result.stdout
+    assert "sg13g2_IOPadIn: Via1 up to y = 141.37 um; sg13g2_DCNDiode 342 cuts, sg13g2_DCPDiode 408 cuts" in result.stdout
+    # above Metal2 the pad net stays inside its 3 um pin
+    assert "sg13g2_IOPadIn: Metal3 up to y = 3 um" in result.stdout
+
+
+def test_cell_without_the_diodes_fails():
+    with pytest.raises(rule.RuleError):
+        rule.measure(IO_GDS, "sg13g2_Filler200")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(rule.RuleError, match="no cell nokit_cell"):
+        rule.measure(IO_GDS, "nokit_cell")
+
+
+def test_missing_gds_cannot_be_measured(tmp_path):
+    result = subprocess.run([PYTHON, "block/esd_rule.py", "--measure", str(tmp_path / "none.gds")], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+
+
+# bu_esdin_diff against the rule
+
+def pad_nets():
+    """{pad: (Metal3, Via2, Metal2, Via1 regions of its net)} in the built cell."""
+    layout = db.Layout()
+    layout.read(os.path.join(ROOT, "build", "gds", "bu_esdin_diff.gds"))
+    top = layout.cell("bu_esdin_diff")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    regions = {name: l2n.make_layer(layout.layer(rule.GDS_LAYERS[name], 0), name) for name in names}
+    for name in names:
+        l2n.connect(regions[name])
+    for lower, cut, upper in (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")):
+        l2n.connect(regions[lower], regions[cut])
+        l2n.connect(regions[cut], regions[upper])
+    l2n.extract_netlist()
+    nets = {}
+    for pad, x in (("PADP", 11.86), ("PADN", 33.26)):
+        net = l2n.probe_net(regions["Metal3"], db.DPoint(x, 21.0))
+        nets[pad] = {name: l2n.shapes_of_net(net, regions[name], True) for name in names}
+    return nets, top
+
+
+def least_width(region):
+    """Least width in dbu by a DRC width check, searched by halves. Edges must face each other over
+    two grid steps at least, because the kit's diodevss_2kv steps its Metal2 fingers by 5 nm, which
+    a corner-to-corner check reads as a width of 1.25 um."""
+    low, high = 0, 20000
+    while high - low > 1:
+        middle = (low + high) // 2
+        if region.width_check(middle, False, db.Metrics.Projection, None, 10, None).is_empty():
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+@pytest.mark.parametrize("pad", ["PADP", "PADN"])
+def test_own_bar_and_via2_meet_the_rule(pad):
+    nets, _ = pad_nets()
+    assert least_width(nets[pad]["Metal3"].merged()) / 1000 >= rule.least_width("Metal3")
+    assert nets[pad]["Via2"].count() >= rule.least_cuts("Via2")
+
+
+def pcell_terminals(pcell):
+    """[(Metal2 polygon, Via1 cuts under it)] of a kit ESD PCell: its pad terminal and its supply terminal."""
+    layout = db.Layout()
+    layout.read(os.path.join(ROOT, "build", "pcells", f"{pcell}.gds"))
+    top = layout.top_cell()
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(rule.GDS_LAYERS["Metal2"], 0))).merged()
+    via1 = db.Region(top.begin_shapes_rec(layout.layer(rule.GDS_LAYERS["Via1"], 0)))
+    return [(polygon, (via1 & db.Region(polygon)).count()) for polygon in metal2.each()]
+
+
+@pytest.mark.parametrize("pcell", ["diodevdd_2kv", "diodevss_2kv"])
+def test_pcell_terminal_metal_meets_the_rule(pcell):
+    terminals = pcell_terminals(pcell)
+    assert sorted(cuts for _, cuts in terminals) == [72, 144]
+    for polygon, _ in terminals:
+        assert least_width(db.Region(polygon)) / 1000 >= rule.least_width("Metal2")
+
+
+@pytest.mark.xfail(strict=True, reason="the kit's diodevdd_2kv and diodevss_2kv PCells carry 72 Via1 cuts under "
+                                       "their pad terminal and 144 under the other, and the rule asks 342")
+@pytest.mark.parametrize("pcell", ["diodevdd_2kv", "diodevss_2kv"])
+def test_pcell_terminal_via1_meets_the_rule(pcell):
+    for _, cuts in pcell_terminals(pcell):
+        assert cuts >= rule.least_cuts("Via1")

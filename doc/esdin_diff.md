@@ -36,7 +36,9 @@ Our own wiring is never narrower than the PCells' own Metal2 terminals
 (3.60 um), which the kit draws for a 2 kV device. Each pad reaches its bar
 through 360 Via2 cuts, where its two diodes have 144 Via1 cuts between them.
 The current density that judges these widths for a 2 kV strike (1.33 A) is
-stated with the block's pad routes (`brief:block:every_cell`).
+stated in [block.md](block.md), from the kit's sg13g2_IOPadIn. Our wiring
+meets it. The PCells' own Via1 arrays (72 cuts under a pad terminal) fall
+short of its 342 cuts, which stays open in `signoff/pending`.
 
 ## Figures
 

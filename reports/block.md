@@ -3,10 +3,15 @@
 rx_input is the receiver's input path on bulkrow's rows. bu_esdin_diff sits in the middle as a
 fixed macro and cuts ten rows, so each of those rows has a segment on either side. A full row runs
 under the macro. The left and right columns each carry a VDD/VSS pair of TopMetal1 straps, and a
-third pair over the macro feeds its Metal3 buses. TopMetal2 joins the pairs. The clock from
-CLK_RX fans out through bu_buf2 and bu_inv1 stages to CLK[7:0], and six groups of spare gates,
-their inputs held by bu_tiehi and bu_tielo, fill the rest of the rows. PADP and PADN reach the
-macro's pad bars and the ports RXP and RXN, which stand for the receiver's inputs.
+third pair runs over the macro. TopMetal2 joins the pairs. The clock from CLK_RX fans out through
+bu_buf2 and bu_inv1 stages to CLK[7:0], and six groups of spare gates, their inputs held by
+bu_tiehi and bu_tielo, fill the rest of the rows. PADP and PADN come in on the top edge and run
+as wide fixed routes onto the macro's pad bars, and a narrow branch of each goes on to RXP and
+RXN on the bottom edge, which stand for the receiver's inputs.
+
+The pad routes and the macro's supply connections are drawn by `block/pad_routes.tcl` before
+placement, sized for a 2 kV strike as [doc/block.md](../doc/block.md) explains, and
+`block/pad_check.py` checks them before detailed routing and again on the routed block.
 
 VBIAS is drawn by `block/vbias_grid.tcl` before placement. A Metal4 strap runs midway between
 the two TopMetal1 straps of each column, a fixed bu_tap is placed where a strap crosses a row
@@ -51,14 +56,56 @@ Global route, final congestion report:
 |-------|----------|--------|-------|----------|
 | Metal1 | 0 | 0 | 0.00 % | 0 |
 | Metal2 | 132 | 8 | 6.06 % | 0 |
-| Metal3 | 439 | 5 | 1.14 % | 0 |
-| Metal4 | 696 | 16 | 2.30 % | 0 |
-| Metal5 | 783 | 5 | 0.64 % | 0 |
+| Metal3 | 437 | 2 | 0.46 % | 0 |
+| Metal4 | 626 | 0 | 0.00 % | 0 |
+| Metal5 | 768 | 7 | 0.91 % | 0 |
 
 Metal2 offers 132 resources against several hundred on the layers above, because the VBIAS
 rail takes most of it (design review R12). Detailed routing took
-6 iterations, with these violation counts after each: 10, 6, 6, 1, 1, 0.
+4 iterations, with these violation counts after each: 9, 5, 5, 0.
 It ended with 0 violations.
+
+## Strike paths
+
+Each pad route is drawn on Metal4 and lands on its pad bar through one Via3 array. The macro's
+VDD bus (top) and VSS bus (bottom) each get Metal4 and Metal5 over them, joined by Via3 and Via4
+arrays, and TopMetal1 plates with TopVia1 arrays onto the net's TopMetal1 straps.
+
+| route | width | cuts onto the bar |
+|-------|-------|-------------------|
+| PADP | 4.000 um on Metal4 | 360 Via3 |
+| PADN | 4.000 um on Metal4 | 360 Via3 |
+
+| supply | Via3 | Via4 | TopVia1 |
+|--------|------|------|---------|
+| VDD | 483 | 483 | 176 |
+| VSS | 595 | 595 | 176 |
+
+The pad check on the routed block, per layer on every path from the block pin (pads) or the
+macro's pin (supplies) to the macro's pin or the TopMetal1 straps:
+
+| net | layer | least width or cuts | needed |
+|-----|-------|---------------------|--------|
+| PADP | Metal3 | 3.650 um | 2.520 um |
+| PADP | Metal4 | 4.000 um | 2.520 um |
+| PADP | Via3 | 360 | 342 |
+| PADN | Metal3 | 3.650 um | 2.520 um |
+| PADN | Metal4 | 4.000 um | 2.520 um |
+| PADN | Via3 | 360 | 342 |
+| VDD | Metal3 | 3.170 um | 2.520 um |
+| VDD | Metal4 | 3.600 um | 2.520 um |
+| VDD | Metal5 | 3.600 um | 2.520 um |
+| VDD | TopMetal1 | 4.240 um | 0.620 um |
+| VDD | TopVia1 | 176 | 98 |
+| VDD | Via3 | 483 | 342 |
+| VDD | Via4 | 483 | 342 |
+| VSS | Metal3 | 3.170 um | 2.520 um |
+| VSS | Metal4 | 3.600 um | 2.520 um |
+| VSS | Metal5 | 3.600 um | 2.520 um |
+| VSS | TopMetal1 | 4.240 um | 0.620 um |
+| VSS | TopVia1 | 176 | 98 |
+| VSS | Via3 | 595 | 342 |
+| VSS | Via4 | 595 | 342 |
 
 ## VBIAS
 
@@ -70,8 +117,8 @@ It ended with 0 violations.
 
 | check | instance pins | wire shapes | block pin shapes | other shapes | opens | shorts |
 |-------|---------------|-------------|------------------|--------------|-------|--------|
-| before detailed routing | 155 | 135 | 1 | 2432 | 0 | 0 |
-| routed | 155 | 135 | 1 | 2432 | 0 | 0 |
+| before detailed routing | 155 | 135 | 1 | 5041 | 0 | 0 |
+| routed | 155 | 135 | 1 | 5041 | 0 | 0 |
 
 `check_power_grid` reports every shape connected on VBIAS, VDD, VSS.
 
@@ -84,13 +131,74 @@ among them). bu_ant is not drawn yet, so `repair_antennas` does not run.
 
 ## Timing
 
-From `make block` (block/sta.tcl on build/block/rx_input.odb), with parasitics from the kit's OpenRCX rules and the constraints of
-`block/rx_input.sdc`. The delay is from CLK_RX to each lane's output, over both edges.
+From `make block` (block/sta.tcl on build/block/rx_input.odb), one OpenSTA session per corner, with parasitics from OpenRCX on the kit's rules
+and the tech LEF's sheet resistance (`-lef_res`), and the constraints of `block/rx_input.sdc`.
+The constrained paths are the pad paths from PADP and PADN to RXP and RXN, driven by 50 ohm.
+Their setup check allows 5 ps (limit row esd_delay_add) and their hold check 0 ps, so the hold
+slack is the delay itself. With two nets and two edges there are four such paths per check.
+
+| corner | worst setup slack | worst hold slack |
+|--------|-------------------|------------------|
+| slow_1p08V_125C | 0.70 ps | 4.30 ps |
+| typ_1p20V_27C | 0.86 ps | 4.13 ps |
+
+The worst paths of each corner, by slack:
+
+| corner | check | path | edge | arrival | required | slack |
+|--------|-------|------|------|---------|----------|-------|
+| slow_1p08V_125C | setup | PADN to RXN | fall | 4.30 ps | 5.00 ps | 0.70 ps |
+| slow_1p08V_125C | setup | PADN to RXN | rise | 4.30 ps | 5.00 ps | 0.70 ps |
+| slow_1p08V_125C | setup | PADP to RXP | fall | 4.30 ps | 5.00 ps | 0.70 ps |
+| slow_1p08V_125C | setup | PADP to RXP | rise | 4.30 ps | 5.00 ps | 0.70 ps |
+| slow_1p08V_125C | hold | PADP to RXP | fall | 4.30 ps | 0.00 ps | 4.30 ps |
+| slow_1p08V_125C | hold | PADP to RXP | rise | 4.30 ps | 0.00 ps | 4.30 ps |
+| slow_1p08V_125C | hold | PADN to RXN | fall | 4.30 ps | 0.00 ps | 4.30 ps |
+| slow_1p08V_125C | hold | PADN to RXN | rise | 4.30 ps | 0.00 ps | 4.30 ps |
+| typ_1p20V_27C | setup | PADN to RXN | fall | 4.13 ps | 5.00 ps | 0.86 ps |
+| typ_1p20V_27C | setup | PADN to RXN | rise | 4.13 ps | 5.00 ps | 0.86 ps |
+| typ_1p20V_27C | setup | PADP to RXP | fall | 4.13 ps | 5.00 ps | 0.87 ps |
+| typ_1p20V_27C | setup | PADP to RXP | rise | 4.13 ps | 5.00 ps | 0.87 ps |
+| typ_1p20V_27C | hold | PADP to RXP | fall | 4.13 ps | 0.00 ps | 4.13 ps |
+| typ_1p20V_27C | hold | PADP to RXP | rise | 4.13 ps | 0.00 ps | 4.13 ps |
+| typ_1p20V_27C | hold | PADN to RXN | fall | 4.13 ps | 0.00 ps | 4.13 ps |
+| typ_1p20V_27C | hold | PADN to RXN | rise | 4.13 ps | 0.00 ps | 4.13 ps |
+
+A pad path's delay is the 50 ohm drive times the capacitance it charges, the ESD cell's pin
+(Liberty, from the extracted netlist) and the wiring (SPEF). The hand value takes the product:
+
+| corner | pad | ESD pin | wiring | R times C | OpenSTA |
+|--------|-----|---------|--------|-----------|---------|
+| slow_1p08V_125C | PADP | 80.5 fF | 4.5 fF | 4.25 ps | 4.30 ps |
+| slow_1p08V_125C | PADN | 80.5 fF | 4.5 fF | 4.25 ps | 4.30 ps |
+| typ_1p20V_27C | PADP | 77.1 fF | 4.5 fF | 4.08 ps | 4.13 ps |
+| typ_1p20V_27C | PADN | 77.1 fF | 4.5 fF | 4.08 ps | 4.13 ps |
+
+The lanes' clocks are not constrained. Their delay from CLK_RX to each lane's output, over
+both edges:
 
 | corner | least delay | greatest delay | spread between lanes |
 |--------|-------------|----------------|----------------------|
-| slow_1p08V_125C | 383.3 ps | 388.4 ps | 2.6 ps |
-| typ_1p20V_27C | 235.0 ps | 240.2 ps | 2.2 ps |
+| slow_1p08V_125C | 376.7 ps | 380.6 ps | 2.6 ps |
+| typ_1p20V_27C | 234.8 ps | 239.6 ps | 2.2 ps |
+
+The slowest lane path is checked by hand (`block/hand_sum.py`): each cell's Liberty delay at
+its load (SPEF wire plus the pins on the net), with slews from the tables. A cell may differ
+from OpenSTA by 6%, since the hand sum takes the whole load where OpenSTA takes
+an effective capacitance.
+
+| corner | path | cell | edge | load | hand | OpenSTA |
+|--------|------|------|------|------|------|---------|
+| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X fall | 7.31 fF | 92.6 ps | 92.3 ps |
+| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y rise | 6.70 fF | 58.3 ps | 57.8 ps |
+| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y fall | 14.82 fF | 91.9 ps | 89.7 ps |
+| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X fall | 12.22 fF | 128.2 ps | 127.8 ps |
+| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X fall | 7.43 fF | 57.8 ps | 57.5 ps |
+| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y rise | 6.93 fF | 37.1 ps | 36.9 ps |
+| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y fall | 15.30 fF | 56.6 ps | 54.6 ps |
+| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X fall | 12.69 fF | 79.1 ps | 78.9 ps |
+
+At slow_1p08V_125C the largest difference is 2.5%.
+At typ_1p20V_27C the largest difference is 3.6%.
 
 No pin breaks a Liberty slew or capacitance limit.
 

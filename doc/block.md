@@ -1,0 +1,180 @@
+# rx_input block
+
+rx_input is the receiver's input path: the two pads, the ESD cell bu_esdin_diff between them and
+the supplies, the ports RXP and RXN that stand for the receiver's inputs, and the clock fan-out
+from CLK_RX to the eight lanes. `make block` places and routes it with OpenROAD
+(`block/flow.tcl`), and `reports/block.md` holds the figures of the last run. This document
+explains the parts that carry a strike and how the pad path is timed.
+
+A 2 kV human-body strike drives 2000 V / 1500 ohm = 1.33 A into a pad. It flows through the
+pad route into one of the pad's two diodes and from there into VDD or VSS. Router wiring of
+0.2 um would open before the diodes clamp (design review, case 1), so the pad nets and the ESD
+cell's supply connections are drawn by us, before placement, in `block/pad_routes.tcl`.
+
+## The rule
+
+### Where the current density comes from
+
+The only current densities in the kit's documents are the DC limits of the SG13G2 Process
+Specification, Rev. 1.2, section 2.15 "Maximum Current Densities": 2 mA/um for Metal2 to
+Metal5 and 0.4 mA per Via1 to Via4 cut, for eleven years at 105 C. They are electromigration
+limits for steady current, not for a pulse of some hundred nanoseconds. At 1.33 A they would ask
+667 um of Metal3, where the kit's own input pad cell gives its diodes 2.52 um. The SG13G2
+Layout Rules, Rev. 0.4, section 6.8 "ESD Protection Devices" refer to separate ESD documents
+for the protection level, and the kit does not hold them.
+
+So we take the rule from the kit's input pad cell sg13g2_IOPadIn, as its GDS draws it.
+`block/esd_rule.py --measure $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds`
+traces the pad net with KLayout (a LayoutToNetlist over Metal1 to TopMetal2 and their cuts,
+probed at the TopMetal2 pad pin on the cell's lower edge). For each diode and each metal layer
+it takes the least summed width of the pad net on a horizontal line between the pad pin and the
+diode's lowest Via1, within the diode's width, and it counts the pad net's Via1 cuts over each
+diode. It prints:
+
+| layer | what the pad net of sg13g2_IOPadIn does |
+|-------|------------------------------------------|
+| TopMetal2 to Metal3 | only the pad pin, 70 um wide and 3 um high |
+| Metal2 | two fingers of 1.26 um run from the pin up over both diodes: 2.52 um to sg13g2_DCNDiode and 2.52 um to sg13g2_DCPDiode |
+| Via1 | 342 cuts into sg13g2_DCNDiode, 408 into sg13g2_DCPDiode |
+| Metal1 | the diode stripes themselves |
+
+The kit's documents do not rate that cell. Its diodes have two stripes each, twice the
+junction of our diodevdd_2kv, so we take its pad path as sized for at least 1.33 A. If it is
+rated higher, the rule below is on the safe side.
+
+### What it asks
+
+The Metal2 of the kit cell carries 1.33 A / 2.52 um = 0.529 A/um, and each of its Via1 cuts
+1.33 A / 342 = 3.90 mA. Metal2 to Metal5 are all 490 nm thick (Process Specification, section
+2.16), so the same density holds on each. The other metals scale with their thickness, because
+a short pulse heats a wire by its current per cross-section. Cuts of other kinds scale with
+their DC limits of section 2.15.
+
+| metal | thickness | strike density | least width |
+|-------|-----------|----------------|-------------|
+| Metal1 | 420 nm | 0.454 A/um | 2.94 um |
+| Metal2 to Metal5 | 490 nm | 0.529 A/um | 2.52 um |
+| TopMetal1 | 2000 nm | 2.16 A/um | 0.62 um |
+| TopMetal2 | 3000 nm | 3.24 A/um | 0.415 um |
+
+| cut | DC limit | strike current per cut | least cuts |
+|-----|----------|------------------------|------------|
+| Via1 to Via4 | 0.4 mA | 3.90 mA | 342 |
+| TopVia1 | 1.4 mA | 13.65 mA | 98 |
+| TopVia2 | 10 mA | 97.5 mA | 14 |
+
+`block/esd_rule.py` holds these numbers and prints them, and `tests/test_pad_rule.py` measures
+the kit cell again against them.
+
+### bu_esdin_diff against the rule
+
+Our own wiring in the cell meets it. Each pad bar is 4.00 um of Metal3 and reaches the PCells
+through 360 Via2 cuts. The PCells' own metal meets it too: their pad terminals are 3.60 um of
+Metal2 with fingers of 3.56 um, and their supply terminals 2.60 um, all above 2.52 um.
+
+The PCells' Via1 do not. Each diodevdd_2kv and diodevss_2kv has 72 Via1 cuts under its pad
+terminal and 144 under the other, where the rule asks 342, so each cut would carry 18.5 mA
+against the 3.90 mA of the kit's pad cell. The PCells are the kit's own 2 kV devices and we
+draw nothing inside them, so this stays a listed miss
+(`tests/test_pad_rule.py::test_pcell_terminal_via1_meets_the_rule`). Metal1 and the contacts
+belong to the diodes themselves and are not judged.
+
+## Pad routes
+
+Each pad comes in on Metal4 at the top edge, over its bar. The route is as wide as the bar
+(4.00 um), runs from the pin down the whole bar, and lands on it through one Via3 array of 8 by
+45 cuts (360). A 0.30 um Metal4 branch goes on from the bar's lower end to RXP or RXN on the
+bottom edge. It carries no strike current, and it only abuts the route so that it shares no
+metal with the array. The nets are special, so the router leaves them alone.
+
+| item | drawn | rule |
+|------|-------|------|
+| pad route, Metal4 | 4.00 um | 2.52 um |
+| Via3 onto the bar | 360 | 342 |
+
+## Supplies onto the grid
+
+In the flow of commit 7274450, pdngen's macro grid joined the VDD bus to its strap through one
+stack of 28 Via3, 28 Via4 and 6 TopVia1 cuts, and VSS through 276, 276 and 40, all short of the
+rule, so the flow no longer asks pdngen for it. `pads::draw_supplies` covers the macro's VDD bus
+(top) and VSS bus (bottom) with Metal4 and Metal5 and full Via3 and Via4 arrays between them,
+and with TopMetal1 plates whose TopVia1 arrays join the net's straps. Metal4 keeps 0.6 um from
+the pad routes and their branches, and each TopMetal1 plate keeps 1.64 um (TM1.b) from the other
+net's straps. A plate that does not reach a strap of its own net is stretched along its bus
+onto the nearest one. Every cut array keeps half its spacing from the edges of its region, so
+that arrays in abutting regions stay 0.29 um (Vn.b1) or 0.42 um (TV1.b) apart.
+
+The counts of the last run are in `reports/block.md`. Each is well above the rule (483 and 595
+Via3 against 342, 176 TopVia1 against 98), and the straps are 2.2 um of TopMetal1 against 0.62 um.
+
+## The pad check
+
+`block/pad_check.py` runs in `openroad -python` on the filled block before detailed routing,
+where a failure stops the flow, and again on the routed one. It judges four nets:
+
+| net | from | to | shapes it takes |
+|-----|------|----|-----------------|
+| PADP, PADN | the block pin of the same name | the macro's pin | every shape of the net |
+| VDD, VSS | the macro's pin | the net's TopMetal1 straps | our wiring (shape BLOCKWIRE) and the straps |
+
+The shapes that touch form a graph, with every via as one node that knows its cut count. A
+shape lies on a strike path if some path from source to sink without a repeated node passes
+through it. With an added edge from source to sink, these are the nodes of the biconnected block
+that holds that edge, so a branch such as the one to RXP is left out. On those shapes, per metal
+layer, the least width is measured as a DRC width check does, from edge to facing edge and from
+corner to corner. Per cut layer, the cuts that every path must cross are counted as a minimum
+cut, so two arrays side by side add up and two in a row count as the smaller. The source is
+judged only where it is our metal (the block pins), never the macro's. A missing net, macro or
+strap fails, and a database that cannot be read exits 2.
+
+On the routed block every layer passes, with the figures of `reports/block.md`. The planted
+fault `tests/cases/faults/pad_route_narrow.patch` narrows the routes to 2.515 um and stops the
+flow with `FAIL PADP: Metal4 least width 2.515 um, needs 2.520 um`.
+
+## Timing
+
+`block/sta.tcl` extracts the routed block once with OpenRCX on the kit's rules and then runs
+`block/sta_corner.tcl` in an OpenROAD session of its own at each Liberty corner in `lib/`. Two
+things in it need a word.
+
+- The kit's RCX rules give resistance per length at one width per layer, which would give the
+  4 um pad route the resistance of a 0.2 um wire (15.8 ohm instead of 0.9 ohm). `-lef_res` takes
+  the tech LEF's sheet resistance, which follows the width. OpenRCX also extracts regular wiring
+  only, so the pad nets' special wiring is copied into regular wiring, box by box, for the
+  extraction. The stored database keeps it special.
+- With both corners in one session, OpenSTA took every pin capacitance from the first library it
+  read, so the typical corner ran with the slow corner's 80.5 fF on the pads. One session per
+  corner avoids that, and a test checks each corner's capacitance.
+
+The ESD cell's capacitance enters as the pins of its Liberty entry. `char/characterise.py`
+simulates the extracted netlist at each corner as `benches/esd.sp` does (both pads at 0.6 V, the
+imaginary part of each pad's current at 1 GHz) and writes PADP and PADN with that capacitance
+and no arc: 77.1 fF at typ_1p20V_27C and 80.5 fF at slow_1p08V_125C, the same as
+`reports/esd.md`.
+
+`block/rx_input.sdc` drives each pad with 50 ohm, one side of the 100 ohm differential source of
+`benches/esd_rx.sp`. The receiver's input capacitance is not known until bu_cmlbuf is drawn, so
+RXP and RXN carry no load, and a pad path's delay is what the ESD cell and the wiring add. Its
+setup check allows 5 ps, the limit of esd_delay_add. That row bounds the ESD cell's share alone,
+so the budget is the stricter for holding the wiring's share as well. The hold check asks 0 ps.
+The lanes' clocks are reported as they arrive and not constrained.
+
+The last run (`make block`, `reports/block.md`) gives the pad path 4.13 ps at typ_1p20V_27C and
+4.30 ps at slow_1p08V_125C, a setup slack of 0.86 and 0.70 ps. The bench esd_rx gives the ESD
+cell alone 3.79 ps at 27 C and 4.06 ps at 125 C on its fixture (`reports/esd.md`). The 50 ohm
+drive times the ESD pin and the 4.5 fF of wiring gives 4.08 and 4.25 ps by hand.
+
+`block/hand_sum.py` checks the slowest lane path by hand. It takes each cell's Liberty delay at
+its load (the SPEF wire plus the pins on the net, and four bu_inv1 inputs on a lane port), with
+each slew from the tables, and compares it with OpenSTA's delay of that cell. A cell may differ by
+6 %. The hand sum takes the whole load where OpenSTA takes an effective capacitance, which made
+up to 3.6 % on the slowest path of every lane at both corners, while swapping the edges moved
+some cell of each of those paths by 8.8 % or more. The whole path can't show a swapped edge,
+since the rise and fall differences of its inverters and buffers cancel, so the comparison goes
+cell by cell.
+
+## Still open
+
+- bu_clamp, the decaps, bu_ant and bu_cmlbuf are not drawn, so the block holds none of them.
+  The strike current reaches the grid but no clamp yet, and the pad path sees no receiver load.
+- The PCells' Via1 fall short of the rule, as above.
