@@ -143,23 +143,12 @@ proc pads::own_boxes {net layer_name shape} {
   return $boxes
 }
 
-# Pin boxes of an instance's terminal in block coordinates, as {layer x1 y1 x2 y2}
-proc pads::pin_boxes {inst pin} {
-  set result {}
-  set transform [$inst getTransform]
-  foreach mpin [[[$inst getMaster] findMTerm $pin] getMPins] {
-    foreach geometry [$mpin getGeometry] {
-      set low [odb::new_Point [$geometry xMin] [$geometry yMin]]
-      set high [odb::new_Point [$geometry xMax] [$geometry yMax]]
-      $transform apply $low
-      $transform apply $high
-      lappend result [list [[$geometry getTechLayer] getName] \
-        [expr {min([$low getX], [$high getX])}] [expr {min([$low getY], [$high getY])}] \
-        [expr {max([$low getX], [$high getX])}] [expr {max([$low getY], [$high getY])}]]
-    }
-  }
-  return $result
+# Pin boxes of an instance's terminal in block coordinates, by the walk that
+# the VBIAS grid has
+if {[info commands vbias::iterm_boxes] eq ""} {
+  source [file join [file dirname [info script]] vbias_grid.tcl]
 }
+interp alias {} pads::pin_boxes {} vbias::iterm_boxes
 
 proc pads::snap {value} {
   set step [pads::dbu $pads::grid]

@@ -172,8 +172,8 @@ def lef_area(path, cell):
     return round(width * height, 6)
 
 
-def subckt_ports(path, cell):
-    """Port names of cell's .subckt in path, checked against its pins and rails."""
+def subckt_port_list(path, name):
+    """Port names of the .subckt called name in path."""
     try:
         with open(path) as f:
             lines = f.read().splitlines()
@@ -181,11 +181,14 @@ def subckt_ports(path, cell):
         raise CharError(f"{path}: {error.strerror}") from None
     for line in lines:
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell.name:
-            ports = words[2:]
-            break
-    else:
-        raise CharError(f"{path}: no .subckt {cell.name}")
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharError(f"{path}: no .subckt {name}")
+
+
+def subckt_ports(path, cell):
+    """Port names of cell's .subckt in path, checked against its pins and rails."""
+    ports = subckt_port_list(path, cell.name)
     needed = [p for p in (cell.input, cell.output) if p] + list(RAILS)
     missing = [p for p in needed if p not in ports]
     extra = [p for p in ports if p not in needed]
@@ -441,18 +444,7 @@ def measure_arc(cell, corner, columns, slew, settle, thresholds):
 
 def esd_ports(path):
     """Port names of bu_esdin_diff's .subckt in path: both pads and both rails, in any order."""
-    try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-    except OSError as error:
-        raise CharError(f"{path}: {error.strerror}") from None
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == ESD:
-            ports = words[2:]
-            break
-    else:
-        raise CharError(f"{path}: no .subckt {ESD}")
+    ports = subckt_port_list(path, ESD)
     needed = ESD_PADS + ESD_RAILS
     if sorted(ports) != sorted(needed):
         raise CharError(f"{path}: {ESD} ports {' '.join(ports)}, not {' '.join(needed)}")
