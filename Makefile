@@ -107,7 +107,7 @@ BLOCK_LEF := lef/bulkrow_site.lef $(ROW:%=lef/%.lef) $(BLOCK:%=lef/%.lef)
 block: build/block/rx_input.gds build/block/sta.log
 
 build/block/rx_input.gds: block/rx_input.v block/flow.tcl block/vbias_grid.tcl block/vbias_check.py \
-  block/pad_routes.tcl block/pad_check.py block/esd_rule.py \
+  block/pad_routes.tcl block/pad_check.py block/esd_rule.py block/odb_shapes.py \
   block/merge_gds.py template.py $(BLOCK_LEF) $(GDS) | $(VPY)
 	mkdir -p build/block
 	openroad -no_init -exit block/flow.tcl 2>&1 | tee build/block/flow.log

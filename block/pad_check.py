@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import esd_rule  # noqa: E402
+import odb_shapes  # noqa: E402
 
 MACRO = "bu_esdin_diff"
 PADS = ("PADP", "PADN")
@@ -267,17 +268,12 @@ def read_nets(path):
     """The pad and supply nets of an OpenROAD database, as Net objects."""
     import odb
 
-    db = odb.dbDatabase.create()
-    odb.read_db(db, path)
-    chip = db.getChip()
-    if chip is None or chip.getBlock() is None:
-        raise ValueError(f"{path} holds no block")
-    block = chip.getBlock()
+    db, block = odb_shapes.open_block(path)
     tech = db.getTech()
     cut_layers = {layer.getName() for layer in tech.getLayers() if layer.getType() == "CUT"}
 
     def box_of(box, dx=0, dy=0):
-        return Box(box.getTechLayer().getName(), box.xMin() + dx, box.yMin() + dy, box.xMax() + dx, box.yMax() + dy)
+        return Box(*odb_shapes.rect(box, dx, dy))
 
     def via_node(parts, owner):
         cuts = [part for part in parts if part.layer in cut_layers]
@@ -290,15 +286,11 @@ def read_nets(path):
     def wiring(net):
         """Nodes of the net's special wiring, then of its regular wiring."""
         nodes = []
-        for wire in net.getSWires():
-            for box in wire.getWires():
-                if box.isVia():
-                    via = box.getBlockVia() or box.getTechVia()
-                    x, y = box.getViaXY()
-                    nodes.append(via_node([box_of(part, x, y) for part in via.getBoxes()],
-                                          f"{net.getName()} {box.getWireShapeType()} via"))
-                else:
-                    nodes.append(Node([box_of(box)], f"{net.getName()} {box.getWireShapeType()}"))
+        for is_via, rects, kind in odb_shapes.special_wiring(net):
+            if is_via:
+                nodes.append(via_node([Box(*part) for part in rects], f"{net.getName()} {kind} via"))
+            else:
+                nodes.append(Node([Box(*rects[0])], f"{net.getName()} {kind}"))
         wire = net.getWire()
         if wire is not None:
             paths = odb.dbWirePathItr()
@@ -319,11 +311,7 @@ def read_nets(path):
         return nodes
 
     def placed(inst, box):
-        low, high = odb.Point(box.xMin(), box.yMin()), odb.Point(box.xMax(), box.yMax())
-        inst.getTransform().apply(low)
-        inst.getTransform().apply(high)
-        return Box(box.getTechLayer().getName(), min(low.getX(), high.getX()), min(low.getY(), high.getY()),
-                   max(low.getX(), high.getX()), max(low.getY(), high.getY()))
+        return Box(*odb_shapes.placed(inst, box))
 
     macros = [inst for inst in block.getInsts() if inst.getMaster().getName() == MACRO]
     nets = []
@@ -348,10 +336,8 @@ def read_nets(path):
         pin_nodes = list(range(len(nodes), len(nodes) + len(cell_pin)))
         nodes += [Node([box], f"{macro.getName()}/{name}") for box in cell_pin]
         if name in PADS:
-            block_pin = [box_of(box) for term in net.getBTerms() if term.getName() == name
-                         for pin in term.getBPins() for box in pin.getBoxes()]
-            others = [box_of(box) for term in net.getBTerms() if term.getName() != name
-                      for pin in term.getBPins() for box in pin.getBoxes()]
+            block_pin = [Box(*r) for r in odb_shapes.pin_rects(t for t in net.getBTerms() if t.getName() == name)]
+            others = [Box(*r) for r in odb_shapes.pin_rects(t for t in net.getBTerms() if t.getName() != name)]
             if not block_pin:
                 problems.append(f"{name}: no block pin {name}")
             source = list(range(len(nodes), len(nodes) + len(block_pin)))

@@ -6,6 +6,9 @@ import sys
 from collections import defaultdict
 from dataclasses import dataclass
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import odb_shapes  # noqa: E402
+
 NET = "VBIAS"
 BIN = 5000  # dbu per bin of the neighbour search
 
@@ -172,14 +175,8 @@ def find_shorts(block):
 
 def read_block(path):
     """The shapes that the check needs, from an OpenROAD database."""
-    import odb
-
-    db = odb.dbDatabase.create()
-    odb.read_db(db, path)
-    chip = db.getChip()
-    if chip is None or chip.getBlock() is None:
-        raise ValueError(f"{path} holds no block")
-    block, tech = chip.getBlock(), db.getTech()
+    db, block = odb_shapes.open_block(path)
+    tech = db.getTech()
     dbu = block.getDbUnitsPerMicron()
 
     rules, cuts = {}, {}
@@ -191,29 +188,15 @@ def read_block(path):
             rules[name] = SpacingRule(layer.getSpacing())
             cuts[name] = (layer.getLowerLayer().getName(), layer.getUpperLayer().getName())
 
-    def box_shape(box, owner, dx=0, dy=0):
-        return Shape(box.getTechLayer().getName(), box.xMin() + dx, box.yMin() + dy,
-                     box.xMax() + dx, box.yMax() + dy, owner)
+    def box_shape(box, owner):
+        return Shape(*odb_shapes.rect(box), owner)
 
     def wire_shapes(net):
-        shapes = []
-        for wire in net.getSWires():
-            for box in wire.getWires():
-                if box.isVia():
-                    via = box.getBlockVia() or box.getTechVia()
-                    x, y = box.getViaXY()
-                    shapes += [box_shape(part, net.getName(), x, y) for part in via.getBoxes()]
-                else:
-                    shapes.append(box_shape(box, net.getName()))
-        return shapes
+        return [Shape(*part, net.getName()) for _via, rects, _kind in odb_shapes.special_wiring(net)
+                for part in rects]
 
     def placed(inst, box, owner):
-        transform = inst.getTransform()
-        low, high = odb.Point(box.xMin(), box.yMin()), odb.Point(box.xMax(), box.yMax())
-        transform.apply(low)
-        transform.apply(high)
-        return Shape(box.getTechLayer().getName(), min(low.getX(), high.getX()), min(low.getY(), high.getY()),
-                     max(low.getX(), high.getX()), max(low.getY(), high.getY()), owner)
+        return Shape(*odb_shapes.placed(inst, box), owner)
 
     vbias = block.findNet(NET)
     if vbias is None:

@@ -11,6 +11,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+import area_table  # noqa: E402
 import liberty_text  # noqa: E402
 import waveform  # noqa: E402
 from liberty_text import CellFigures, Corner, LibertyError, Thresholds  # noqa: E402
@@ -153,23 +155,11 @@ def parse_corner(text, config):
 def lef_area(path, cell):
     """Area in um2 from the SIZE line of cell's MACRO in a LEF file."""
     try:
-        with open(path) as f:
-            text = f.read()
+        return round(area_table.macro_area_um2(path, cell), 6)
     except OSError as error:
         raise CharError(f"{path}: {error.strerror}") from None
-    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
-    if not macro:
-        raise CharError(f"{path}: no MACRO {cell}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
-    if not size:
-        raise CharError(f"{path}: MACRO {cell} has no SIZE")
-    try:
-        width, height = float(size.group(1)), float(size.group(2))
-    except ValueError:
-        raise CharError(f"{path}: SIZE {size.group(1)} BY {size.group(2)}") from None
-    if not (width > 0 and height > 0):
-        raise CharError(f"{path}: SIZE {width} BY {height}")
-    return round(width * height, 6)
+    except ValueError as error:
+        raise CharError(str(error)) from None
 
 
 def subckt_port_list(path, name):

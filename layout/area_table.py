@@ -1,5 +1,6 @@
 """Table of our cells' areas beside those of their kit counterparts."""
 import argparse
+import math
 import os
 import re
 import sys
@@ -22,6 +23,28 @@ def kit_sizes(lef_path):
     if not sizes:
         raise ValueError(f"{lef_path}: no MACRO with a SIZE")
     return sizes
+
+
+def macro_area_um2(path, cell):
+    """Area of one MACRO from its single SIZE line; OSError or ValueError if it can't be read."""
+    with open(path) as f:
+        text = f.read()
+    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
+    if not macro:
+        raise ValueError(f"{path}: no MACRO {cell}")
+    sizes = re.findall(r"^\s*SIZE\s+(.*?)\s*;", macro.group(1), re.M)
+    if not sizes:
+        raise ValueError(f"{path}: MACRO {cell} has no SIZE")
+    if len(sizes) > 1:
+        raise ValueError(f"{path}: MACRO {cell} has {len(sizes)} SIZE lines")
+    size = re.fullmatch(r"(\S+)\s+BY\s+(\S+)", sizes[0])
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except (AttributeError, ValueError):
+        raise ValueError(f"{path}: MACRO {cell}: unreadable SIZE {sizes[0]}") from None
+    if not (width > 0 and height > 0 and math.isfinite(width * height)):
+        raise ValueError(f"{path}: MACRO {cell}: SIZE {width} BY {height}")
+    return width * height
 
 
 def rows(sizes):

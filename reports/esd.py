@@ -116,7 +116,7 @@ def kit_figures(process, vdd, temp, workdir):
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
     run = subprocess.run(["ngspice", "-b", "kit.sp"], cwd=folder, capture_output=True, text=True,
                          env=dict(os.environ, PDK="ihp-sg13g2"))
-    if run.returncode != 0 or "rror" in run.stdout:
+    if run.returncode != 0 or re.search(r"error", run.stdout, re.I):
         raise RuntimeError(f"ngspice on the kit diodes failed in {folder}:\n{run.stdout}{run.stderr}")
     found = {}
     for name in ("kit_leak_na", "kit_c_ff"):

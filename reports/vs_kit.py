@@ -10,6 +10,8 @@ import sys
 import tempfile
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import area_table  # noqa: E402
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 KIT_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
 NGSPICE = os.path.join(KIT, "libs.tech", "ngspice")
@@ -68,23 +70,11 @@ def run_tool(command, cwd, env=None):
 def lef_area(path, cell):
     """SIZE of one MACRO in um2."""
     try:
-        text = open(path).read()
+        return area_table.macro_area_um2(path, cell)
     except OSError as error:
         raise CompareError(f"cannot read {path}: {error}") from error
-    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
-    if not macro:
-        raise CompareError(f"{path}: no MACRO {cell}")
-    sizes = re.findall(r"^\s*SIZE\s+(.*?)\s*;", macro.group(1), re.M)
-    if len(sizes) != 1:
-        raise CompareError(f"{path}: MACRO {cell} has {len(sizes)} SIZE lines")
-    size = re.fullmatch(r"(\S+)\s+BY\s+(\S+)", sizes[0])
-    try:
-        width, height = float(size.group(1)), float(size.group(2))
-    except (AttributeError, ValueError) as error:
-        raise CompareError(f"{path}: MACRO {cell}: unreadable SIZE {sizes[0]}") from error
-    if not (width > 0 and height > 0 and math.isfinite(width * height)):
-        raise CompareError(f"{path}: MACRO {cell}: SIZE {width} BY {height}")
-    return width * height
+    except ValueError as error:
+        raise CompareError(str(error)) from error
 
 
 def areas(our_lef=os.path.join(ROOT, "lef"), kit_lef=KIT_LEF):

@@ -13,17 +13,19 @@ TECH_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.l
 STD_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
 
 
+def copy_sources(dst, folders):
+    """template.py and the named folders of the project, copied to dst."""
+    dst.mkdir(parents=True)
+    shutil.copy(os.path.join(ROOT, "template.py"), dst)
+    for d in folders:
+        shutil.copytree(os.path.join(ROOT, d), dst / d, ignore=shutil.ignore_patterns("__pycache__"))
+    return dst
+
+
 @pytest.fixture
 def repo_copy(tmp_path):
     """A copy of the sources a cell build needs, with its own build/."""
-    dst = tmp_path / "repo"
-    dst.mkdir()
-    shutil.copy(os.path.join(ROOT, "template.py"), dst)
-    for d in ("layout", "lef", "cells", "measure"):
-        if os.path.isdir(os.path.join(ROOT, d)):
-            shutil.copytree(os.path.join(ROOT, d), dst / d,
-                            ignore=shutil.ignore_patterns("__pycache__"))
-    return dst
+    return copy_sources(tmp_path / "repo", ("layout", "lef", "cells", "measure"))
 
 
 def apply_patch(repo, patch):

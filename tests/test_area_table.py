@@ -59,3 +59,17 @@ def test_garbled_or_missing_lef_fails(tmp_path):
     r = subprocess.run([sys.executable, f"{ROOT}/layout/area_table.py", str(tmp_path / "nokit.lef")],
                        capture_output=True, text=True)
     assert r.returncode == 1
+
+
+def test_macro_area_of_one_cell(tmp_path):
+    assert A.macro_area_um2(STD_LEF, "sg13g2_inv_1") == pytest.approx(1.44 * 3.78)
+    lef = tmp_path / "cell.lef"
+    for size, words in (("", "has no SIZE"), ("SIZE 1 BY 2 ;\n  SIZE 1 BY 2 ;", "2 SIZE lines"),
+                        ("SIZE 1 2 ;", "unreadable SIZE"), ("SIZE 1 BY 0 ;", "SIZE 1.0 BY 0.0")):
+        lef.write_text(f"MACRO bu_inv1\n  {size}\nEND bu_inv1\n")
+        with pytest.raises(ValueError, match=words):
+            A.macro_area_um2(str(lef), "bu_inv1")
+    with pytest.raises(ValueError, match="no MACRO bu_buf2"):
+        A.macro_area_um2(str(lef), "bu_buf2")
+    with pytest.raises(OSError):
+        A.macro_area_um2(str(tmp_path / "nokit.lef"), "bu_inv1")

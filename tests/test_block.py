@@ -9,7 +9,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from conftest import KIT, ROOT, TECH_LEF, apply_patch, load_module
+from conftest import KIT, ROOT, TECH_LEF, apply_patch, copy_sources, load_module
 
 hand_sum = load_module(os.path.join("block", "hand_sum.py"))
 
@@ -19,11 +19,7 @@ ENV = dict(os.environ, PDK="ihp-sg13g2")
 
 
 def copy_project(dst):
-    dst.mkdir(parents=True)
-    shutil.copy(os.path.join(ROOT, "template.py"), dst)
-    for folder in ("block", "lef", "lib"):
-        shutil.copytree(os.path.join(ROOT, folder), dst / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    return dst
+    return copy_sources(dst, ("block", "lef", "lib"))
 
 
 def run(repo, *command):

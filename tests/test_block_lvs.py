@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import apply_patch, load_module
+from conftest import apply_patch, copy_sources, load_module
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "block" / "rx_input.gds"
@@ -41,11 +41,7 @@ def value(result, key):
 
 
 def copy_project(dst):
-    dst.mkdir(parents=True)
-    shutil.copy(ROOT / "template.py", dst)
-    for folder in ("block", "cells", "measure", "netlist"):
-        shutil.copytree(ROOT / folder, dst / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    return dst
+    return copy_sources(dst, ("block", "cells", "measure", "netlist"))
 
 
 # Deck runs, one per module
