@@ -1,9 +1,12 @@
-"""The kit's KLayout LVS deck on the routed block, against a netlist from its Verilog and placement."""
+"""The kit's KLayout LVS deck on the routed block, against a flat netlist from its database."""
 import argparse
+import json
 import os
 import re
+import subprocess
 import sys
 import tempfile
+import time
 from collections import Counter, namedtuple
 
 import klayout.db as db
@@ -19,13 +22,10 @@ import template  # noqa: E402
 CheckError = tap_ties.CheckError
 RUN_BASE = os.path.join(ROOT, "build", "block_lvs")
 GDS = os.path.join(ROOT, "build", "block", "rx_input.gds")
-DEF = os.path.join(ROOT, "build", "block", "rx_input.def")
-VERILOG = os.path.join(ROOT, "block", "rx_input.v")
+ODB = os.path.join(ROOT, "build", "block", "rx_input.odb")
 CELLS = os.path.join(ROOT, "cells")
+ODB_STEP = os.path.join(ROOT, "block", "lvs_odb.py")
 
-# Rail pins go to the block's nets of the same name, as block/flow.tcl's
-# global connections do
-RAILS = ("VBIAS", "VDD", "VSS")
 PMOS = {"sg13_lv_pmos", "sg13_hv_pmos"}
 NMOS = {"sg13_lv_nmos", "sg13_hv_nmos"}
 
@@ -35,13 +35,16 @@ NMOS = {"sg13_lv_nmos", "sg13_hv_nmos"}
 # substrate net of its own, tied to VSS by the ptap1 devices alone.
 SUBSTRATE = "VSS"
 
-VDD_ON_TOP = {"N": True, "FN": True, "S": False, "FS": False}
+# Orientations as odb names them (DEF N, FN, FS, S)
+VDD_ON_TOP = {"R0": True, "MY": True, "MX": False, "R180": False}
+UNCONNECTED = re.compile(r"_unconnected_\d+")
 
-Module = namedtuple("Module", "name ports nets instances aliases")
-Instance = namedtuple("Instance", "name master pins line")
 Row = namedtuple("Row", "name x y orient width")
-Component = namedtuple("Component", "name master x y orient line")
-Placement = namedtuple("Placement", "design dbu rows components")
+Placed = namedtuple("Placed", "name master x y orient placed")
+Master = namedtuple("Master", "name kind pins")
+Facts = namedtuple("Facts", "design dbu ports nets rows masters instances")
+Call = namedtuple("Call", "name nets master line")
+Cdl = namedtuple("Cdl", "path design ports calls")
 Cell = namedtuple("Cell", "name pins devices")
 Device = namedtuple("Device", "letter name nodes model params")
 
@@ -55,205 +58,126 @@ def read_text(path, what):
         raise CheckError(f"cannot read the {what} {path}: {error}")
 
 
-# Verilog
+# Database step
 
-IDENT = r"[A-Za-z_][A-Za-z0-9_]*"
-RANGE = r"\[\s*(\d+)\s*:\s*(\d+)\s*\]"
-NET_REF = re.compile(rf"({IDENT})\s*(?:\[\s*(\d+)\s*\])?$")
-MODULE = re.compile(rf"module\s+({IDENT})\s*\(([^()]*)\)$", re.S)
-DECLARATION = re.compile(rf"(input|output|inout|wire)\b\s*(?:{RANGE})?\s*(.+)$", re.S)
-ASSIGN = re.compile(r"assign\s+(.+?)\s*=\s*(.+)$", re.S)
-CELL_CALL = re.compile(rf"({IDENT})\s+({IDENT})\s*\((.*)\)$", re.S)
-CONNECTION = re.compile(rf"\.({IDENT})\s*\(\s*([^()]*?)\s*\)$", re.S)
-
-
-def verilog_statements(path, text):
-    """(line, text) of every statement, comments removed; the text after the last one must be endmodule."""
-    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group().count("\n"), text, flags=re.S)
-    text = re.sub(r"//[^\n]*", "", text)
-    result = []
-    start = 0
-    for match in re.finditer(r";", text):
-        chunk = text[start:match.start()]
-        stripped = chunk.strip()
-        line = text.count("\n", 0, start + len(chunk) - len(chunk.lstrip())) + 1
-        if not stripped:
-            raise CheckError(f"{path}:{line}: empty statement")
-        result.append((line, " ".join(stripped.split())))
-        start = match.end()
-    tail = text[start:].strip()
-    if tail != "endmodule":
-        line = text.count("\n", 0, start) + 1
-        raise CheckError(f"{path}:{line}: expected endmodule after the last statement, found {tail[:40]!r}")
-    return result
+def odb_failure(returncode, output):
+    """What the openroad run said when it failed, in one line: its error lines and ours, else a Python error."""
+    reason = f"openroad ended on signal {-returncode}" if returncode < 0 else f"openroad exited {returncode}"
+    lines = [line.strip() for line in output.splitlines()]
+    said = [line for line in lines if line.startswith(("[ERROR", "lvs_odb: "))]
+    said = said or [line for line in lines if "Error: " in line][-1:]
+    return f"{reason}: {'; '.join(said)}" if said else reason
 
 
-def split_names(path, line, text):
-    names = [name.strip() for name in text.split(",")]
-    for name in names:
-        if not re.fullmatch(IDENT, name):
-            raise CheckError(f"{path}:{line}: {name!r} is not a plain identifier")
-    return names
+def odb_step(odb, cells, run):
+    """write_cdl and the placement facts of the database, by block/lvs_odb.py under openroad."""
+    stem = os.path.basename(odb).split(".")[0]
+    cdl = os.path.join(run, f"{stem}.cdl")
+    facts = os.path.join(run, f"{stem}.json")
+    log = os.path.join(run, "lvs_odb.log")
+    command = ["openroad", "-python", "-exit", ODB_STEP, os.path.abspath(odb), os.path.abspath(cells), cdl, facts]
+    start = time.monotonic()
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise CheckError(f"cannot start openroad for the database step: {error}")
+    output = done.stdout + done.stderr
+    with open(log, "w") as handle:
+        handle.write(output)
+    if done.returncode != 0:
+        raise CheckError(f"the database step on {odb} failed: {odb_failure(done.returncode, output)} "
+                         f"(see {os.path.relpath(log, ROOT)})")
+    return cdl, facts, time.monotonic() - start
 
 
-def read_verilog(path):
-    """The one module of a structural Verilog netlist: ports and nets by bit, instances, assigns."""
-    statements = verilog_statements(path, read_text(path, "Verilog netlist"))
-    if not statements:
-        raise CheckError(f"{path}: no module")
-    line, text = statements[0]
-    head = MODULE.match(text)
-    if not head:
-        raise CheckError(f"{path}:{line}: expected `module NAME (PORTS)`, found {text[:60]!r}")
-    name = head.group(1)
-    header_ports = split_names(path, line, head.group(2))
+def read_cdl(path):
+    """The block subcircuit that write_cdl wrote: design, ports and one call per instance."""
+    statements = []
+    for number, raw in enumerate(read_text(path, "CDL netlist").splitlines(), 1):
+        text = raw.strip()
+        if text.startswith("+"):
+            if not statements:
+                raise CheckError(f"{path}:{number}: continuation line with no statement above it")
+            statements[-1][1].extend(text[1:].split())
+        elif text and not text.startswith("*"):
+            statements.append((number, text.split()))
+    if not statements or statements[0][1][0].upper() != ".SUBCKT" or len(statements[0][1]) < 2:
+        raise CheckError(f"{path}: the first statement is not .SUBCKT NAME PORTS")
+    design, ports = statements[0][1][1], statements[0][1][2:]
+    number, last = statements[-1]
+    if len(statements) < 2 or last[0].upper() != ".ENDS" or last[1:] not in ([], [design]):
+        raise CheckError(f"{path}:{number}: expected .ENDS {design} last, found {' '.join(last)[:60]!r}")
 
-    declared = {}
-    directions = {}
-    wires = set()
-    instances = []
-    aliases = []
-    for line, text in statements[1:]:
-        declaration = DECLARATION.match(text)
-        assign = ASSIGN.match(text)
-        call = CELL_CALL.match(text)
-        if text.startswith("module ") or text == "endmodule":
-            raise CheckError(f"{path}:{line}: one module per file is read")
-        elif declaration:
-            kind, msb, lsb, names = declaration.groups()
-            width = None if msb is None else (int(msb), int(lsb))
-            for net in split_names(path, line, names):
-                if kind == "wire":
-                    if net in wires:
-                        raise CheckError(f"{path}:{line}: wire {net} is declared twice")
-                    wires.add(net)
-                else:
-                    if net not in header_ports:
-                        raise CheckError(f"{path}:{line}: {net} has a direction but is not a port")
-                    if net in directions:
-                        raise CheckError(f"{path}:{line}: port {net} has two directions")
-                    directions[net] = kind
-                if net in declared and declared[net] != width:
-                    raise CheckError(f"{path}:{line}: {net} is declared with two widths")
-                declared[net] = width
-        elif assign:
-            aliases.append((line, assign.group(1), assign.group(2)))
-        elif call:
-            master, instance, body = call.groups()
-            pins = {}
-            for part in body.split(",") if body.strip() else []:
-                connection = CONNECTION.match(part.strip())
-                if not connection:
-                    raise CheckError(f"{path}:{line}: {part.strip()!r} is not a named connection .PIN(NET)")
-                pin, net = connection.groups()
-                if pin in pins:
-                    raise CheckError(f"{path}:{line}: pin {pin} of {instance} is connected twice")
-                pins[pin] = net or None
-            if any(other.name == instance for other in instances):
-                raise CheckError(f"{path}:{line}: instance {instance} is defined twice")
-            instances.append(Instance(instance, master, pins, line))
-        else:
-            raise CheckError(f"{path}:{line}: statement not read: {text[:60]!r}")
-
-    missing = [port for port in header_ports if port not in directions]
-    if missing:
-        raise CheckError(f"{path}: port {missing[0]} has no direction")
-
-    # Nets and ports bit by bit
-    def bits(net):
-        width = declared[net]
-        if width is None:
-            return [net]
-        low, high = min(width), max(width)
-        return [f"{net}[{index}]" for index in range(low, high + 1)]
-
-    nets = {bit for net in declared for bit in bits(net)}
-    ports = [bit for port in header_ports for bit in bits(port)]
-
-    def resolve(line, ref):
-        match = NET_REF.match(ref)
-        if not match:
-            raise CheckError(f"{path}:{line}: {ref!r} is not a net or a bit of one")
-        net, index = match.groups()
-        if net not in declared:
-            raise CheckError(f"{path}:{line}: net {net} is not declared")
-        width = declared[net]
-        if index is None and width is not None:
-            raise CheckError(f"{path}:{line}: bus {net} is connected whole, a bit is expected")
-        if index is not None:
-            if width is None:
-                raise CheckError(f"{path}:{line}: {net} is not a bus")
-            if not min(width) <= int(index) <= max(width):
-                raise CheckError(f"{path}:{line}: {net}[{index}] lies outside [{width[0]}:{width[1]}]")
-            return f"{net}[{int(index)}]"
-        return net
-
-    instances = [Instance(call.name, call.master,
-                          {pin: resolve(call.line, net) if net else None for pin, net in call.pins.items()},
-                          call.line) for call in instances]
-    aliases = [(resolve(line, left), resolve(line, right)) for line, left, right in aliases]
-    return Module(name, ports, nets, instances, aliases)
+    calls = []
+    seen = set()
+    for number, tokens in statements[1:-1]:
+        if tokens[0][0].upper() != "X" or len(tokens[0]) < 2 or len(tokens) < 2:
+            raise CheckError(f"{path}:{number}: not an instance line XNAME NETS MASTER: {' '.join(tokens)[:60]!r}")
+        name = tokens[0][1:]
+        if name in seen:
+            raise CheckError(f"{path}:{number}: instance {name} is written twice")
+        seen.add(name)
+        calls.append(Call(name, tokens[1:-1], tokens[-1], number))
+    return Cdl(path, design, ports, calls)
 
 
-# DEF
+def read_facts(path):
+    """The placement facts that block/lvs_odb.py wrote, checked for type and for agreement between ports and nets."""
+    try:
+        data = json.loads(read_text(path, "placement facts"))
+    except json.JSONDecodeError as error:
+        raise CheckError(f"{path}: not JSON ({error})")
 
-COMPONENT = re.compile(r"- (\S+) (\S+)(?: \+ SOURCE [A-Z]+)? \+ (?:PLACED|FIXED|COVER) \( (-?\d+) (-?\d+) \) "
-                       r"(N|S|E|W|FN|FS|FE|FW) ;$")
-ROW_LINE = re.compile(r"ROW (\S+) \S+ (-?\d+) (-?\d+) (\S+) DO (\d+) BY 1 STEP (\d+) 0 ;$")
+    def need(record, key, kind, where):
+        if not isinstance(record, dict) or key not in record:
+            raise CheckError(f"{path}: {where} has no {key}")
+        value = record[key]
+        # JSON's true and false are ints to isinstance
+        if not isinstance(value, kind) or (kind is int and isinstance(value, bool)):
+            raise CheckError(f"{path}: {where}: {key} is {value!r}")
+        return value
 
+    def names(record, key, kinds):
+        table = need(data, key, dict, "the top level")
+        for name in table:
+            if not isinstance(table[name], kinds):
+                raise CheckError(f"{path}: {key}: {name} is {table[name]!r}")
+        return table
 
-def read_def(path):
-    """Design name, units, rows and placed components of a DEF; other sections are not read."""
-    lines = read_text(path, "DEF").splitlines()
-    design = dbu = None
+    design = need(data, "design", str, "the top level")
+    dbu = need(data, "dbu", int, "the top level")
+    if dbu <= 0:
+        raise CheckError(f"{path}: dbu is {dbu}")
+    ports = names(data, "ports", (str, type(None)))
+    nets = names(data, "nets", (str, type(None)))
+    for port, net in ports.items():
+        if net is not None and net not in nets:
+            raise CheckError(f"{path}: port {port} is on net {net}, which is not among the nets")
+    for net, first in nets.items():
+        if first is not None and ports.get(first) != net:
+            raise CheckError(f"{path}: net {net} names port {first} first, which is not on it")
+
     rows = []
-    components = None
-    expected = None
-    inside = False
-    for number, raw in enumerate(lines, 1):
-        text = " ".join(raw.split())
-        if inside:
-            if text == "END COMPONENTS":
-                inside = False
-                continue
-            match = COMPONENT.match(text)
-            if not match:
-                raise CheckError(f"{path}:{number}: component line not read: {text[:80]!r}")
-            name, master, x, y, orient = match.groups()
-            if name in components:
-                raise CheckError(f"{path}:{number}: component {name} is placed twice")
-            components[name] = Component(name, master, int(x), int(y), orient, number)
-        elif text.startswith("DESIGN "):
-            design = text.split()[1]
-        elif text.startswith("UNITS "):
-            match = re.fullmatch(r"UNITS DISTANCE MICRONS (\d+) ;", text)
-            if not match:
-                raise CheckError(f"{path}:{number}: UNITS line not read: {text!r}")
-            dbu = int(match.group(1))
-        elif text.startswith("ROW "):
-            match = ROW_LINE.match(text)
-            if not match:
-                raise CheckError(f"{path}:{number}: ROW line not read: {text!r}")
-            name, x, y, orient, count, step = match.groups()
-            rows.append(Row(name, int(x), int(y), orient, int(count) * int(step)))
-        elif text.startswith("COMPONENTS "):
-            match = re.fullmatch(r"COMPONENTS (\d+) ;", text)
-            if not match or components is not None:
-                raise CheckError(f"{path}:{number}: COMPONENTS line not read: {text!r}")
-            expected = int(match.group(1))
-            components = {}
-            inside = True
-    if inside:
-        raise CheckError(f"{path}: COMPONENTS has no END")
-    for value, what in ((design, "DESIGN"), (dbu, "UNITS"), (components, "COMPONENTS")):
-        if value is None:
-            raise CheckError(f"{path}: no {what} line")
-    if not rows:
-        raise CheckError(f"{path}: no ROW line")
-    if len(components) != expected:
-        raise CheckError(f"{path}: COMPONENTS says {expected}, {len(components)} were read")
-    return Placement(design, dbu, rows, components)
+    for index, row in enumerate(need(data, "rows", list, "the top level")):
+        where = f"rows[{index}]"
+        rows.append(Row(need(row, "name", str, where), need(row, "x", int, where), need(row, "y", int, where),
+                        need(row, "orient", str, where), need(row, "width", int, where)))
+    masters = {}
+    for name, master in names(data, "masters", dict).items():
+        pins = need(master, "pins", list, f"master {name}")
+        masters[name] = Master(name, need(master, "class", str, f"master {name}"), [str(pin) for pin in pins])
+    instances = {}
+    for name, inst in names(data, "instances", dict).items():
+        where = f"instance {name}"
+        master = need(inst, "master", str, where)
+        if master not in masters:
+            raise CheckError(f"{path}: {where}: master {master} is not among the masters")
+        instances[name] = Placed(name, master, need(inst, "x", int, where), need(inst, "y", int, where),
+                                 need(inst, "orient", str, where), need(inst, "placed", bool, where))
+    return Facts(design, dbu, ports, nets, rows, masters, instances)
 
+
+# Rows and wells
 
 def wells(rows, dbu):
     """Well net of each row: rows whose NWell bands touch or overlap share one, named after the least row name."""
@@ -262,7 +186,7 @@ def wells(rows, dbu):
     bands = []
     for row in rows:
         if row.orient not in VDD_ON_TOP:
-            raise CheckError(f"row {row.name}: orientation {row.orient} is not read (N, FN, S, FS are)")
+            raise CheckError(f"row {row.name}: orientation {row.orient} is not read (R0, MY, MX, R180 are)")
         if VDD_ON_TOP[row.orient]:
             bands.append((row.x, row.x + row.width, row.y + low, row.y + high))
         else:
@@ -287,17 +211,16 @@ def wells(rows, dbu):
     return {row.name: f"nwell_{names[root(index)]}" for index, row in enumerate(rows)}
 
 
-def row_of(component, rows):
-    """The row a component stands in, or None for a macro."""
-    found = [row for row in rows
-             if component.y == row.y and row.x <= component.x < row.x + row.width]
+def row_of(inst, rows):
+    """The row an instance stands in, or None."""
+    found = [row for row in rows if inst.y == row.y and row.x <= inst.x < row.x + row.width]
     if len(found) > 1:
-        raise CheckError(f"component {component.name} stands in rows {found[0].name} and {found[1].name}")
+        raise CheckError(f"instance {inst.name} stands in rows {found[0].name} and {found[1].name}")
     if not found:
         return None
     row = found[0]
-    if component.orient not in VDD_ON_TOP or VDD_ON_TOP[component.orient] != VDD_ON_TOP[row.orient]:
-        raise CheckError(f"component {component.name} is placed {component.orient} in row {row.name} "
+    if inst.orient not in VDD_ON_TOP or VDD_ON_TOP[inst.orient] != VDD_ON_TOP[row.orient]:
+        raise CheckError(f"instance {inst.name} is placed {inst.orient} in row {row.name} "
                          f"({row.orient}), so its NWell is not on the row's VDD side")
     return row
 
@@ -339,6 +262,10 @@ def body_terminals(device):
         return [(1, "nwell")]
     if model == "ptap1":
         return [(1, "substrate")]
+    if model == "dantenna":
+        return [(0, "substrate")]
+    if model == "dpantenna":
+        return [(1, "nwell")]
     return []
 
 
@@ -361,88 +288,99 @@ def check_bodies(cell, path):
 
 # Block netlist
 
-def net_names(module):
-    """Each Verilog bit's net after the assigns, named as the deck names a net with several labels."""
-    group = {net: net for net in module.nets | set(RAILS)}
-
-    def root(net):
-        while group[net] != net:
-            net = group[net]
-        return net
-
-    for left, right in module.aliases:
-        group[root(left)] = root(right)
-    members = {}
-    for net in group:
-        members.setdefault(root(net), []).append(net)
-    ports = set(module.ports) | set(RAILS)
-    names = {}
-    for key, nets in members.items():
-        labelled = sorted(net for net in nets if net in ports)
-        name = ",".join(labelled) if labelled else min(nets)
-        for net in nets:
-            names[net] = name
-    return names
+def net_names(ports, nets):
+    """Name of each database net in the flat netlist; a net with ports is named as the deck names a net with
+    several labels (PADP,RXP)."""
+    carried = {}
+    for port, net in ports.items():
+        if net is not None:
+            carried.setdefault(net, []).append(port)
+    return {net: ",".join(sorted(carried[net])) if net in carried else net for net in nets}
 
 
-def block_netlist(module, placement, cells_dir):
+def flatten(cdl, facts, cells_dir):
     """SPICE text of the block, flat, and a summary: instances by master, devices by model, wells, ports."""
-    if placement.design != module.name:
-        raise CheckError(f"the DEF holds design {placement.design}, the Verilog module {module.name}")
-    logical = {instance.name: instance for instance in module.instances}
-    for instance in module.instances:
-        if instance.name not in placement.components:
-            raise CheckError(f"instance {instance.name} ({instance.master}) of the Verilog is not placed")
-        placed = placement.components[instance.name].master
-        if placed != instance.master:
-            raise CheckError(f"instance {instance.name} is {instance.master} in the Verilog, {placed} in the DEF")
+    if cdl.design != facts.design:
+        raise CheckError(f"{cdl.path} holds design {cdl.design}, the database {facts.design}")
+    if sorted(cdl.ports) != sorted(facts.ports):
+        raise CheckError(f"{cdl.path}: the ports {' '.join(sorted(cdl.ports))} are not the database's "
+                         f"({' '.join(sorted(facts.ports))})")
 
-    names = net_names(module)
-    row_wells = wells(placement.rows, placement.dbu)
+    # write_cdl's net names back to database nets
+    written = {}
+    for net, first in facts.nets.items():
+        token = first or net
+        if token in written:
+            raise CheckError(f"write_cdl writes nets {written[token]} and {net} both as {token}")
+        written[token] = net
+    names = net_names(facts.ports, facts.nets)
+    dangling = [port for port, net in facts.ports.items() if net is None]
+    taken = Counter(list(names.values()) + dangling)
+    clash = sorted(name for name, count in taken.items() if count > 1)
+    if clash:
+        raise CheckError(f"two nets of the database would both be named {clash[0]}")
+
+    calls = {call.name: call for call in cdl.calls}
+    for name in sorted(set(facts.instances) | set(calls)):
+        if name not in calls:
+            raise CheckError(f"{cdl.path}: instance {name} of the database is not written")
+        if name not in facts.instances:
+            raise CheckError(f"{cdl.path}:{calls[name].line}: instance {name} is not in the database")
+
+    row_wells = wells(facts.rows, facts.dbu)
     cells = {}
     lines = []
     masters = Counter()
     models = Counter()
     used_wells = set()
     device_nets = set()
-    for name in sorted(placement.components):
-        component = placement.components[name]
-        master = component.master
-        path = os.path.join(cells_dir, f"{master}.spice")
-        if master not in cells:
-            cells[master] = read_cell(path, master)
-        cell = cells[master]
-        instance = logical.get(name)
-        if instance is None and set(cell.pins) - set(RAILS):
-            raise CheckError(f"component {name} ({master}) has signal pins but is not in the Verilog")
-        connections = instance.pins if instance else {}
-        for pin in connections:
-            if pin not in cell.pins:
-                raise CheckError(f"instance {name}: {master} has no pin {pin}")
-            if pin in RAILS:
-                raise CheckError(f"instance {name}: rail pin {pin} is connected in the Verilog")
+    unconnected = set()
+    own_wells = []
+    for name in sorted(facts.instances):
+        inst, call = facts.instances[name], calls[name]
+        master = facts.masters[inst.master]
+        if call.master != inst.master:
+            raise CheckError(f"{cdl.path}:{call.line}: instance {name} is {call.master}, "
+                             f"{inst.master} in the database")
+        if not inst.placed:
+            raise CheckError(f"instance {name} ({inst.master}) is not placed")
+        path = os.path.join(cells_dir, f"{inst.master}.spice")
+        if inst.master not in cells:
+            cells[inst.master] = read_cell(path, inst.master)
+            if sorted(cells[inst.master].pins) != sorted(master.pins):
+                raise CheckError(f"{path}: the pins {' '.join(cells[inst.master].pins)} are not those of "
+                                 f"{inst.master}'s LEF ({' '.join(master.pins)})")
+        cell = cells[inst.master]
+        if len(call.nets) != len(cell.pins):
+            raise CheckError(f"{cdl.path}:{call.line}: instance {name} has {len(call.nets)} nets, "
+                             f"{inst.master} {len(cell.pins)} pins")
 
         nets = {}
-        for pin in cell.pins:
-            if pin in RAILS:
-                nets[pin] = names[pin]
-            elif connections.get(pin):
-                nets[pin] = names[connections[pin]]
+        for pin, token in zip(cell.pins, call.nets):
+            if token in written:
+                nets[pin] = names[written[token]]
+            elif UNCONNECTED.fullmatch(token) and token not in unconnected:
+                unconnected.add(token)
+                nets[pin] = token
             else:
-                nets[pin] = f"{name}/{pin}"
-        row = row_of(component, placement.rows)
+                raise CheckError(f"{cdl.path}:{call.line}: net {token} on pin {pin} of {name} is "
+                                 f"{'written twice' if token in unconnected else 'not in the database'}")
+
+        # A macro ties its own wells, so the body nodes of its schematic stand.
+        # A cell off the rows keeps them too, and the deck judges the wells
+        # that the layout has there.
+        row = None if master.kind.startswith("BLOCK") else row_of(inst, facts.rows)
         well = row_wells[row.name] if row else None
         if row:
             check_bodies(cell, path)
+        else:
+            own_wells.append(name)
 
-        masters[master] += 1
-        lines.append(f"* {name} {master}" + (f" in {row.name}" if row else ""))
+        masters[inst.master] += 1
+        lines.append(f"* {name} {inst.master}" + (f" in {row.name}" if row else ""))
         for device in cell.devices:
             nodes = [nets.get(node, f"{name}/{node}") for node in device.nodes]
-            for index, kind in body_terminals(device):
-                if well is None:
-                    raise CheckError(f"component {name} ({master}) stands in no row, so the well of its "
-                                     f"{device.model} {device.name} is not known")
+            for index, kind in body_terminals(device) if row else []:
                 nodes[index] = well if kind == "nwell" else SUBSTRATE
                 if kind == "nwell":
                     used_wells.add(well)
@@ -454,11 +392,12 @@ def block_netlist(module, placement, cells_dir):
             models[device.model.lower()] += 1
             device_nets.update(nodes)
 
-    ports = list(dict.fromkeys(names[port] for port in module.ports + list(RAILS)))
-    text = [f"* {module.name}: the routed block, flat, written by block/lvs_kit.py",
-            f".subckt {module.name} {' '.join(ports)}", *lines, f".ends {module.name}", ""]
+    ports = list(dict.fromkeys(names[net] if net else port for port, net in facts.ports.items()))
+    text = [f"* {facts.design}: the routed block, flat, written by block/lvs_kit.py",
+            f".subckt {facts.design} {' '.join(ports)}", *lines, f".ends {facts.design}", ""]
     summary = {"masters": masters, "models": models, "wells": len(used_wells), "ports": ports,
-               "ports_without_devices": [port for port in ports if port not in device_nets]}
+               "ports_without_devices": [port for port in ports if port not in device_nets],
+               "own_wells": own_wells, "unconnected": len(unconnected)}
     return "\n".join(text), summary
 
 
@@ -554,15 +493,20 @@ def parse_args(argv):
         formatter_class=argparse.RawDescriptionHelpFormatter,
         description="""Run the kit's KLayout LVS deck (run_lvs.py under $PDK_ROOT, with $PYTHON_EXE,
 --run_mode=deep) on the routed block's GDS, against a flat SPICE netlist of the
-block that this script writes. The netlist takes its connections from the
-Verilog, every placed instance (taps and fillers too) from the DEF, and each
-instance's devices from its schematic in cells/. Rail pins (VBIAS, VDD, VSS)
-join the block's nets of the same name. The PMOS bodies and ntap1 wells of a
-row cell go to the NWell net of its row pair, because in the layout only the
-taps' ntap1 devices tie each NWell to VDD. NMOS bodies and ptap1 wells go to
-VSS, because the deck takes the P+ Activ of bu_esdin_diff's diodes as a wire
-from the substrate to VSS. Ports joined by an assign form one net, named as
-the deck names a net with several labels (PADP,RXP).""",
+block that this script writes. First, block/lvs_odb.py runs under
+`openroad -python` on the block's database: OpenROAD's write_cdl gives every
+instance with its nets (fillers and taps too), and a JSON file gives the
+ports of each net, the rows and every instance's place and orientation. Each
+instance's devices then come from its schematic in cells/.
+
+A net with several ports is named as the deck names a net with several
+labels (PADP,RXP). The PMOS bodies and ntap1 wells of a row cell go to the
+NWell net of its row pair, because in the layout only the taps' ntap1 devices
+tie each NWell to VDD. NMOS bodies and ptap1 wells go to VSS, because the deck
+takes the P+ Activ of bu_esdin_diff's diodes as a wire from the substrate to
+VSS. A macro (LEF class BLOCK), or a cell that stands in no row, keeps the
+body nodes of its own schematic. Pins that write_cdl leaves unconnected keep
+its _unconnected_N nets.""",
         epilog="""prints, from the run folder under build/block_lvs/:
   written MODEL = N    devices of the netlist as written
   device MODEL = ...   device pairs of the report after the deck's simplify,
@@ -576,28 +520,37 @@ exit status:
      mismatched, and every port with a device on its net was compared
   1  the outputs were read and the check failed
   2  the check could not run: a missing, empty or unread input or output
-     (file:line named), a missing kit or tool, or a crash of the deck""")
+     (file:line named), a missing kit or tool, or a crash of openroad or of
+     the deck""")
     parser.add_argument("--gds", default=GDS, help="routed block (default build/block/rx_input.gds)")
-    parser.add_argument("--def", dest="def_path", metavar="DEF", default=DEF,
-                        help="its DEF (default build/block/rx_input.def)")
-    parser.add_argument("--verilog", default=VERILOG, help="its netlist (default block/rx_input.v)")
+    parser.add_argument("--odb", default=ODB, help="its database (default build/block/rx_input.odb)")
     parser.add_argument("--cells", default=CELLS, help="folder of the cell schematics (default cells/)")
     return parser.parse_args(argv)
 
 
 def check(args):
     tap_ties.need_file(args.gds, "GDS")
-    module = read_verilog(args.verilog)
-    placement = read_def(args.def_path)
-    text, summary = block_netlist(module, placement, args.cells)
+    tap_ties.need_file(args.odb, "database")
+    if not os.path.isdir(args.cells):
+        raise CheckError(f"cell schematic folder {args.cells} does not exist")
 
     os.makedirs(RUN_BASE, exist_ok=True)
-    run = tempfile.mkdtemp(prefix=f"{module.name}.", dir=RUN_BASE)
-    netlist = os.path.join(run, f"{module.name}.spice")
+    stem = os.path.basename(args.odb).split(".")[0]
+    run = tempfile.mkdtemp(prefix=f"{stem}.", dir=RUN_BASE)
+    cdl_path, facts_path, odb_seconds = odb_step(args.odb, args.cells, run)
+    cdl = read_cdl(cdl_path)
+    facts = read_facts(facts_path)
+    text, summary = flatten(cdl, facts, args.cells)
+    netlist = os.path.join(run, f"{facts.design}.spice")
     with open(netlist, "w") as handle:
         handle.write(text)
+    print(f"cdl = {os.path.relpath(cdl_path, ROOT)}")
+    print(f"facts = {os.path.relpath(facts_path, ROOT)}")
+    print(f"odb_s = {odb_seconds:.1f}")
     print(f"netlist = {os.path.relpath(netlist, ROOT)}")
     print("instances = " + ", ".join(f"{m} {n}" for m, n in sorted(summary["masters"].items())))
+    print(f"own wells = {' '.join(summary['own_wells']) or 'none'}")
+    print(f"unconnected pins = {summary['unconnected']}")
     print(f"wells = {summary['wells']}")
     for model, count in sorted(summary["models"].items()):
         print(f"written {model} = {count}")

@@ -9,6 +9,7 @@ import klayout.db as db
 ESD_DIODES = {"diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv",
               "idiodevdd_2kv", "idiodevdd_4kv", "idiodevss_2kv", "idiodevss_4kv"}
 CLAMPS = {"nmoscl_2", "nmoscl_4"}
+ANTENNAS = {"dantenna", "dpantenna"}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 TAPS = {"ntap1", "ptap1"}
 ELEMENTS = "DMRX"
@@ -17,6 +18,7 @@ ELEMENTS = "DMRX"
 PARAMETERS = {
     "esd": ({"M"}, set()),
     "clamp": ({"M"}, set()),
+    "antenna": ({"A", "P", "M"}, {"A", "P"}),
     "mos": ({"W", "L", "NG", "M"}, {"W", "L"}),
     "tap": ({"A", "P"}, {"A", "P"}),
 }
@@ -42,8 +44,10 @@ def device_kind(letter, model, node_count):
         kind, nodes = "esd", 3
     elif letter == "D" and model in CLAMPS:
         kind, nodes = "clamp", 2
+    elif letter == "D" and model in ANTENNAS:
+        kind, nodes = "antenna", 2
     elif letter == "D":
-        raise ValueError(f"diode model {model} is not read (the kit's ESD diodes and nmoscl clamps are)")
+        raise ValueError(f"diode model {model} is not read (the kit's ESD and antenna diodes and nmoscl clamps are)")
     elif letter in ("M", "X") and model in MOS:
         kind, nodes = "mos", 4
     elif letter == "M":
@@ -223,6 +227,12 @@ def kit_class(kind, model):
         cls.clear_parameters()
         cls.add_parameter(parameter("m", "area", 1))
         cls.enable_parameter("m", True)
+    elif kind == "antenna":
+        cls = db.DeviceClassDiode()
+        cls.add_parameter(parameter("m", "multiplier", 1))
+        cls.enable_parameter("A", True)
+        cls.enable_parameter("P", True)
+        cls.enable_parameter("m", True)
     elif kind == "mos":
         cls = db.DeviceClassMOS4Transistor()
         cls.add_parameter(parameter("rfmode", "rf mode"))
@@ -249,7 +259,7 @@ def terminals(kind, model):
     """Terminal names in the order of the nets on the element line."""
     if kind == "esd":
         return ("B", "E", "C") if "diodevdd" in model else ("C", "E", "B")
-    return {"clamp": ("C", "A"), "mos": ("D", "G", "S", "B"), "tap": ("TIE", "WELL")}[kind]
+    return {"clamp": ("C", "A"), "antenna": ("A", "C"), "mos": ("D", "G", "S", "B"), "tap": ("TIE", "WELL")}[kind]
 
 
 class KitDelegate(db.NetlistSpiceReaderDelegate):
@@ -294,6 +304,10 @@ class KitDelegate(db.NetlistSpiceReaderDelegate):
         # Parameters scaled as the kit scales them
         multiplier = parameters.get("M", 1.0)
         if kind in ("esd", "clamp"):
+            device.set_parameter("m", multiplier)
+        elif kind == "antenna":
+            device.set_parameter("A", parameters["A"] * 1e12)
+            device.set_parameter("P", parameters["P"] * 1e6)
             device.set_parameter("m", multiplier)
         elif kind == "mos":
             device.set_parameter("W", parameters["W"] * multiplier * 1e6)

@@ -1,5 +1,6 @@
 """block/lvs_kit.py: the kit's LVS deck on the routed block, its block netlist and its planted faults."""
 import functools
+import json
 import os
 import shutil
 import subprocess
@@ -9,13 +10,15 @@ from pathlib import Path
 
 import pytest
 
-from conftest import apply_patch, copy_sources, load_module
+from conftest import KIT, TECH_LEF, apply_patch, copy_sources, load_module
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "block" / "rx_input.gds"
-DEF = ROOT / "build" / "block" / "rx_input.def"
-VERILOG = ROOT / "block" / "rx_input.v"
+ODB = ROOT / "build" / "block" / "rx_input.odb"
 CELLS = ROOT / "cells"
+CASES = ROOT / "tests" / "cases" / "block_lvs"
+BLOCK_CELLS = ["bu_tap", "bu_tiehi", "bu_tielo", "bu_fill1", "bu_fill2", "bu_fill4", "bu_inv1", "bu_buf2",
+               "bu_esdin_diff"]
 ENV = dict(os.environ, PDK="ihp-sg13g2")
 OUTPUTS = ("rx_input_extracted.cir", "rx_input.lvsdb", "rx_input.log")
 MATCH_LINE = "Congratulations! Netlists match."
@@ -44,27 +47,88 @@ def copy_project(dst):
     return copy_sources(dst, ("block", "cells", "measure", "netlist"))
 
 
+def edit_odb(folder, edit, *args):
+    """A copy of the routed database with one edit of tests/cases/block_lvs/edit_odb.py, and its DEF."""
+    odb, def_path = folder / "rx_input.odb", folder / "rx_input.def"
+    done = subprocess.run(["openroad", "-python", "-exit", str(CASES / "edit_odb.py"), str(ODB), str(odb),
+                           str(def_path), edit, *map(str, args)], cwd=folder, env=ENV, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return odb, def_path
+
+
 # Deck runs, one per module
 
 @pytest.fixture(scope="module")
 def routed():
-    assert GDS.is_file() and DEF.is_file(), "the routed block is missing: run make block first"
+    assert GDS.is_file() and ODB.is_file(), "the routed block is missing: run make block first"
     result = check()
     return result, ROOT / value(result, "run_dir")
 
 
-FAULTS = ["rx_swapped", "esd_diode_dropped", "tap_no_ntap"]
+@pytest.fixture(scope="module")
+def written(routed):
+    """The CDL and the facts of the routed run, read, with their paths."""
+    result, _ = routed
+    cdl, facts = ROOT / value(result, "cdl"), ROOT / value(result, "facts")
+    return cdl, facts, lvs_kit().read_cdl(str(cdl)), lvs_kit().read_facts(str(facts))
 
 
 @pytest.fixture(scope="module")
 def faulty(tmp_path_factory):
     runs = {}
-    for fault in FAULTS:
+    for fault in ("esd_diode_dropped", "tap_no_ntap"):
         repo = copy_project(tmp_path_factory.mktemp(fault) / "repo")
         apply_patch(repo, f"tests/cases/faults/block_lvs_{fault}.patch")
-        result = check(repo, gds=GDS, **{"def": DEF})
+        result = check(repo, gds=GDS, odb=ODB)
         runs[fault] = (result, repo / value(result, "run_dir") if "run_dir = " in result.stdout else None)
+
+    # The layout fault of signoff's block_lvs_rx_swapped needs the flow; here
+    # the database's ports change nets instead, with the routed GDS as it is.
+    odb, _ = edit_odb(tmp_path_factory.mktemp("rx_swapped"), "swap_receivers")
+    result = check(odb=odb)
+    runs["rx_swapped"] = (result, None)
     return runs
+
+
+# Antenna diode: a test cell, bu_fill4 with one kit dantenna (0.78 x 0.78 um
+# N+ Activ) in its substrate half, given a filler's place
+ANTENNA = "t_antenna"
+ANTENNA_PIN = "0.710 1.040 1.210 1.540"
+
+
+@pytest.fixture(scope="module")
+def antenna(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("antenna")
+    gds = folder / f"{ANTENNA}.gds"
+    fill = ROOT / "build" / "gds" / "bu_fill4.gds"
+    klayout = subprocess.run(
+        ["klayout", "-zz", "-r", str(CASES / "antenna_cell.py"), "-rd", f"fill={fill}", "-rd", f"cell={ANTENNA}",
+         "-rd", "x=0.57", "-rd", "y=0.9", "-rd", f"out={gds}"],
+        env=dict(ENV, KLAYOUT_PATH=os.path.join(KIT, "libs.tech", "klayout")), capture_output=True, text=True)
+    assert klayout.returncode == 0, klayout.stdout + klayout.stderr
+
+    lef = folder / f"{ANTENNA}.lef"
+    pin = (f"  PIN A\n    DIRECTION INOUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n"
+           f"        RECT {ANTENNA_PIN} ;\n    END\n  END A\n")
+    text = (ROOT / "lef" / "bu_fill4.lef").read_text().replace("bu_fill4", ANTENNA)
+    lef.write_text(text.replace("  PIN VBIAS\n", pin + "  PIN VBIAS\n", 1))
+
+    cells = folder / "cells"
+    shutil.copytree(CELLS, cells)
+    (cells / f"{ANTENNA}.spice").write_text(
+        f"* {ANTENNA}: test cell, bu_fill4 with one kit dantenna, anode on the substrate, cathode on A\n"
+        f".subckt {ANTENNA} A VBIAS VDD VSS\nD1 VSS A dantenna A=0.6084p P=3.12u\n.ends {ANTENNA}\n")
+
+    odb, def_path = edit_odb(folder, "antenna", lef, ANTENNA)
+    merged = folder / "rx_input.gds"
+    lefs = [TECH_LEF, ROOT / "lef" / "bulkrow_site.lef", *(ROOT / "lef" / f"{cell}.lef" for cell in BLOCK_CELLS), lef]
+    merge = subprocess.run(
+        [sys.executable, str(ROOT / "block" / "merge_gds.py"), str(def_path), str(merged), "--lef", *map(str, lefs),
+         "--gds", *(str(ROOT / "build" / "gds" / f"{cell}.gds") for cell in BLOCK_CELLS), str(gds),
+         "--map", os.path.join(KIT, "libs.tech", "klayout", "tech", "sg13g2.map")],
+        env=ENV, capture_output=True, text=True)
+    assert merge.returncode == 0, merge.stdout + merge.stderr
+    return check(odb=odb, gds=merged, cells=cells)
 
 
 def test_routed_block_matches(routed):
@@ -79,6 +143,21 @@ def test_routed_block_matches(routed):
     assert value(result, "written ntap1") == "26"
     assert value(result, "pins").startswith("13 matched, 0 mismatched,")
     assert value(result, "ports without devices") == "VBIAS"
+    assert value(result, "own wells") == "u_esd"
+    assert value(result, "unconnected pins") == "24"
+
+
+def test_extra_antenna_diode_matches(antenna):
+    result = antenna
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "t_antenna 1" in value(result, "instances") and "bu_fill4 15" in value(result, "instances")
+    assert value(result, "written dantenna") == "1"
+    assert value(result, "device dantenna") == "1 matched, 0 mismatched, 0 layout only, 0 schematic only"
+    assert value(result, "unconnected pins") == "25"
+    netlist = (ROOT / value(result, "netlist")).read_text().splitlines()
+    diode, = [line.split() for line in netlist if line.startswith("Du_antenna/")]
+    assert diode[1] == "VSS" and diode[2].startswith("_unconnected_") and diode[3] == "dantenna"
+    assert value(result, "match") == "yes"
 
 
 def test_rx_swapped_fails(faulty):
@@ -107,7 +186,7 @@ def test_tap_without_ntap_fails(faulty):
 # Inputs
 
 @pytest.mark.parametrize("option, what", [
-    ("gds", "GDS"), ("def", "DEF"), ("verilog", "Verilog netlist"), ("cells", "cell schematic"),
+    ("gds", "GDS"), ("odb", "database"), ("cells", "cell schematic folder"),
 ])
 def test_missing_input_fails(tmp_path, option, what):
     result = check(**{option: tmp_path / "nothing"})
@@ -116,90 +195,24 @@ def test_missing_input_fails(tmp_path, option, what):
     assert "match = " not in result.stdout
 
 
-def edited(tmp_path, source, old, new):
-    text = source.read_text()
-    assert old in text, old
-    path = tmp_path / source.name
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
-def line_with(path, text):
-    return next(number for number, line in enumerate(path.read_text().splitlines(), 1) if text in line)
-
-
-@pytest.mark.parametrize("old, new, says", [
-    ("bu_inv1 u_ck_n (.A(ck_in), .Y(ck_n));", "bu_inv1 u_ck_n (ck_in, ck_n);", "not a named connection"),
-    (".X(CLK[7])", ".X(CLK[8])", "CLK[8] lies outside [7:0]"),
-    (".X(CLK[7])", ".X(CLK)", "bus CLK is connected whole"),
-    (".A(ck_p0), .X(CLK[0])", ".A(ck_q0), .X(CLK[0])", "net ck_q0 is not declared"),
-    (".A(ck_in)", ".A(ck_in), .A(ck_n)", "pin A of u_ck_n is connected twice"),
-    ("  assign RXP = PADP;", "  always RXP = PADP;", "statement not read"),
-])
-def test_garbled_verilog_line_fails(tmp_path, old, new, says):
-    verilog = edited(tmp_path, VERILOG, old, new)
-    line = line_with(verilog, new.strip())
-    result = check(verilog=verilog)
+@pytest.mark.parametrize("content, says", [
+    (b"", "is empty"),
+    (b"not a database\n", "is not an OpenDB Database"),
+    (None, "[ERROR ORD-0054]"),
+], ids=["empty", "text", "cut short"])
+def test_garbled_database_fails(tmp_path, content, says):
+    odb = tmp_path / "rx_input.odb"
+    odb.write_bytes(ODB.read_bytes()[:100000] if content is None else content)
+    result = check(odb=odb)
     assert result.returncode == 2, result.stdout + result.stderr
-    assert f"{verilog}:{line}: " in result.stderr and says in result.stderr
+    assert str(odb) in result.stderr and says in result.stderr
+    assert "Traceback" not in result.stderr and "match = " not in result.stdout
 
 
-@pytest.mark.parametrize("old, new, says", [
-    ("endmodule", "", "expected endmodule"),
-    ("  inout RXN;\n", "", "port RXN has no direction"),
-    ("bu_inv1 u_ck_n (", "bu_inv1 u_ck_nn (", "instance u_ck_nn (bu_inv1) of the Verilog is not placed"),
-    ("bu_inv1 u_ck_n (", "bu_buf2 u_ck_n (", "u_ck_n is bu_buf2 in the Verilog, bu_inv1 in the DEF"),
-    ("bu_inv1 u_ck_n (.A(ck_in), .Y(ck_n));", "bu_inv1 u_ck_n (.B(ck_in), .Y(ck_n));", "bu_inv1 has no pin B"),
-    ("  bu_buf2 u_spare5_buf1 (.A(spare5_hi), .X());\n", "",
-     "component u_spare5_buf1 (bu_buf2) has signal pins but is not in the Verilog"),
-])
-def test_verilog_that_disagrees_fails(tmp_path, old, new, says):
-    result = check(verilog=edited(tmp_path, VERILOG, old, new))
+def test_openroad_missing_fails(tmp_path):
+    result = check(env=dict(ENV, PATH=str(tmp_path)))
     assert result.returncode == 2, result.stdout + result.stderr
-    assert says in result.stderr
-
-
-def test_last_bit_of_the_bus_is_read():
-    module = lvs_kit().read_verilog(str(VERILOG))
-    assert "CLK[7]" in module.ports and "CLK[0]" in module.ports and "CLK[8]" not in module.nets
-
-
-@pytest.mark.parametrize("old, new, says", [
-    ("- u_ck_n bu_inv1 + PLACED", "- u_ck_n bu_inv1 + PLACE", "component line not read"),
-    ("UNITS DISTANCE MICRONS 1000 ;", "UNITS DISTANCE MICRONS x ;", "UNITS line not read"),
-])
-def test_garbled_def_line_fails(tmp_path, old, new, says):
-    path = edited(tmp_path, DEF, old, new)
-    line = line_with(path, new)
-    result = check(**{"def": path})
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert f"{path}:{line}: {says}" in result.stderr
-
-
-@pytest.mark.parametrize("count", [155, 157])
-def test_def_count_just_off_fails(tmp_path, count):
-    path = edited(tmp_path, DEF, "COMPONENTS 156 ;", f"COMPONENTS {count} ;")
-    result = check(**{"def": path})
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert f"COMPONENTS says {count}, 156 were read" in result.stderr
-
-
-def test_def_without_units_fails(tmp_path):
-    result = check(**{"def": edited(tmp_path, DEF, "UNITS DISTANCE MICRONS 1000 ;", "")})
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert "no UNITS line" in result.stderr
-
-
-def test_flipped_cell_fails(tmp_path):
-    text = DEF.read_text()
-    line = next(line for line in text.splitlines() if line.strip().startswith("- u_ck_n "))
-    flipped = line.replace(") N ;", ") FS ;") if line.endswith(") N ;") else line.replace(") FS ;", ") N ;")
-    assert flipped != line
-    path = tmp_path / DEF.name
-    path.write_text(text.replace(line, flipped))
-    result = check(**{"def": path})
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert "component u_ck_n is placed" in result.stderr and "not on the row's VDD side" in result.stderr
+    assert "cannot start openroad" in result.stderr
 
 
 def cells_copy(tmp_path):
@@ -208,22 +221,12 @@ def cells_copy(tmp_path):
     return cells
 
 
-def test_pmos_body_on_another_rail_fails(tmp_path):
+def test_schematic_missing_for_a_master_fails(tmp_path):
     cells = cells_copy(tmp_path)
-    inverter = cells / "bu_inv1.spice"
-    inverter.write_text(inverter.read_text().replace("XMP Y A VDD VDD", "XMP Y A VDD VBIAS"))
+    (cells / "bu_tap.spice").unlink()
     result = check(cells=cells)
     assert result.returncode == 2, result.stdout + result.stderr
-    assert "the nwell node VBIAS of bu_inv1 is neither VDD nor a node of its own" in result.stderr
-
-
-def test_tap_well_node_used_elsewhere_fails(tmp_path):
-    cells = cells_copy(tmp_path)
-    tap = cells / "bu_tap.spice"
-    tap.write_text(tap.read_text().replace("RP VSS sub ptap1", "RP nwell sub ptap1"))
-    result = check(cells=cells)
-    assert result.returncode == 2, result.stdout + result.stderr
-    assert "the nwell node nwell of bu_tap is neither VDD nor a node of its own" in result.stderr
+    assert f"cell schematic {cells / 'bu_tap.spice'} does not exist (master bu_tap)" in result.stderr
 
 
 def test_garbled_cell_schematic_fails(tmp_path):
@@ -234,6 +237,186 @@ def test_garbled_cell_schematic_fails(tmp_path):
     result = check(cells=cells)
     assert result.returncode == 2, result.stdout + result.stderr
     assert f"{buffer}:{line}: " in result.stderr
+
+
+def test_pmos_body_on_another_rail_fails(tmp_path, written):
+    _, _, cdl, facts = written
+    cells = cells_copy(tmp_path)
+    inverter = cells / "bu_inv1.spice"
+    inverter.write_text(inverter.read_text().replace("XMP Y A VDD VDD", "XMP Y A VDD VBIAS"))
+    with pytest.raises(lvs_kit().CheckError, match="the nwell node VBIAS of bu_inv1 is neither VDD nor a node"):
+        lvs_kit().flatten(cdl, facts, str(cells))
+
+
+def test_tap_well_node_used_elsewhere_fails(tmp_path, written):
+    _, _, cdl, facts = written
+    cells = cells_copy(tmp_path)
+    tap = cells / "bu_tap.spice"
+    tap.write_text(tap.read_text().replace("RP VSS sub ptap1", "RP nwell sub ptap1"))
+    with pytest.raises(lvs_kit().CheckError, match="the nwell node nwell of bu_tap is neither VDD nor a node"):
+        lvs_kit().flatten(cdl, facts, str(cells))
+
+
+def test_schematic_pins_other_than_the_lef_fail(tmp_path, written):
+    _, _, cdl, facts = written
+    cells = cells_copy(tmp_path)
+    inverter = cells / "bu_inv1.spice"
+    inverter.write_text(inverter.read_text().replace(".subckt bu_inv1 A Y", ".subckt bu_inv1 A ZN").replace(
+        "Y A", "ZN A"))
+    with pytest.raises(lvs_kit().CheckError, match="are not those of bu_inv1's LEF"):
+        lvs_kit().flatten(cdl, facts, str(cells))
+
+
+# CDL and facts written by the database step
+
+def garbled(tmp_path, path, old, new):
+    """A copy of PATH with the first OLD made NEW, and the number of the line changed."""
+    text = path.read_text()
+    assert old in text, old
+    copy = tmp_path / path.name
+    copy.write_text(text.replace(old, new, 1))
+    return copy, text[:text.index(old)].count("\n") + 1
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("Xu_ck_n ", "Yu_ck_n ", "not an instance line"),
+    ("Xu_ck_p0 ", "Xu_ck_n ", "instance u_ck_n is written twice"),
+    (".ENDS rx_input", ".ENDS other", "expected .ENDS rx_input last"),
+])
+def test_garbled_cdl_line_fails(tmp_path, written, old, new, says):
+    path, line = garbled(tmp_path, written[0], old, new)
+    with pytest.raises(lvs_kit().CheckError) as caught:
+        lvs_kit().read_cdl(str(path))
+    assert str(caught.value).startswith(f"{path}:{line}: ") and says in str(caught.value)
+
+
+def test_cdl_without_subckt_fails(tmp_path, written):
+    path, _ = garbled(tmp_path, written[0], ".SUBCKT rx_input", ".SUBCKX rx_input")
+    with pytest.raises(lvs_kit().CheckError, match="the first statement is not .SUBCKT"):
+        lvs_kit().read_cdl(str(path))
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda data: data.pop("rows"), "the top level has no rows"),
+    (lambda data: data["instances"]["u_ck_n"].update(x="55680"), "instance u_ck_n: x is '55680'"),
+    (lambda data: data["instances"]["u_ck_n"].update(placed=1), "instance u_ck_n: placed is 1"),
+    (lambda data: data.update(dbu=True), "the top level: dbu is True"),
+    (lambda data: data.update(dbu=0), "dbu is 0"),
+    (lambda data: data["ports"].update(RXP="nonet"), "port RXP is on net nonet, which is not among the nets"),
+    (lambda data: data["nets"].update(ck_in="RXP"), "net ck_in names port RXP first, which is not on it"),
+    (lambda data: data["instances"]["u_ck_n"].update(master="bu_nand2"), "master bu_nand2 is not among"),
+    (lambda data: data["rows"][0].pop("orient"), "rows[0] has no orient"),
+])
+def test_garbled_facts_fail(tmp_path, written, edit, says):
+    data = json.loads(written[1].read_text())
+    edit(data)
+    path = tmp_path / "facts.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(lvs_kit().CheckError) as caught:
+        lvs_kit().read_facts(str(path))
+    assert str(caught.value).startswith(f"{path}: ") and says in str(caught.value)
+
+
+def test_facts_not_json_fail(tmp_path, written):
+    path = tmp_path / "facts.json"
+    path.write_text(written[1].read_text()[:-20])
+    with pytest.raises(lvs_kit().CheckError, match="not JSON"):
+        lvs_kit().read_facts(str(path))
+
+
+def flatten_fails(cdl, facts, says):
+    with pytest.raises(lvs_kit().CheckError) as caught:
+        lvs_kit().flatten(cdl, facts, str(CELLS))
+    assert says in str(caught.value)
+
+
+def with_call(cdl, instance, **change):
+    return cdl._replace(calls=[call._replace(**change) if call.name == instance else call for call in cdl.calls])
+
+
+def with_instance(facts, name, **change):
+    return facts._replace(instances=dict(facts.instances, **{name: facts.instances[name]._replace(**change)}))
+
+
+@pytest.mark.parametrize("extra", [1, -1])
+def test_instance_with_a_net_more_or_less_fails(written, extra):
+    _, _, cdl, facts = written
+    nets = next(call.nets for call in cdl.calls if call.name == "u_ck_n")
+    nets = nets + ["ck_n"] if extra > 0 else nets[:-1]
+    flatten_fails(with_call(cdl, "u_ck_n", nets=nets), facts,
+                  f"instance u_ck_n has {5 + extra} nets, bu_inv1 5 pins")
+
+
+def test_cdl_and_database_disagree_fail(written):
+    _, _, cdl, facts = written
+    flatten_fails(with_call(cdl, "u_ck_n", master="bu_buf2"), facts, "instance u_ck_n is bu_buf2, bu_inv1 in")
+    flatten_fails(with_call(cdl, "u_ck_n", name="u_ck_nn"), facts, "instance u_ck_n of the database is not written")
+    flatten_fails(cdl, facts._replace(instances={name: inst for name, inst in facts.instances.items()
+                                                 if name != "u_ck_n"}), "instance u_ck_n is not in the database")
+    flatten_fails(cdl._replace(design="rx_other"), facts, "holds design rx_other, the database rx_input")
+    flatten_fails(cdl._replace(ports=cdl.ports[:-1]), facts, "are not the database's")
+
+
+def test_unknown_or_repeated_net_fails(written):
+    _, _, cdl, facts = written
+    call = next(call for call in cdl.calls if call.name == "u_ck_n")
+    flatten_fails(with_call(cdl, "u_ck_n", nets=["ck_q"] + call.nets[1:]), facts,
+                  "net ck_q on pin A of u_ck_n is not in the database")
+    spare = next(call for call in cdl.calls if call.name == "u_spare0_inv0")
+    loose = next(net for net in spare.nets if net.startswith("_unconnected_"))
+    twice = with_call(cdl, "u_spare0_inv1", nets=[loose if net.startswith("_unconnected_") else net
+                                                  for net in next(c.nets for c in cdl.calls
+                                                                  if c.name == "u_spare0_inv1")])
+    flatten_fails(twice, facts, f"net {loose} on pin Y of u_spare0_inv1 is written twice")
+
+
+def test_nets_written_alike_fail(written):
+    _, _, cdl, facts = written
+    flatten_fails(cdl, facts._replace(nets=dict(facts.nets, RXP=None)),
+                  "write_cdl writes nets PADP and RXP both as RXP")
+    flatten_fails(cdl, facts._replace(nets={"PADP,RXP": None, **facts.nets}),
+                  "two nets of the database would both be named PADP,RXP")
+
+
+def test_unplaced_instance_fails(written):
+    _, _, cdl, facts = written
+    flatten_fails(cdl, with_instance(facts, "u_ck_n", placed=False), "instance u_ck_n (bu_inv1) is not placed")
+
+
+def test_flipped_cell_fails(written):
+    _, _, cdl, facts = written
+    inst = facts.instances["u_ck_n"]
+    flipped = {"R0": "MX", "MX": "R0"}[inst.orient]
+    flatten_fails(cdl, with_instance(facts, "u_ck_n", orient=flipped), "not on the row's VDD side")
+
+
+def bodies(text, name):
+    """Body node of each MOS of one instance in the flat netlist."""
+    return sorted(line.split()[4] for line in text.splitlines() if line.startswith(f"M{name}/"))
+
+
+def test_macro_and_cell_off_the_rows_keep_their_own_bodies(written):
+    _, _, cdl, facts = written
+    text, _ = lvs_kit().flatten(cdl, facts, str(CELLS))
+    assert bodies(text, "u_ck_n")[0] == "VSS" and bodies(text, "u_ck_n")[1].startswith("nwell_")
+
+    off_row = with_instance(facts, "u_ck_n", y=facts.instances["u_ck_n"].y + 1)
+    text, summary = lvs_kit().flatten(cdl, off_row, str(CELLS))
+    assert bodies(text, "u_ck_n") == ["VDD", "VSS"] and "u_ck_n" in summary["own_wells"]
+
+    macro = facts._replace(masters=dict(facts.masters, bu_inv1=facts.masters["bu_inv1"]._replace(kind="BLOCK")))
+    text, summary = lvs_kit().flatten(cdl, macro, str(CELLS))
+    assert bodies(text, "u_ck_n") == ["VDD", "VSS"] and "u_ck_n" in summary["own_wells"]
+
+
+def test_odb_failure_names_what_openroad_said():
+    failure = lvs_kit().odb_failure
+    assert failure(-11, "reading\nSignal 11 received\n") == "openroad ended on signal 11"
+    assert failure(1, "Traceback\nRuntimeError: Failed to open 'x.odb' for reading\n") == (
+        "openroad exited 1: RuntimeError: Failed to open 'x.odb' for reading")
+    assert failure(2, "[ERROR ODB-0287] Master bu_x was not in the masters CDL files.\nlvs_odb: write_cdl failed: "
+                      "ODB-0287\n") == ("openroad exited 2: [ERROR ODB-0287] Master bu_x was not in the masters CDL "
+                                        "files.; lvs_odb: write_cdl failed: ODB-0287")
 
 
 # Kit and deck outputs
@@ -387,15 +570,16 @@ def test_wrong_arguments_fail():
 
 # Block netlist
 
-def test_block_netlist_ties_wells_through_taps():
-    mod = lvs_kit()
-    module = mod.read_verilog(str(VERILOG))
-    placement = mod.read_def(str(DEF))
-    text, summary = mod.block_netlist(module, placement, str(CELLS))
+def test_block_netlist_ties_wells_through_taps(written):
+    _, _, cdl, facts = written
+    esd = next(call for call in cdl.calls if call.name == "u_esd")
+    assert esd.nets[:2] == ["RXP", "RXN"]
+    text, summary = lvs_kit().flatten(cdl, facts, str(CELLS))
     lines = text.splitlines()
     assert lines[1].startswith(".subckt rx_input ")
     ports = lines[1].split()[2:]
-    assert "PADP,RXP" in ports and "PADN,RXN" in ports and "RXP" not in ports
+    assert "PADP,RXP" in ports and "PADN,RXN" in ports and "RXP" not in ports and "PADP" not in ports
+    assert [line.split()[2] for line in lines if line.startswith("Du_esd/")] == ["PADP,RXP"] * 2 + ["PADN,RXN"] * 2
     assert summary["masters"]["bu_fill1"] == 60 and sum(summary["masters"].values()) == 156
     assert not any(line.startswith("X") for line in lines)
     pmos = [line.split() for line in lines if line.endswith("sg13_lv_pmos") or " sg13_lv_pmos " in line]
@@ -407,60 +591,70 @@ def test_block_netlist_ties_wells_through_taps():
     assert summary["ports_without_devices"] == ["VBIAS"]
 
 
-@pytest.mark.parametrize("assign", ["assign RXP = PADP;", "assign PADP = RXP;"])
-def test_joined_ports_are_named_alike_in_either_order(tmp_path, assign):
-    mod = lvs_kit()
-    verilog = edited(tmp_path, VERILOG, "assign RXP = PADP;", assign)
-    names = mod.net_names(mod.read_verilog(str(verilog)))
-    assert names["RXP"] == names["PADP"] == "PADP,RXP"
-    assert names["RXN"] == names["PADN"] == "PADN,RXN"
+@pytest.mark.parametrize("ports", [
+    {"PADP": "PADP", "RXP": "PADP", "PADN": "PADN", "RXN": "PADN"},
+    {"RXP": "PADP", "PADP": "PADP", "RXN": "PADN", "PADN": "PADN"},
+])
+def test_joined_ports_are_named_alike_in_either_order(ports):
+    names = lvs_kit().net_names(ports, {"PADP": "RXP", "PADN": "RXN", "ck_in": None})
+    assert names == {"PADP": "PADP,RXP", "PADN": "PADN,RXN", "ck_in": "ck_in"}
 
 
 def rows(*specs):
-    """Rows of a test, each (name, x, y, orient, width) in DEF units."""
+    """Rows of a test, each (name, x, y, orient, width) in database units."""
     mod = lvs_kit()
     return [mod.Row(*spec) for spec in specs]
 
 
 HEIGHT = 4200
-# NWell bands of an N row below a FS row touch when the FS row starts 0.62 um
-# above the N row's top, because each reaches 0.31 um past its row's VDD edge
+# NWell bands of an R0 row below an MX row touch when the MX row starts
+# 0.62 um above the R0 row's top, because each reaches 0.31 um past its row's
+# VDD edge
 TOUCH = 620
 
 
 @pytest.mark.parametrize("gap, shared", [(0, True), (TOUCH, True), (TOUCH + 1, False)])
 def test_rows_share_a_well_across_their_vdd_edges(gap, shared):
-    wells = lvs_kit().wells(rows(("A", 0, 0, "N", 4800), ("B", 0, HEIGHT + gap, "FS", 4800)), 1000)
+    wells = lvs_kit().wells(rows(("A", 0, 0, "R0", 4800), ("B", 0, HEIGHT + gap, "MX", 4800)), 1000)
     assert (wells["A"] == wells["B"]) == shared
 
 
 def test_rows_do_not_share_a_well_across_their_vss_edges():
-    wells = lvs_kit().wells(rows(("A", 0, 0, "FS", 4800), ("B", 0, HEIGHT, "N", 4800)), 1000)
+    wells = lvs_kit().wells(rows(("A", 0, 0, "MX", 4800), ("B", 0, HEIGHT, "R0", 4800)), 1000)
     assert wells["A"] != wells["B"]
 
 
 @pytest.mark.parametrize("gap, shared", [(0, True), (1, False)])
 def test_row_segments_share_a_well_when_they_abut(gap, shared):
-    wells = lvs_kit().wells(rows(("A", 0, 0, "N", 4800), ("B", 4800 + gap, 0, "N", 4800)), 1000)
+    wells = lvs_kit().wells(rows(("A", 0, 0, "R0", 4800), ("B", 4800 + gap, 0, "R0", 4800)), 1000)
     assert (wells["A"] == wells["B"]) == shared
 
 
 def test_flipped_orientations_keep_their_vdd_side():
-    wells = lvs_kit().wells(rows(("A", 0, 0, "FN", 4800), ("B", 0, HEIGHT, "S", 4800)), 1000)
+    wells = lvs_kit().wells(rows(("A", 0, 0, "MY", 4800), ("B", 0, HEIGHT, "R180", 4800)), 1000)
     assert wells["A"] == wells["B"]
 
 
 @pytest.mark.parametrize("order", [("ROW_B", "ROW_A"), ("ROW_A", "ROW_B")])
 def test_well_is_named_after_its_least_row_in_either_order(order):
     first, second = order
-    wells = lvs_kit().wells(rows((first, 0, 0, "N", 4800), (second, 0, HEIGHT, "FS", 4800)), 1000)
+    wells = lvs_kit().wells(rows((first, 0, 0, "R0", 4800), (second, 0, HEIGHT, "MX", 4800)), 1000)
     assert wells[first] == wells[second] == "nwell_ROW_A"
 
 
 def test_row_orientation_not_read_fails():
     mod = lvs_kit()
-    with pytest.raises(mod.CheckError, match="orientation E is not read"):
-        mod.wells(rows(("A", 0, 0, "E", 4800)), 1000)
+    with pytest.raises(mod.CheckError, match="orientation R90 is not read"):
+        mod.wells(rows(("A", 0, 0, "R90", 4800)), 1000)
+
+
+@pytest.mark.parametrize("x, y, inside", [
+    (1000, 0, True), (999, 0, False), (1000 + 4800 - 1, 0, True), (1000 + 4800, 0, False), (1000, 1, False),
+])
+def test_instance_stands_in_a_row_up_to_its_last_unit(x, y, inside):
+    mod = lvs_kit()
+    inst = mod.Placed("u_test", "bu_inv1", x, y, "R0", True)
+    assert (mod.row_of(inst, rows(("A", 1000, 0, "R0", 4800))) is not None) == inside
 
 
 # Verdict

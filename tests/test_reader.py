@@ -92,6 +92,13 @@ def test_two_node_clamp_reads(tmp_path, model):
         "1": (model, {"C": "A", "A": "B"}, {"m": 1})}
 
 
+@pytest.mark.parametrize("model", sorted(reader.ANTENNAS))
+def test_antenna_diode_reads_anode_first(tmp_path, model):
+    path = cell(tmp_path, f"D1 a b {model} A=0.6084p P=3.12u m=2")
+    assert devices(reader.read(str(path))) == {
+        "1": (model, {"A": "A", "C": "B"}, {"A": 0.6084, "P": 3.12, "m": 2})}
+
+
 def test_mos_call_makes_the_kit_mos4_device(tmp_path):
     path = cell(tmp_path, "XMN a b c d sg13_lv_nmos w=0.74u l=0.13u ng=2 m=2")
     (cls, nets, values), = devices(reader.read(str(path))).values()
@@ -158,8 +165,11 @@ def test_refuses_binary_file(tmp_path):
     ("XMN a b c d sg13_lv_nmos w=0.74u 1=2 l=0.13u", "1=2: garbled parameter"),
     ("RN a b A=0.435p ntap1 P=3.5u", "ntap1: node or model after the parameters"),
     ("XMN a 'b c' d sg13_lv_nmos w=0.74u l=0.13u", "quotes are not read"),
-    ("D1 a b c dantenna", "diode model dantenna is not read"),
-    ("D1 a b dantenna", "diode model dantenna is not read"),
+    ("D1 a b c dantenna A=0.6084p P=3.12u", "dantenna takes 2 nodes, found 3"),
+    ("D1 a b dantenna", "parameter A is missing"),
+    ("D1 a b dpantenna A=0.6084p", "parameter P is missing"),
+    ("D1 a b dantenna A=0.6084p P=3.12u w=0.78u", "parameter W is not read here"),
+    ("D1 a b dschottky A=0.6084p P=3.12u", "diode model dschottky is not read"),
     ("D1 a b diodevdd_2kv m=1", "diodevdd_2kv takes 3 nodes, found 2"),
     ("D1 a b c d diodevss_2kv m=1", "diodevss_2kv takes 3 nodes, found 4"),
     ("D1 a nmoscl_2 m=1", "nmoscl_2 takes 2 nodes, found 1"),
@@ -219,8 +229,8 @@ def test_refuses_file(tmp_path, text, line, fragment):
 # The delegate without the line scan
 
 def test_delegate_alone_refuses_other_three_node_diode(tmp_path):
-    message = refusal(cell(tmp_path, "D1 a b c dantenna"), reader.load)
-    assert ":3: diode model dantenna is not read" in message
+    message = refusal(cell(tmp_path, "D1 a b c dschottky"), reader.load)
+    assert ":3: diode model dschottky is not read" in message
 
 
 def test_delegate_alone_refuses_dollar_parameter(tmp_path):
