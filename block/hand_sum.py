@@ -1,17 +1,30 @@
-"""Hand sum of one timing path: each cell's Liberty delay at its load from the SPEF, set against OpenSTA."""
+"""Hand sums of the lane paths: each cell's Liberty delay at its load from the SPEF, set against OpenSTA."""
 import argparse
 import bisect
 import json
 import re
 import sys
 
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_multi_liberty
+from liberty.tokenized import UnexpectedToken
+from liberty.types import EscapedString
+
 # Each cell's hand delay must lie within this share of OpenSTA's. It leaves
 # out the effective capacitance that OpenSTA computes for a resistive load,
-# which made up to 3.6 % on this block, while a swapped edge moved some
-# cell of every lane's slowest path by 8.8 % or more. The whole path can't
-# tell a swapped edge, since the rise and fall differences of its inverters
-# and buffers cancel.
+# which made up to 3.6 % on the lane paths of this block, while a swapped
+# edge moved some cell of every lane path by 8.8 % or more. The whole path
+# can't tell a swapped edge, since the rise and fall differences of its
+# inverters and buffers cancel.
 AGREE = 0.06
+
+# A lane's distortion (rise less fall delay) by hand must lie within this of
+# OpenSTA's, in s. The hand sum leaves out the wires, whose delay OpenSTA
+# makes 0.8 to 0.9 ps longer on a rising lane than on a falling one, and it
+# came 0.31 to 0.42 ps short on this block. A swapped edge turns the sign,
+# 2.2 ps away or more, and twice the hand delays put the greatest distortion
+# 0.75 ps away at slow_1p08V_125C. Lane skew is not compared, because the
+# wires make up a third to two thirds of OpenSTA's.
+DISTORTION_AGREE = 0.6e-12
 
 
 class HandError(ValueError):
@@ -20,42 +33,13 @@ class HandError(ValueError):
 
 # Liberty
 
-def liberty_groups(text, path="Liberty"):
-    """The nested groups of a Liberty text, each as (kind, argument, attributes, children)."""
-    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
-    tokens = re.findall(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+', text)
-    stack = [("", "", {}, [])]
-    index = 0
-    while index < len(tokens):
-        token = tokens[index]
-        if token == "}":
-            if len(stack) == 1:
-                raise HandError(f"{path}: unbalanced '}}'")
-            group = stack.pop()
-            stack[-1][3].append(group)
-            index += 1
-            continue
-        if index + 1 < len(tokens) and tokens[index + 1] == ":":
-            end = tokens.index(";", index) if ";" in tokens[index:] else -1
-            if end < 0:
-                raise HandError(f"{path}: attribute {token} has no ';'")
-            stack[-1][2][token] = " ".join(tokens[index + 2:end]).strip('"')
-            index = end + 1
-            continue
-        if index + 1 < len(tokens) and tokens[index + 1] == "(":
-            close = tokens.index(")", index)
-            arguments = [t.strip('"') for t in tokens[index + 2:close] if t != ","]
-            if close + 1 < len(tokens) and tokens[close + 1] == "{":
-                stack.append((token, " ".join(arguments), {}, []))
-                index = close + 2
-            else:
-                stack[-1][2].setdefault(token, []).append(arguments)
-                index = close + 2 if close + 1 < len(tokens) and tokens[close + 1] == ";" else close + 1
-            continue
-        raise HandError(f"{path}: unexpected {token!r}")
-    if len(stack) != 1:
-        raise HandError(f"{path}: {len(stack) - 1} groups left open")
-    return stack[0][3]
+def text_of(value):
+    """An attribute value or argument list from liberty-parser as text, without quotes."""
+    if isinstance(value, list):
+        return ", ".join(text_of(item) for item in value)
+    if isinstance(value, EscapedString):
+        return value.value
+    return str(value)
 
 
 def numbers(text, what):
@@ -65,44 +49,70 @@ def numbers(text, what):
         raise HandError(f"{what}: {text!r} is not a list of numbers") from None
 
 
+def parse_failure(path, error):
+    """A HandError saying where liberty-parser stopped and what it found there."""
+    if not isinstance(error, ExceptionWithLineNum):
+        return HandError(f"{path}: liberty-parser: {error}")
+    detail, line = error.e, error.line_num
+    if not isinstance(detail, UnexpectedToken):
+        return HandError(f"{path}: line {line + 1}: liberty-parser: {detail!r}")
+    expected = detail.expected
+    if isinstance(expected, list):
+        expected = " or ".join(f"'{token}'" for token in expected)
+    found = "".join(detail.actual) if isinstance(detail.actual, list) else detail.actual
+    if found is None:
+        return HandError(f"{path}: the file ends where liberty-parser expected {expected}")
+    return HandError(f"{path}: line {line + 1}: liberty-parser expected {expected}, found {found!r}")
+
+
+def attribute(group, name):
+    """The last value of a simple attribute as text, or None."""
+    values = group.get_attributes(name)
+    return text_of(values[-1]) if values else None
+
+
 def read_liberty(path):
     """{cell: {"pins": {pin: capacitance pF}, "arcs": {(from, to): {"sense": s, table: (i1, i2, rows)}}}}."""
     try:
         with open(path) as f:
-            groups = liberty_groups(f.read(), path)
+            text = f.read()
     except OSError as error:
         raise HandError(f"{path}: {error.strerror}") from None
-    libraries = [group for group in groups if group[0] == "library"]
+    except UnicodeDecodeError:
+        raise HandError(f"{path}: not a text file") from None
+    try:
+        groups = parse_multi_liberty(text)
+    except LibertyParserError as error:
+        raise parse_failure(path, error) from None
+    libraries = [group for group in groups if group.group_name == "library"]
     if len(libraries) != 1:
         raise HandError(f"{path}: {len(libraries)} library groups")
     cells = {}
-    for kind, name, _, children in libraries[0][3]:
-        if kind != "cell":
-            continue
+    for cell_group in libraries[0].get_groups("cell"):
+        name = text_of(cell_group.args)
         cell = cells[name] = {"pins": {}, "arcs": {}}
-        for pin_kind, pin, attributes, pin_children in children:
-            if pin_kind != "pin":
-                continue
-            if "capacitance" in attributes:
-                cell["pins"][pin] = numbers(attributes["capacitance"], f"{path}: {name}/{pin}")[0]
-            for timing_kind, _, timing, tables in pin_children:
-                if timing_kind != "timing":
-                    continue
-                if "related_pin" not in timing or "timing_sense" not in timing:
+        for pin_group in cell_group.get_groups("pin"):
+            pin = text_of(pin_group.args)
+            capacitance = attribute(pin_group, "capacitance")
+            if capacitance is not None:
+                cell["pins"][pin] = numbers(capacitance, f"{path}: {name}/{pin}")[0]
+            for timing in pin_group.get_groups("timing"):
+                related, sense = attribute(timing, "related_pin"), attribute(timing, "timing_sense")
+                if related is None or sense is None:
                     raise HandError(f"{path}: {name}/{pin} has a timing group without related_pin or timing_sense")
-                arc = cell["arcs"][timing["related_pin"], pin] = {"sense": timing["timing_sense"]}
-                for table, _, entries, _ in tables:
-                    values = entries.get("values")
-                    index_1, index_2 = entries.get("index_1"), entries.get("index_2")
+                arc = cell["arcs"][related, pin] = {"sense": sense}
+                for table in timing.groups:
+                    what = f"{path}: {name}/{pin} {table.group_name}"
+                    values = table.get_attributes("values")
+                    index_1, index_2 = table.get_attributes("index_1"), table.get_attributes("index_2")
                     if not values or not index_1 or not index_2:
-                        raise HandError(f"{path}: {name}/{pin} {table} lacks an index or its values")
-                    what = f"{path}: {name}/{pin} {table}"
-                    rows = [numbers(row, what) for row in values[0]]
-                    first = numbers(" ".join(index_1[0]), what)
-                    second = numbers(" ".join(index_2[0]), what)
+                        raise HandError(f"{what} lacks an index or its values")
+                    rows = [numbers(text_of(row), what) for row in values[0]]
+                    first = numbers(text_of(index_1[0]), what)
+                    second = numbers(text_of(index_2[0]), what)
                     if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
-                        raise HandError(f"{path}: {name}/{pin} {table} is {len(rows)} rows for {len(first)} x {len(second)}")
-                    arc[table] = (first, second, rows)
+                        raise HandError(f"{what} is {len(rows)} rows for {len(first)} x {len(second)}")
+                    arc[table.group_name] = (first, second, rows)
     return cells
 
 
@@ -125,7 +135,7 @@ def lookup(table, slew, load):
 # SPEF
 
 def read_spef(path):
-    """{net: (total capacitance pF, [(instance or None, pin, direction)])} of a SPEF file."""
+    """{net: (total capacitance pF, [(instance or None, pin, direction, cell or None)])} of a SPEF file."""
     try:
         with open(path) as f:
             text = f.read()
@@ -148,23 +158,18 @@ def read_spef(path):
         except ValueError:
             raise HandError(f"{path}: {net}: total {head.group(2)!r}") from None
         pins = []
-        for kind, pin, direction in re.findall(r"^\*([IP])\s+(\S+)\s+([IOB])", conn.group(1), re.M):
+        for kind, pin, direction, rest in re.findall(r"^\*([IP])\s+(\S+)\s+([IOB])\b(.*)$", conn.group(1), re.M):
             if kind == "P":
-                pins.append((None, names.get(pin, pin), direction))
-            else:
-                instance, _, terminal = pin.rpartition(":")
-                pins.append((names.get(instance, instance), terminal, direction))
+                pins.append((None, names.get(pin, pin), direction, None))
+                continue
+            instance, _, terminal = pin.rpartition(":")
+            cell = re.search(r"\*D\s+(\S+)", rest)
+            pins.append((names.get(instance, instance), terminal, direction, cell.group(1) if cell else None))
         nets[net] = (total, pins)
     return nets
 
 
 # The sum
-
-def cells_of(verilog_path):
-    """{instance: cell} of a structural Verilog netlist."""
-    with open(verilog_path) as f:
-        return dict((instance, cell) for cell, instance in re.findall(r"^\s*(bu_\w+)\s+(\w+)\s*\(", f.read(), re.M))
-
 
 def stages(path_pins):
     """(instance, cell, input pin, output pin, output net) of each cell on a JSON path."""
@@ -178,25 +183,36 @@ def stages(path_pins):
     return result
 
 
-def load_of(net, spef, liberty, cells, port_load):
+def load_of(net, spef, liberty, port_load):
     """Wire capacitance from the SPEF plus every input pin on the net, in pF."""
     if net not in spef:
         raise HandError(f"no SPEF net {net}")
     total, pins = spef[net]
-    for instance, pin, direction in pins:
-        if direction == "O" and instance is not None:
-            continue
+    for instance, pin, direction, cell in pins:
         if instance is None:
             total += port_load if direction == "O" else 0.0
             continue
-        cell = cells.get(instance)
+        if direction == "O":
+            continue
+        if cell is None:
+            raise HandError(f"SPEF net {net} gives no cell (*D) for {instance}/{pin}")
         if cell not in liberty or pin not in liberty[cell]["pins"]:
-            raise HandError(f"no Liberty capacitance for {instance}/{pin}")
+            raise HandError(f"no Liberty capacitance for {instance}/{pin} ({cell})")
         total += liberty[cell]["pins"][pin]
     return total
 
 
-def hand_sum(check, liberty, spef, cells, port_load, swap=False):
+def check_driver(net, instance, cell, pin, spef):
+    """Refuses a SPEF net that does not hold this output pin, or gives its instance another cell."""
+    found = [pin_cell for pin_instance, net_pin, _, pin_cell in spef[net][1]
+             if (pin_instance, net_pin) == (instance, pin)]
+    if not found:
+        raise HandError(f"SPEF net {net} has no pin {instance}/{pin}")
+    if found[0] != cell:
+        raise HandError(f"{instance} is {cell} in the report but {found[0] or 'has no cell'} in the SPEF")
+
+
+def hand_sum(check, liberty, spef, port_load, swap=False):
     """[(instance, cell, output pin, edge, load pF, delay s)] of the cells on one path of OpenSTA's
     JSON. The first input switches with the source clock edge (the opposite one with swap); the
     first slew is OpenSTA's at that input, each later one comes from the tables."""
@@ -214,7 +230,8 @@ def hand_sum(check, liberty, spef, cells, port_load, swap=False):
             rising = not rising
         elif arc["sense"] != "positive_unate":
             raise HandError(f"{cell}: timing sense {arc['sense']}")
-        load = load_of(net, spef, liberty, cells, port_load)
+        load = load_of(net, spef, liberty, port_load)
+        check_driver(net, instance, cell, output_pin, spef)
         edge = "rise" if rising else "fall"
         delay = lookup(arc[f"cell_{edge}"], slew, load)
         slew = lookup(arc[f"{edge}_transition"], slew, load)
@@ -236,12 +253,66 @@ def largest_difference(hand, sta):
     return max(abs(mine - theirs) / theirs for mine, theirs in zip(hand, sta))
 
 
-def slowest(checks):
-    """The max path with the latest arrival."""
+# Lanes
+
+def max_paths(checks):
     paths = [check for check in checks if check.get("path_type") == "max"]
     if not paths:
         raise HandError("no max path")
-    return max(paths, key=lambda check: check["source_path"][-1]["arrival"])
+    return paths
+
+
+def path_delay(check):
+    """OpenSTA's delay of a path from its own launch edge: last arrival less the startpoint's, in s."""
+    pins = check["source_path"]
+    if not pins:
+        raise HandError(f"an empty path to {check.get('endpoint')}")
+    return pins[-1]["arrival"] - pins[0]["arrival"]
+
+
+def slowest(checks):
+    """The max path with the greatest delay from its launch edge, the first of equal ones."""
+    # A path launched by the falling clock edge starts at the edge's time, so its absolute
+    # arrival can't be compared with a rise path's. Delays go to whole fs first, to avoid a
+    # tie of the report's four digits being decided by rounding in the subtraction.
+    return max(max_paths(checks), key=lambda check: round(path_delay(check) * 1e15))
+
+
+def lane_delays(checks, liberty, spef, port_load, swap=False):
+    """{lane: {output edge: (hand delay s, OpenSTA delay s)}} over every max path of the lane report.
+    The output edge is the hand sum's edge at the endpoint."""
+    lanes = {}
+    for check in max_paths(checks):
+        hand = hand_sum(check, liberty, spef, port_load, swap)
+        edge = hand[-1][3]
+        lane = lanes.setdefault(check["endpoint"], {})
+        if edge in lane:
+            raise HandError(f"{check['endpoint']}: two max paths end on a {edge} edge")
+        lane[edge] = (sum(stage[5] for stage in hand), path_delay(check))
+    for name, lane in lanes.items():
+        for edge in ("rise", "fall"):
+            if edge not in lane:
+                raise HandError(f"{name}: no max path ends on a {edge} edge")
+    return lanes
+
+
+def lane_figures(lanes, column):
+    """Skew between lanes per output edge, and the least and greatest distortion (rise less fall
+    delay of a lane), of the hand delays (column 0) or OpenSTA's (column 1), in s."""
+    figures = {}
+    for edge in ("rise", "fall"):
+        delays = [lane[edge][column] for lane in lanes.values()]
+        figures[f"{edge} skew"] = max(delays) - min(delays)
+    distortion = [lane["rise"][column] - lane["fall"][column] for lane in lanes.values()]
+    figures["least distortion"] = min(distortion)
+    figures["greatest distortion"] = max(distortion)
+    return figures
+
+
+def distortion_difference(lanes):
+    """The larger difference of the hand distortion from OpenSTA's, of the least and the greatest, in s."""
+    hand, sta = lane_figures(lanes, 0), lane_figures(lanes, 1)
+    return max(abs(hand[name] - sta[name]) for name in ("least distortion", "greatest distortion"))
 
 
 def main(argv=None):
@@ -252,14 +323,12 @@ def main(argv=None):
     parser.add_argument("json", help="OpenSTA's report_checks -format json of the lane paths")
     parser.add_argument("--liberty", required=True)
     parser.add_argument("--spef", required=True)
-    parser.add_argument("--verilog", default="block/rx_input.v")
     parser.add_argument("--port-load", type=float, required=True, help="load on each output port, pF")
     args = parser.parse_args(argv)
     try:
         with open(args.json) as f:
             check = slowest(json.load(f).get("checks", []))
-        hand = hand_sum(check, read_liberty(args.liberty), read_spef(args.spef), cells_of(args.verilog),
-                        args.port_load)
+        hand = hand_sum(check, read_liberty(args.liberty), read_spef(args.spef), args.port_load)
         sta = sta_stages(check)
         difference = largest_difference([stage[5] for stage in hand], sta)
     except (HandError, OSError, KeyError, json.JSONDecodeError) as error:

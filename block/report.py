@@ -146,13 +146,12 @@ def pad_drive(sdc):
 def timing_checks(sta, build, sdc):
     """Per corner: hand sum of the slowest lane, and R times C of the pad nets."""
     spef = hand_sum.read_spef(os.path.join(build, "rx_input.spef"))
-    cells = hand_sum.cells_of(os.path.join("block", "rx_input.v"))
     drive = pad_drive(sdc)
     result = {}
     for corner, figures in sta.items():
         liberty = hand_sum.read_liberty(os.path.join("lib", f"bulkrow_{corner}.lib"))
         check = figures["slowest"]
-        hand = hand_sum.hand_sum(check, liberty, spef, cells, 4 * liberty["bu_inv1"]["pins"]["A"])
+        hand = hand_sum.hand_sum(check, liberty, spef, 4 * liberty["bu_inv1"]["pins"]["A"])
         ours = hand_sum.sta_stages(check)
         pads = {}
         for pad in ("PADP", "PADN"):

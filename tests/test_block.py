@@ -272,8 +272,7 @@ def lane_hand_sum(timed, corner, swap=False):
     check = hand_sum.slowest(sta_json(timed, f"sta_lanes_{corner}.json"))
     lib = liberty(corner)
     spef = hand_sum.read_spef(str(timed / "build" / "block" / "rx_input.spef"))
-    cells = hand_sum.cells_of(os.path.join(ROOT, "block", "rx_input.v"))
-    hand = hand_sum.hand_sum(check, lib, spef, cells, 4 * lib["bu_inv1"]["pins"]["A"], swap)
+    hand = hand_sum.hand_sum(check, lib, spef, 4 * lib["bu_inv1"]["pins"]["A"], swap)
     return [stage[5] for stage in hand], hand_sum.sta_stages(check)
 
 
@@ -295,6 +294,63 @@ def test_hand_sum_with_swapped_edges_is_caught(timed, corner):
 def test_hand_sum_a_factor_of_two_off_is_caught(timed, corner, factor):
     hand, sta = lane_hand_sum(timed, corner)
     assert hand_sum.largest_difference([delay * factor for delay in hand], sta) > hand_sum.AGREE
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_slowest_lane_path_is_the_longest_from_its_launch_edge(timed, corner):
+    checks = sta_json(timed, f"sta_lanes_{corner}.json")
+    longest = max(hand_sum.path_delay(check) for check in checks if check["path_type"] == "max")
+    assert hand_sum.path_delay(hand_sum.slowest(checks)) == pytest.approx(longest, abs=1e-16)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hand_sum_runs_on_the_lane_report(timed, corner, capsys):
+    lib = liberty(corner)
+    build = timed / "build" / "block"
+    status = hand_sum.main([str(build / f"sta_lanes_{corner}.json"),
+                            "--liberty", str(timed / "lib" / f"bulkrow_{corner}.lib"),
+                            "--spef", str(build / "rx_input.spef"),
+                            "--port-load", repr(4 * lib["bu_inv1"]["pins"]["A"])])
+    lines = capsys.readouterr().out.splitlines()
+    assert status == 0
+    check = hand_sum.slowest(sta_json(timed, f"sta_lanes_{corner}.json"))
+    instances = [stage[0] for stage in hand_sum.stages(check["source_path"])]
+    assert len(lines) == len(instances) + 1 == 5
+    for line, instance in zip(lines, instances):
+        assert re.fullmatch(rf"hand sum: {instance} \(bu_\w+\) \w+ (rise|fall) at [\d.]+ fF: "
+                            r"[\d.]+ ps by hand, [\d.]+ ps by OpenSTA", line)
+    assert re.fullmatch(rf"hand sum: CLK_RX to {re.escape(check['endpoint'])}: [\d.]+ ps by hand, "
+                        r"[\d.]+ ps by OpenSTA, largest difference [\d.]+%", lines[-1])
+
+
+def lane_delays(timed, corner, swap=False):
+    lib = liberty(corner)
+    spef = hand_sum.read_spef(str(timed / "build" / "block" / "rx_input.spef"))
+    return hand_sum.lane_delays(sta_json(timed, f"sta_lanes_{corner}.json"), lib, spef,
+                                4 * lib["bu_inv1"]["pins"]["A"], swap)
+
+
+def scaled(lanes, factor):
+    return {name: {edge: (hand * factor, sta) for edge, (hand, sta) in lane.items()} for name, lane in lanes.items()}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_lane_distortion_by_hand_agrees_with_sta(timed, corner):
+    lanes = lane_delays(timed, corner)
+    assert len(lanes) == 8
+    assert hand_sum.distortion_difference(lanes) <= hand_sum.DISTORTION_AGREE
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_lane_distortion_with_swapped_edges_is_caught(timed, corner):
+    assert hand_sum.distortion_difference(lane_delays(timed, corner, swap=True)) > hand_sum.DISTORTION_AGREE
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_lane_distortion_a_factor_of_two_off_is_caught(timed, corner, factor):
+    lanes = scaled(lane_delays(timed, corner), factor)
+    assert hand_sum.distortion_difference(lanes) > hand_sum.DISTORTION_AGREE
 
 
 def test_lane_load_of_the_sdc_is_what_the_hand_sum_takes():

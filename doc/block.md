@@ -164,14 +164,37 @@ The last run (`make block`, `reports/block.md`) gives the pad path 4.13 ps at ty
 cell alone 3.79 ps at 27 C and 4.06 ps at 125 C on its fixture (`reports/esd.md`). The 50 ohm
 drive times the ESD pin and the 4.5 fF of wiring gives 4.08 and 4.25 ps by hand.
 
-`block/hand_sum.py` checks the slowest lane path by hand. It takes each cell's Liberty delay at
-its load (the SPEF wire plus the pins on the net, and four bu_inv1 inputs on a lane port), with
-each slew from the tables, and compares it with OpenSTA's delay of that cell. A cell may differ by
-6 %. The hand sum takes the whole load where OpenSTA takes an effective capacitance, which made
-up to 3.6 % on the slowest path of every lane at both corners, while swapping the edges moved
-some cell of each of those paths by 8.8 % or more. The whole path can't show a swapped edge,
-since the rise and fall differences of its inverters and buffers cancel, so the comparison goes
-cell by cell.
+`block/hand_sum.py` checks the lanes by hand. It takes each cell's Liberty delay at its load (the
+SPEF wire plus the pins on the net, and four bu_inv1 inputs on a lane port), with each slew from
+the tables. The cell of each load pin comes from the SPEF (`*D`) and the cell of each stage from
+OpenSTA's report, and the two must agree on the driver. On the slowest lane path every cell is
+compared with OpenSTA's delay of that cell, and a cell may differ by 6 %. The slowest path is the
+one with the greatest delay from its own launch edge, because a path launched by the falling
+clock edge starts at 100 ps and would otherwise win with a shorter delay. The hand sum takes the
+whole load where OpenSTA takes an effective capacitance, which made up to 3.6 % on the lane paths
+at both corners, while swapping the edges moved some cell of each of those paths by 8.8 % or
+more. The whole path can't show a swapped edge, since the rise and fall differences of its
+inverters and buffers cancel, so the comparison goes cell by cell.
+
+The hand sum of every lane path gives each lane's rise and fall delay, named by the edge at the
+lane output. From these we take the skew between lanes for each edge and the distortion of each
+lane (rise less fall delay). OpenSTA's lane delay runs from the first to the last arrival of the
+path, so it holds the wires as well. The last run gave these, in ps:
+
+| corner | source | rise skew | fall skew | least distortion | greatest distortion |
+|--------|--------|-----------|-----------|------------------|---------------------|
+| typ_1p20V_27C | hand | 1.35 | 1.07 | 2.09 | 2.38 |
+| typ_1p20V_27C | OpenSTA | 2.20 | 1.90 | 2.40 | 2.80 |
+| slow_1p08V_125C | hand | 2.09 | 1.78 | 0.82 | 1.13 |
+| slow_1p08V_125C | OpenSTA | 2.60 | 2.40 | 1.20 | 1.50 |
+
+The hand distortion must lie within 0.6 ps of OpenSTA's. It comes 0.31 to 0.42 ps short, mostly
+because OpenSTA's wires are 0.8 to 0.9 ps slower on a rising lane than on a falling one. A swapped
+edge turns OpenSTA's distortion negative, 2.2 ps away or more. Doubling the hand delays moves the
+greatest distortion 0.75 ps away at slow_1p08V_125C, and halving them 0.94 ps. The skew is not
+compared, because the wires make up a third to two thirds of OpenSTA's and a swapped edge
+changes it by 0.3 ps at most. Note that OpenSTA's report gives arrivals to four digits, which is
+0.1 ps on a lane.
 
 ## Still open
 

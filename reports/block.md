@@ -188,17 +188,17 @@ an effective capacitance.
 
 | corner | path | cell | edge | load | hand | OpenSTA |
 |--------|------|------|------|------|------|---------|
-| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X fall | 7.31 fF | 92.6 ps | 92.3 ps |
-| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y rise | 6.70 fF | 58.3 ps | 57.8 ps |
-| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y fall | 14.82 fF | 91.9 ps | 89.7 ps |
-| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X fall | 12.22 fF | 128.2 ps | 127.8 ps |
-| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X fall | 7.43 fF | 57.8 ps | 57.5 ps |
-| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y rise | 6.93 fF | 37.1 ps | 36.9 ps |
-| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y fall | 15.30 fF | 56.6 ps | 54.6 ps |
-| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X fall | 12.69 fF | 79.1 ps | 78.9 ps |
+| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X rise | 7.31 fF | 86.9 ps | 86.6 ps |
+| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y fall | 6.70 fF | 53.7 ps | 53.1 ps |
+| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y rise | 14.82 fF | 98.2 ps | 96.4 ps |
+| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X rise | 12.22 fF | 133.3 ps | 132.0 ps |
+| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X rise | 7.43 fF | 53.7 ps | 53.3 ps |
+| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y fall | 6.93 fF | 33.1 ps | 32.8 ps |
+| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y rise | 15.30 fF | 62.7 ps | 61.1 ps |
+| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X rise | 12.69 fF | 83.5 ps | 82.7 ps |
 
-At slow_1p08V_125C the largest difference is 2.5%.
-At typ_1p20V_27C the largest difference is 3.6%.
+At slow_1p08V_125C the largest difference is 1.9%.
+At typ_1p20V_27C the largest difference is 2.7%.
 
 No pin breaks a Liberty slew or capacitance limit.
 
