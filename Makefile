@@ -104,7 +104,12 @@ $(SWEEP_LIBERTY) &: $(CHAR_IN) | $(VPY)
 # The routed block rx_input, its GDS and its timing at every Liberty corner
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK_LEF := lef/bulkrow_site.lef $(ROW:%=lef/%.lef) $(BLOCK:%=lef/%.lef)
-block: build/block/rx_input.gds build/block/sta.log
+BLOCK_CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C slow_1p08V_150C
+block: build/block/rx_input.gds build/block/sta.log build/block/rx_lanes.sp build/block/lanes.ok
+
+# signoff judges the routed block, its faults and the lanes bench, so `make`
+# builds them too
+all: block
 
 build/block/rx_input.gds: block/rx_input.v block/flow.tcl block/vbias_grid.tcl block/vbias_check.py \
   block/pad_routes.tcl block/pad_check.py block/esd_rule.py block/odb_shapes.py \
@@ -114,9 +119,20 @@ build/block/rx_input.gds: block/rx_input.v block/flow.tcl block/vbias_grid.tcl b
 	$(VPY) block/merge_gds.py build/block/rx_input.def $@ --lef $(KIT_LEF) $(BLOCK_LEF) \
 	  --gds $(GDS) --map $(KIT_KLAYOUT)/tech/sg13g2.map
 
+# Timing at the CI corners (lib/) and the sweep's (build/sweep/lib/)
 build/block/sta.log: build/block/rx_input.gds block/sta.tcl block/sta_corner.tcl block/pad_routes.tcl \
-  block/rx_input.sdc $(wildcard lib/bulkrow_*.lib)
-	openroad -no_init -exit block/sta.tcl 2>&1 | tee $@.tmp && mv $@.tmp $@
+  block/rx_input.sdc $(LIBERTY:build/lib/%=lib/%) $(SWEEP_LIBERTY)
+	STA_LIBERTY="$(LIBERTY:build/lib/%=lib/%) $(SWEEP_LIBERTY)" openroad -no_init -exit block/sta.tcl 2>&1 \
+	  | tee $@.tmp && mv $@.tmp $@
+
+# The clock lanes as a subcircuit for benches/lanes.sp, and their STA figures
+# against the limits of signoff/bulkrow.toml at every corner
+build/block/rx_lanes.sp: build/block/sta.log block/lanes_tree.py block/odb_shapes.py $(wildcard cells/*.spice)
+	openroad -python -exit block/lanes_tree.py build/block/rx_input.odb build/block/rx_input.spef $@
+
+build/block/lanes.ok: build/block/sta.log block/lanes.py signoff/bulkrow.toml | $(VPY)
+	$(VPY) block/lanes.py $(BLOCK_CORNERS)
+	touch $@
 
 # The kit's KLayout LVS of the routed block, standing in for signoff's routed
 # LVS, which can't extract the ESD diodes (pytest runs it too)
@@ -129,7 +145,7 @@ reports: all block
 	$(VPY) reports/vs_kit.py
 	$(VPY) block/report.py
 
-test: all block
+test: all
 	$(VPY) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 

@@ -1,10 +1,22 @@
 """Shapes of an OpenROAD database in block coordinates, as (layer, x1, y1, x2, y2)."""
 
 
+# First bytes of every OpenDB file. odb.read_db aborts the whole process on
+# a file without them, so we look before we read.
+MAGIC = b"EHTABDAN"
+
+
 def open_block(path):
     """The database and its block; ValueError if the file holds none."""
     import odb
 
+    try:
+        with open(path, "rb") as handle:
+            head = handle.read(len(MAGIC))
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    if head != MAGIC:
+        raise ValueError(f"{path} is not an OpenDB database (it begins {head!r})")
     db = odb.dbDatabase.create()
     odb.read_db(db, path)
     chip = db.getChip()

@@ -23,3 +23,10 @@ set_output_delay 0 -clock clk_rx [get_ports {RXP RXN}]
 # delay is not negative.
 set_max_delay 0.005 -from [get_ports {PADP PADN}] -to [get_ports {RXP RXN}]
 set_min_delay 0 -from [get_ports {PADP PADN}] -to [get_ports {RXP RXN}]
+
+# The lanes: CLK_RX to each CLK[i] through the fan-out tree. We give a lane
+# two clock periods from CLK_RX (lane_latency in signoff/bulkrow.toml holds
+# the same 400 ps). Its skew and duty-cycle distortion are figures of our own,
+# by block/lanes.py, with limits in signoff/bulkrow.toml. Nothing bounds a
+# lane from below, so the lanes have no hold check.
+set_max_delay 0.400 -from [get_ports CLK_RX] -to [get_ports {CLK[*]}]

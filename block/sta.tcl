@@ -1,10 +1,20 @@
-# Timing of the routed rx_input: one extraction, then block/sta_corner.tcl at every Liberty corner in lib/, run from the project root
+# Timing of the routed rx_input: one extraction, then block/sta_corner.tcl at every Liberty corner, run from the project root
 source block/pad_routes.tcl
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 set out build/block
-set libraries [lsort [glob -nocomplain lib/bulkrow_*.lib]]
+# STA_LIBERTY lists the Liberty files, one corner each; by default those in lib/
+if {[info exists ::env(STA_LIBERTY)]} {
+  set libraries $::env(STA_LIBERTY)
+} else {
+  set libraries [lsort [glob -nocomplain lib/bulkrow_*.lib]]
+}
 if {[llength $libraries] == 0} {
-  error "sta: no Liberty in lib/ (lib/bulkrow_*.lib)"
+  error "sta: no Liberty (STA_LIBERTY is empty and lib/ holds no bulkrow_*.lib)"
+}
+foreach library $libraries {
+  if {![file isfile $library] || ![regexp {^bulkrow_.+\.lib$} [file tail $library]]} {
+    error "sta: $library is no Liberty file bulkrow_CORNER.lib"
+  }
 }
 
 # Parasitics from the kit's OpenRCX rules. Those rules give resistance per
@@ -20,5 +30,6 @@ write_spef $out/rx_input.spef
 # every pin capacitance from the first library that it read.
 foreach library $libraries {
   set ::env(STA_CORNER) [regsub {^bulkrow_(.*)\.lib$} [file tail $library] {\1}]
+  set ::env(STA_LIBERTY) $library
   exec openroad -no_init -exit block/sta_corner.tcl >@ stdout 2>@ stderr
 }
