@@ -8,9 +8,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import hand_sum  # noqa: E402
+import lanes  # noqa: E402
 
 FLOW = "`make block` (block/flow.tcl, log build/block/flow.log)"
 STA = "`make block` (block/sta.tcl on build/block/rx_input.odb)"
+# Liberty of the CI corners is committed; the sweep's is built by make
+LIBERTY_DIRS = ("lib", os.path.join("build", "sweep", "lib"))
 
 
 class Missing(ValueError):
@@ -111,17 +114,12 @@ def read_json(path):
 
 
 def read_sta(build):
-    """{corner: {"lanes": {lane: (least, greatest) ps}, "slowest": check, "paths": [(check, edge, name,
+    """{corner: {"lanes": figures of block/lanes.py, "slowest": check, "paths": [(check, edge, name,
     arrival, required, slack) ps]}} from OpenSTA's JSON reports."""
     corners = {}
     for path in sorted(glob.glob(os.path.join(build, "sta_lanes_*.json"))):
         corner = re.match(r"sta_lanes_(.*)\.json$", os.path.basename(path))[1]
-        lanes = {}
         checks = read_json(path)
-        for check in checks:
-            delay = (check["source_path"][-1]["arrival"] - check["source_path"][0]["arrival"]) * 1e12
-            low, high = lanes.get(check["endpoint"], (delay, delay))
-            lanes[check["endpoint"]] = (min(low, delay), max(high, delay))
         paths = []
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
@@ -129,10 +127,20 @@ def read_sta(build):
                     paths.append((kind, edge, f"{check['startpoint']} to {check['endpoint']}",
                                   check["data_arrival_time"] * 1e12, check["required_time"] * 1e12,
                                   check["slack"] * 1e12))
-        corners[corner] = {"lanes": lanes, "slowest": hand_sum.slowest(checks), "paths": paths}
+        corners[corner] = {"lanes": lanes.corner_figures(build, corner), "slowest": hand_sum.slowest(checks),
+                           "paths": paths}
     if not corners:
         raise Missing("STA reports (build/block/sta_lanes_*.json)")
     return corners
+
+
+def liberty_of(corner):
+    """The Liberty file of a corner, committed or built for the sweep."""
+    for folder in LIBERTY_DIRS:
+        path = os.path.join(folder, f"bulkrow_{corner}.lib")
+        if os.path.isfile(path):
+            return path
+    raise Missing(f"Liberty of {corner} in {' or '.join(LIBERTY_DIRS)}")
 
 
 def pad_drive(sdc):
@@ -149,7 +157,7 @@ def timing_checks(sta, build, sdc):
     drive = pad_drive(sdc)
     result = {}
     for corner, figures in sta.items():
-        liberty = hand_sum.read_liberty(os.path.join("lib", f"bulkrow_{corner}.lib"))
+        liberty = hand_sum.read_liberty(liberty_of(corner))
         check = figures["slowest"]
         hand = hand_sum.hand_sum(check, liberty, spef, 4 * liberty["bu_inv1"]["pins"]["A"])
         ours = hand_sum.sta_stages(check)
@@ -160,18 +168,14 @@ def timing_checks(sta, build, sdc):
                 raise Missing(f"SPEF net {pad}")
             pin = liberty.get("bu_esdin_diff", {}).get("pins", {}).get(pad)
             if pin is None:
-                raise Missing(f"bu_esdin_diff/{pad} in lib/bulkrow_{corner}.lib")
+                raise Missing(f"bu_esdin_diff/{pad} in {liberty_of(corner)}")
             pads[pad] = (pin * 1e3, wire * 1e3, drive * (pin + wire))
         result[corner] = {"hand": hand, "sta": ours, "check": check, "pads": pads,
                           "difference": hand_sum.largest_difference([stage[5] for stage in hand], ours)}
     return result
 
 
-def lane_key(name):
-    return int(re.search(r"\[(\d+)\]", name)[1]) if re.search(r"\[(\d+)\]", name) else -1
-
-
-def markdown(log, size, antenna_data, sta, checks, electrical):
+def markdown(log, size, antenna_data, sta, checks, electrical, limits):
     cells = log["cells"]
     logic = {name: count for name, count in cells.items() if not name.startswith(("bu_fill", "bu_tap"))}
     lines = [
@@ -298,9 +302,23 @@ def markdown(log, size, antenna_data, sta, checks, electrical):
         "",
         f"From {STA}, one OpenSTA session per corner, with parasitics from OpenRCX on the kit's rules",
         "and the tech LEF's sheet resistance (`-lef_res`), and the constraints of `block/rx_input.sdc`.",
-        "The constrained paths are the pad paths from PADP and PADN to RXP and RXN, driven by 50 ohm.",
-        "Their setup check allows 5 ps (limit row esd_delay_add) and their hold check 0 ps, so the hold",
-        "slack is the delay itself. With two nets and two edges there are four such paths per check.",
+        "The CI corners take the Liberty of `lib/`, the sweep corners that of `build/sweep/lib/`.",
+        "Every check and whether it can fail:",
+        "",
+        "| check | paths | bound | set in | can fail |",
+        "|-------|-------|-------|--------|----------|",
+        "| pad setup | PADP to RXP, PADN to RXN | at most 5 ps (limit row esd_delay_add) | SDC | yes |",
+        "| pad hold | the same | at least 0 ps | SDC | no, the slack is the path's own delay |",
+        f"| lane latency | CLK_RX to each CLK[i] | at most {limits['latency_ps'][1]} ps | SDC, and row lane_latency | yes |",
+        "| lane hold | none | nothing bounds a lane from below | | no check |",
+        f"| lane skew | the same, per output edge | at most {limits['skew_rise_ps'][1]} ps "
+        "| rows lane_skew_rise and lane_skew_fall | yes |",
+        f"| lane distortion | the same, rise less fall delay | {limits['dcd_min_ps'][0]} to {limits['dcd_max_ps'][1]} ps "
+        "| rows lane_dcd_min and lane_dcd_max | yes |",
+        "| slew and capacitance | every pin | the Liberty's limits | Liberty | yes |",
+        "| lane swing | each CLK[i] on the running clock | row lane_swing | `benches/lanes.sp`, not OpenSTA | yes |",
+        "",
+        "The pad paths are driven by 50 ohm. With two nets and two edges there are four paths per check.",
         "",
         "| corner | worst setup slack | worst hold slack |",
         "|--------|-------------------|------------------|",
@@ -335,20 +353,27 @@ def markdown(log, size, antenna_data, sta, checks, electrical):
             lines.append(f"| {corner} | {pad} | {pin:.1f} fF | {wire:.1f} fF | {product:.2f} ps | {ours:.2f} ps |")
     lines += [
         "",
-        "The lanes' clocks are not constrained. Their delay from CLK_RX to each lane's output, over",
-        "both edges:",
+        "The lanes, by `block/lanes.py` on OpenSTA's max paths from CLK_RX to each CLK[i], one report per",
+        "output edge. Each delay is taken from the path's own launch edge. Skew is the greatest less the",
+        "least lane delay of one edge, and distortion the rise less the fall delay of one lane:",
         "",
-        "| corner | least delay | greatest delay | spread between lanes |",
-        "|--------|-------------|----------------|----------------------|",
+        "| corner | latency | slack | rise skew | fall skew | least distortion | greatest distortion |",
+        "|--------|---------|-------|-----------|-----------|------------------|---------------------|",
     ]
     for corner, figures in sta.items():
-        lanes = figures["lanes"]
-        least = min(low for low, _ in lanes.values())
-        greatest = max(high for _, high in lanes.values())
-        spread = max(high for _, high in lanes.values()) - min(high for _, high in lanes.values())
-        lines.append(f"| {corner} | {least:.1f} ps | {greatest:.1f} ps | {spread:.1f} ps |")
+        lane = figures["lanes"]
+        lines.append(f"| {corner} | {lane['latency_ps']:.1f} ps | {lane['latency_slack_ps']:.1f} ps | "
+                     f"{lane['skew_rise_ps']:.1f} ps | {lane['skew_fall_ps']:.1f} ps | {lane['dcd_min_ps']:.1f} ps | "
+                     f"{lane['dcd_max_ps']:.1f} ps |")
+    failures = [f"{corner}: {failure}" for corner, figures in sta.items()
+                for failure in lanes.judge(figures["lanes"], limits)]
     lines += [
         "",
+        "Every lane figure is within its limit at every corner." if not failures
+        else "Lane figures past their limits: " + "; ".join(failures) + ".",
+        "",
+    ]
+    lines += [
         "The slowest lane path is checked by hand (`block/hand_sum.py`): each cell's Liberty delay at",
         "its load (SPEF wire plus the pins on the net), with slews from the tables. A cell may differ",
         f"from OpenSTA by {hand_sum.AGREE:.0%}, since the hand sum takes the whole load where OpenSTA takes",
@@ -416,8 +441,8 @@ def main(argv=None):
             if not os.path.isfile(path):
                 raise Missing(path)
             electrical += open(path).read()
-        text = markdown(log, size, read_antenna_data(lefs), sta, checks, electrical)
-    except (Missing, KeyError, OSError, json.JSONDecodeError, hand_sum.HandError) as error:
+        text = markdown(log, size, read_antenna_data(lefs), sta, checks, electrical, lanes.read_limits())
+    except (Missing, KeyError, OSError, json.JSONDecodeError, hand_sum.HandError, lanes.LaneError) as error:
         print(f"report: cannot write the block report: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(args.out, "block.md"), "w") as out:

@@ -11,7 +11,7 @@ read_spef $out/rx_input.spef
 # Pad paths, each edge in a file of its own, since the JSON names no edge
 foreach {check delay} {setup max hold min} {
   foreach edge {rise fall} {
-    report_checks -path_delay $delay -${edge}_from [all_inputs] -group_path_count 5 -fields {cap slew} \
+    report_checks -path_delay $delay -${edge}_from [get_ports {PADP PADN}] -group_path_count 5 -fields {cap slew} \
       -format json > $out/sta_${check}_${edge}_$corner.json
   }
 }

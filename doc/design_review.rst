@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any cell was drawn (R0 to R10), again after a
 routing probe of the first row cells (R11, R12) and once more on the changed
 block flow (R13 to R17). A second reading of the plan found three more cases.
+The second review, after the first usable release, measured what had landed and
+read the plan for the remaining cells (R18 to R26).
 Each row gives the failing case, how severe it is, the fix or the reason there
 is none, and what shows the fix holds. Where the part is not built yet, the
 row names the ``signoff/pending`` row that keeps it open.
@@ -212,3 +214,92 @@ hiding a fault, and low where it is a stated cost.
      - The datasheet states the range (0.6 to 1.05 V) and the least swing.
        Every ``cml_*`` bench runs at both ends.
      - Open: ``brief:cell:bu_cmlbuf``, ``brief:cmlbuf:table``.
+   * - R18
+     - Nothing bounded CLK_RX to CLK[7:0]. Lane delay, skew and duty-cycle
+       distortion were reported by no check, and the pad paths' hold check
+       (``set_min_delay 0``) has the path's own delay as its slack.
+     - High: a slow or distorted lane would pass.
+     - ``block/rx_input.sdc`` bounds the latency at 400 ps. Skew and
+       distortion are own figures with limits in ``signoff/bulkrow.toml``
+       (rows lane_skew_rise, lane_skew_fall, lane_dcd_max, lane_dcd_min),
+       computed from OpenSTA by ``block/lanes.py``, which gates ``make
+       block`` at all four corners. The lanes bench
+       (``benches/lanes.sp``) measures the same figures on the extracted
+       cells and the routed tree, and ``reports/block.md`` lists every timing
+       check and whether it can fail.
+     - ``tests/test_lanes.py`` (limits, both orders, each limit just passed,
+       OpenSTA against the bench at both CI corners). Faults lane_slow (the
+       bench's skew row) and lane_slow_sta (``block/lanes.py``) add a stage to
+       lane 7 and are caught. The bench also found that the lanes do not
+       carry the 5 GHz clock at all. Open: ``bulkrow:spec:lane_swing``.
+   * - R19
+     - After ``make`` alone, ``signoff run`` failed: no routed database, and
+       both block-LVS faults failed without their patch.
+     - Medium: the verdict depended on the command that built.
+     - ``make`` builds the routed block, its STA at four corners and the
+       lanes' subcircuit.
+     - ``.ci/run`` runs ``signoff run`` right after ``make`` on the clean
+       clone and requires the same last line from ``make test``.
+   * - R20
+     - The kit PCells' own Via1 under the pad terminal (72 cuts) fall short of
+       the strike rule (342).
+     - High: the cell can't be released while it stands.
+     - Our top cell adds Via1 on the PCells' Metal1 and Metal2 overlap. The
+       rule is never narrowed.
+     - Open: ``brief:cell:bu_esdin_diff`` and the listed misses of
+       ``tests/test_pad_rule.py``.
+   * - R21
+     - The block LVS built its netlist from ``rx_input.v`` and its own DEF
+       reader, so an instance that the flow inserts with a signal pin was "not
+       in the Verilog", and a macro off the rows had no known wells.
+     - High: the only working block LVS would stop once bu_ant or bu_cmlbuf
+       lands.
+     - ``block/lvs_odb.py`` writes the netlist from the routed database with
+       ``write_cdl`` (``cells/`` as masters) and reads rows and ports
+       through odb. A macro keeps the body ties of its own schematic.
+       ``block/hand_sum.py`` reads Liberty through liberty-parser and takes
+       cells from the SPEF.
+     - ``tests/test_block_lvs.py``: a dantenna cell placed in a copy of the
+       routed database is carried and matched, and the faults
+       block_lvs_rx_swapped (now a pad-route fault) and
+       block_lvs_esd_diode_dropped and the tap without ntap1 are caught.
+   * - R22
+     - bu_ant and the decaps would never reach the block: it has no antenna
+       violation, and the filler step fills greedily by width.
+     - Medium: the cells would be drawn but never used.
+     - A net that violates for a physical reason in a stated floorplan, one
+       bu_bdecap per segment and bu_decap4 by its own step.
+     - Open: ``brief:cell:bu_ant``, ``brief:block:repair_antennas``,
+       ``brief:cell:bu_decap4``, ``brief:cell:bu_bdecap``.
+   * - R23
+     - An NMOS pair on an NMOS tail can't take a 0.6 V input common mode at
+       ss 1.08 V and -40 C (119 uA against 702 uA at 1.05 V).
+     - High: the buffer would miss swing or current at one end.
+     - Topology settled by a schematic probe at both ends before drawing,
+       the input capacitance budget stated first.
+     - Open: ``brief:cell:bu_cmlbuf``, ``brief:cmlbuf:table``.
+   * - R24
+     - The block was never timed at -40 C or 150 C.
+     - Medium: the input path's closure was shown at two corners of four.
+     - ``block/sta.tcl`` takes its list of Liberty files, and ``make
+       block`` times the block with the sweep's Liberty too. The lane
+       figures are rows of the lanes bench, so the sweep will judge them.
+     - ``reports/block.md``: pad paths 3.98 to 4.32 ps against 5 ps and the
+       lane figures at all four corners. Open: ``brief:sweep:make_target``.
+   * - R25
+     - A release can never be cut while nmoscl_2 leaks 75 uA at ff 1.32 V and
+       150 C against the locked 50 uA.
+     - Medium: the release gate would stay shut for a kit fact.
+     - The release gate stays. A row that no design with the kit's device can
+       meet gets signoff's ``out_of_reach`` records, added by the
+       specification's owner.
+     - Open: ``brief:cell:bu_clamp``, ``brief:sweep:ninety_percent``.
+   * - R26
+     - The hand check of the slowest lane picked the latest absolute arrival,
+       which holds the falling edge's 100 ps offset, so it checked the fall
+       path (379.1 ps) while the rise path was slower (380.6 ps).
+     - Low: a weaker check of a correct figure.
+     - ``block/hand_sum.py`` picks by delay from the path's own launch edge.
+     - ``tests/test_pad_hand_sum.py``: unequal paths in both orders, a pair
+       whose arrival and delay disagree, and a tie. ``tests/test_block.py``
+       finds the pick the longest path at all four corners.

@@ -18,8 +18,11 @@ CELLS = ROW_CELLS + ["bu_esdin_diff"]
 ENV = dict(os.environ, PDK="ihp-sg13g2")
 
 
+SWEEP_LIBERTY = sorted(glob.glob(os.path.join(ROOT, "build", "sweep", "lib", "bulkrow_*.lib")))
+
+
 def copy_project(dst):
-    return copy_sources(dst, ("block", "lef", "lib"))
+    return copy_sources(dst, ("block", "lef", "lib", "signoff"))
 
 
 def run(repo, *command):
@@ -170,7 +173,14 @@ def test_merge_refuses_a_cell_read_twice(routed):
 @pytest.fixture(scope="module")
 def timed(routed):
     repo, _ = routed
-    result = run(repo, "openroad", "-no_init", "-exit", "block/sta.tcl")
+    assert len(SWEEP_LIBERTY) == 2, "the sweep's Liberty is missing: run make first"
+    sweep = repo / "build" / "sweep" / "lib"
+    sweep.mkdir(parents=True)
+    for library in SWEEP_LIBERTY:
+        shutil.copy(library, sweep)
+    libraries = sorted(glob.glob(str(repo / "lib" / "bulkrow_*.lib"))) + sorted(glob.glob(str(sweep / "*.lib")))
+    result = subprocess.run(["openroad", "-no_init", "-exit", "block/sta.tcl"], cwd=repo, capture_output=True,
+                            text=True, env=dict(ENV, STA_LIBERTY=" ".join(libraries)))
     assert result.returncode == 0, result.stderr[-2000:]
     return repo
 
@@ -227,7 +237,7 @@ def test_report_without_the_routed_pad_check_fails(timed, tmp_path):
 
 # timing
 
-CORNERS = ("typ_1p20V_27C", "slow_1p08V_125C")
+CORNERS = ("typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C", "slow_1p08V_150C")
 
 
 def sta_json(timed, name):
@@ -235,8 +245,15 @@ def sta_json(timed, name):
         return json.load(f)["checks"]
 
 
+def liberty_path(corner):
+    found = [path for path in [os.path.join(ROOT, "lib", f"bulkrow_{corner}.lib")] + SWEEP_LIBERTY
+             if os.path.basename(path) == f"bulkrow_{corner}.lib" and os.path.isfile(path)]
+    assert found, f"no Liberty of {corner}"
+    return found[0]
+
+
 def liberty(corner):
-    return hand_sum.read_liberty(os.path.join(ROOT, "lib", f"bulkrow_{corner}.lib"))
+    return hand_sum.read_liberty(liberty_path(corner))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -308,7 +325,7 @@ def test_hand_sum_runs_on_the_lane_report(timed, corner, capsys):
     lib = liberty(corner)
     build = timed / "build" / "block"
     status = hand_sum.main([str(build / f"sta_lanes_{corner}.json"),
-                            "--liberty", str(timed / "lib" / f"bulkrow_{corner}.lib"),
+                            "--liberty", liberty_path(corner),
                             "--spef", str(build / "rx_input.spef"),
                             "--port-load", repr(4 * lib["bu_inv1"]["pins"]["A"])])
     lines = capsys.readouterr().out.splitlines()
@@ -346,7 +363,13 @@ def test_lane_distortion_with_swapped_edges_is_caught(timed, corner):
     assert hand_sum.distortion_difference(lane_delays(timed, corner, swap=True)) > hand_sum.DISTORTION_AGREE
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+SMALL_DISTORTION = pytest.mark.xfail(strict=True, reason="listed miss: at slow_1p08V_150C OpenSTA's distortion is "
+                                                          "0.6 to 0.9 ps, so twice or half of it lies within the 0.6 ps "
+                                                          "the hand sum may differ")
+
+
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=SMALL_DISTORTION) if corner == "slow_1p08V_150C"
+                                    else corner for corner in CORNERS])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_lane_distortion_a_factor_of_two_off_is_caught(timed, corner, factor):
     lanes = scaled(lane_delays(timed, corner), factor)

@@ -191,7 +191,7 @@ def test_lane_missing_from_a_report_fails(tmp_path, capsys):
 # The tree for ngspice
 
 def tiny_spef():
-    return tree.read_spef(open(os.path.join(CASES, "tiny.spef")).read(), "tiny.spef")
+    return tree.read_spef(open(os.path.join(CASES, "tiny_spef.txt")).read(), "tiny_spef.txt")
 
 
 TINY = [("u1", "bu_inv1", {"A": "CLK_RX", "Y": "mid"}), ("u2", "bu_inv1", {"A": "mid", "Y": "CLK[0]"})]
@@ -219,10 +219,10 @@ def test_spef_units_names_and_parts():
     ("2 *6:A 0.5", "2 *6:A 0.5 0.6 0.7", "line not read"),
 ])
 def test_garbled_spef_fails(old, new, says):
-    text = open(os.path.join(CASES, "tiny.spef")).read()
+    text = open(os.path.join(CASES, "tiny_spef.txt")).read()
     assert old in text
     with pytest.raises(tree.TreeError, match=says):
-        tree.read_spef(text.replace(old, new), "tiny.spef")
+        tree.read_spef(text.replace(old, new), "tiny_spef.txt")
 
 
 def test_cells_sit_on_their_pin_nodes_in_schematic_order():
@@ -290,7 +290,7 @@ def test_the_block_tree_holds_its_twelve_cells_and_eight_lanes():
 
 def run_tree(database, tmp_path):
     return subprocess.run(["openroad", "-python", "-exit", os.path.join(ROOT, "block", "lanes_tree.py"),
-                           str(database), os.path.join(CASES, "tiny.spef"), str(tmp_path / "out.sp")],
+                           str(database), os.path.join(CASES, "tiny_spef.txt"), str(tmp_path / "out.sp")],
                           cwd=ROOT, env=ENV, capture_output=True, text=True)
 
 

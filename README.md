@@ -11,9 +11,11 @@ not built yet is a row of `signoff/pending`.
 
 | command | does |
 |---------|------|
-| `make` | venvs, the kit's ESD devices (`layout/pcells.py`), every cell's GDS (Magic) and LEF, every schematic through `netlist/reader.py`, kpex extraction of bu_esdin_diff, the area table against the kit |
+| `make` | venvs, the kit's ESD devices (`layout/pcells.py`), every cell's GDS (Magic) and LEF, every schematic through `netlist/reader.py`, kpex extraction of bu_esdin_diff, Liberty at the CI and sweep corners, the routed block with its timing (`make block`), the area table against the kit; everything that `signoff run` judges |
 | `make test` | pytest, then `signoff run signoff/bulkrow.toml`, then prints `signoff/pending`; fails on SIGNOFF FAIL or ERROR |
-| `make block` | the routed block rx_input in `build/block/`: `block/flow.tcl` (floorplan, taps, PDN, VBIAS grid, the pad routes and ESD supply wiring of `block/pad_routes.tcl`, place, route, the VBIAS and pad checks gating detailed routing), `block/merge_gds.py` for the GDS, and `block/sta.tcl` for one extraction and then `block/sta_corner.tcl` at every Liberty corner in `lib/`; `make test` runs it |
+| `make block` | the routed block rx_input in `build/block/`: `block/flow.tcl` (floorplan, taps, PDN, VBIAS grid, the pad routes and ESD supply wiring of `block/pad_routes.tcl`, place, route, the VBIAS and pad checks gating detailed routing), `block/merge_gds.py` for the GDS, `block/sta.tcl` for one extraction and then `block/sta_corner.tcl` at all four corners (`lib/` and `build/sweep/lib/`), `block/lanes_tree.py` for the lanes bench's subcircuit, and `block/lanes.py`, which stops the build when a lane figure is past its limit |
+| `build/venv/bin/python block/lanes.py CORNER...` | lane latency, skew per edge and distortion from OpenSTA's lane reports in `build/block/`, against the rows of `signoff/bulkrow.toml`; exit 1 past a limit, 2 on unreadable input |
+| `openroad -python -exit block/lanes_tree.py ODB SPEF OUT` | the clock lanes of the routed block as the subcircuit `rx_lanes`, each net as the SPEF's resistors and capacitors; exit 2 on unreadable input |
 | `openroad -python -exit block/pad_check.py ODB` | least width and cut count on every strike path of PADP, PADN, VDD and VSS against the rule of [doc/block.md](doc/block.md); exit 1 on a failure or a missing net, 2 if it cannot read the database |
 | `build/venv/bin/python block/esd_rule.py [--measure GDS]` | the strike rule per layer, optionally measured again on the kit's IO cell |
 | `build/venv/bin/python block/hand_sum.py JSON --liberty LIB --spef SPEF --port-load PF` | hand sum of the Liberty delays along the slowest lane, against OpenSTA |
@@ -32,6 +34,7 @@ not built yet is a row of `signoff/pending`.
 | `build/venv/bin/python netlist/from_deck.py IN OUT` | ESD devices of an extracted netlist in their models' terminal order |
 | `build/venv/bin/python char/esd_hand.py --temp T --vdd V` | hand values of one ESD pad: junction C and leakage from the kit's model cards, pad metal of the bare PCells from Magic |
 | `signoff sim signoff/bulkrow.toml esd esd_rx --corner CORNER` | the ESD benches on the extracted netlist, without a sign-off |
+| `signoff sim signoff/bulkrow.toml lanes` | the lanes bench on the routed tree and the extracted cells, without a sign-off |
 | `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pcells.py -rd out=DIR -rd models="M ..."` | one flat GDS per kit ESD device (`make` runs it) |
 
 Each Python script under `layout/`, `lef/`, `netlist/`, `measure/`, `char/`, `block/` and `reports/` takes `--help`, except `layout/pcells.py`, which runs inside KLayout. The Makefile exports `PDK=ihp-sg13g2`, because
@@ -49,8 +52,8 @@ another kit there.
   that failed is on the pending list `signoff/pending`; `make test` accepts
   it, and prints that list. SIGNOFF FAIL or ERROR fails `make test`.
 
-CI runs `.ci/run`, which installs what it uses and calls `make` and
-`make test`.
+CI runs `.ci/run`, which installs what it uses, calls `make`, runs `signoff run`
+on what `make` alone built, then calls `make test` and requires the same verdict.
 
 ## Layout
 
@@ -61,11 +64,11 @@ CI runs `.ci/run`, which installs what it uses and calls `make` and
 | `lef/` | `write_lef.py` and the LEF it writes (committed), antenna gate and diffusion areas included |
 | `cells/` | hand-written schematics, one `.subckt` per file |
 | `netlist/` | `reader.py`, the strict SPICE reader (kit ESD form accepted, `$` parameters and bracketed models refused); `from_deck.py`, extracted ESD devices in model order |
-| `benches/` | ngspice benches that signoff runs: `esd.sp` (leakage, added capacitance, mismatch), `esd_rx.sp` (delay added to a first-stage fixture) |
+| `benches/` | ngspice benches that signoff runs: `esd.sp` (leakage, added capacitance, mismatch), `esd_rx.sp` (delay added to a first-stage fixture), `lanes.sp` (the block's clock lanes: latency, skew, distortion and swing on the 5 GHz clock) |
 | `char/` | `characterise.py` with `waveform.py` and `liberty_text.py` (the Liberty characteriser), `esd_hand.py` (hand values for the ESD benches) |
 | `lib/` | committed Liberty at typ_1p20V_27C and slow_1p08V_125C, generated by `char/characterise.py`; bu_esdin_diff's entry carries its pads' capacitance from the kpex netlist |
 | `verilog/` | functional models, rails under `USE_POWER_PINS`; `tests/verilog/tb_cells.v` checks them in Icarus |
-| `block/` | the routed block: `rx_input.v` and `.sdc`, `flow.tcl` (OpenROAD), `vbias_grid.tcl` and `vbias_check.py` (the VBIAS grid and its check), `pad_routes.tcl`, `pad_check.py` and `esd_rule.py` (strike paths and their rule), `merge_gds.py`, `sta.tcl` and `sta_corner.tcl`, `hand_sum.py`, `lvs_kit.py` with `lvs_odb.py` (the kit deck's LVS of the block), `report.py` (writes `reports/block.md`) |
+| `block/` | the routed block: `rx_input.v` and `.sdc`, `flow.tcl` (OpenROAD), `vbias_grid.tcl` and `vbias_check.py` (the VBIAS grid and its check), `pad_routes.tcl`, `pad_check.py` and `esd_rule.py` (strike paths and their rule), `merge_gds.py`, `sta.tcl` and `sta_corner.tcl`, `lanes.py` and `lanes_tree.py`, `hand_sum.py`, `lvs_kit.py` with `lvs_odb.py` (the kit deck's LVS of the block), `report.py` (writes `reports/block.md`) |
 | `reports/` | committed reports with their generators: `esd.py` writes `esd.md`, `vs_kit.py` writes `vs_kit.md`, `block/report.py` writes `block.md` |
 | `measure/` | own checks on the built GDS: `tap_ties.py` runs the kit's KLayout LVS deck on bu_tap and requires one ntap1 and one ptap1 (signoff's lvs takes ties as wires); `junction_area.py` measures each ESD junction (signoff bench esd_geometry) |
 | `signoff/` | `bulkrow.toml`, the locked `bulkrow.limits.toml`, `pending` |

@@ -134,7 +134,9 @@ flow with `FAIL PADP: Metal4 least width 2.515 um, needs 2.520 um`.
 ## Timing
 
 `block/sta.tcl` extracts the routed block once with OpenRCX on the kit's rules and then runs
-`block/sta_corner.tcl` in an OpenROAD session of its own at each Liberty corner in `lib/`. Two
+`block/sta_corner.tcl` in an OpenROAD session of its own at each Liberty corner it is given.
+`make block` gives it the CI corners' Liberty in `lib/` and the sweep corners' in
+`build/sweep/lib/` (fast_1p32V_m40C and slow_1p08V_150C), so the block is timed at all four. Two
 things in it need a word.
 
 - The kit's RCX rules give resistance per length at one width per layer, which would give the
@@ -156,11 +158,13 @@ and no arc: 77.1 fF at typ_1p20V_27C and 80.5 fF at slow_1p08V_125C, the same as
 `benches/esd_rx.sp`. The receiver's input capacitance is not known until bu_cmlbuf is drawn, so
 RXP and RXN carry no load, and a pad path's delay is what the ESD cell and the wiring add. Its
 setup check allows 5 ps, the limit of esd_delay_add. That row bounds the ESD cell's share alone,
-so the budget is the stricter for holding the wiring's share as well. The hold check asks 0 ps.
-The lanes' clocks are reported as they arrive and not constrained.
+so the budget is the stricter for holding the wiring's share as well. The hold check asks 0 ps,
+so its slack is the path's own delay and it cannot fail. `reports/block.md` lists every timing
+check of the block with whether it can fail.
 
-The last run (`make block`, `reports/block.md`) gives the pad path 4.13 ps at typ_1p20V_27C and
-4.30 ps at slow_1p08V_125C, a setup slack of 0.86 and 0.70 ps. The bench esd_rx gives the ESD
+The last run (`make block`, `reports/block.md`) gives the pad path 4.13 ps at typ_1p20V_27C,
+4.30 ps at slow_1p08V_125C, 3.98 ps at fast_1p32V_m40C and 4.32 ps at slow_1p08V_150C, so the
+least setup slack is 0.68 ps. The bench esd_rx gives the ESD
 cell alone 3.79 ps at 27 C and 4.06 ps at 125 C on its fixture (`reports/esd.md`). The 50 ohm
 drive times the ESD pin and the 4.5 fF of wiring gives 4.08 and 4.25 ps by hand.
 
@@ -179,7 +183,8 @@ inverters and buffers cancel, so the comparison goes cell by cell.
 The hand sum of every lane path gives each lane's rise and fall delay, named by the edge at the
 lane output. From these we take the skew between lanes for each edge and the distortion of each
 lane (rise less fall delay). OpenSTA's lane delay runs from the first to the last arrival of the
-path, so it holds the wires as well. The last run gave these, in ps:
+path, so it holds the wires as well. A run of `make block` and `tests/test_block.py` on the
+routed block of commit ec67147 gave these, in ps:
 
 | corner | source | rise skew | fall skew | least distortion | greatest distortion |
 |--------|--------|-----------|-----------|------------------|---------------------|
@@ -196,8 +201,63 @@ compared, because the wires make up a third to two thirds of OpenSTA's and a swa
 changes it by 0.3 ps at most. Note that OpenSTA's report gives arrivals to four digits, which is
 0.1 ps on a lane.
 
+## Clock lanes
+
+CLK_RX fans out to the eight lanes through four stages: a bu_buf2, a bu_inv1, two bu_inv1 that
+each drive four lanes, and a bu_buf2 per lane. The SDC runs CLK_RX at 5 GHz, so data at 10 Gb/s
+is sampled on both edges and one unit interval is 100 ps. Three figures bound the lanes:
+
+| figure | limit | reason | set in |
+|--------|-------|--------|--------|
+| latency, CLK_RX to any CLK[i], either edge | at most 400 ps | two clock periods | `block/rx_input.sdc` (`set_max_delay`), row lane_latency |
+| skew, greatest less least lane delay of one output edge | at most 5 ps | 5 % of the unit interval, taken from every lane's sampling window | rows lane_skew_rise, lane_skew_fall |
+| distortion, rise less fall delay of one lane | -5 to 5 ps | 5 % of the unit interval, taken from the high or the low half | rows lane_dcd_min, lane_dcd_max |
+
+Nothing bounds a lane from below, so the lanes have no hold check. The SDC's 400 ps and the row's
+are one number, which a test holds equal.
+
+The figures are measured twice. `block/lanes.py` takes them from OpenSTA at every corner, from
+one report of max paths per output edge, and `make block` stops if one is past its limit. The
+lanes bench (`benches/lanes.sp`), which signoff runs at each of its corners, simulates the routed
+tree on the cells' extracted netlists. `block/lanes_tree.py` writes that tree as the subcircuit
+`rx_lanes` from the routed database and the SPEF, each net as its resistors and capacitors, with
+coupling to nets outside the tree taken to VSS. The bench drives two copies of it through a
+bu_buf2, as the SDC does, and loads each lane with four bu_inv1 inputs. One copy sees a lone
+rising edge and, 620 ps later, a lone falling edge, which gives the delays that OpenSTA takes
+from the Liberty. The other runs the 5 GHz clock, and row lane_swing asks that every lane swing
+over at least 90 % of VDD on it.
+
+`make block` at commit ec67147's block (`reports/block.md`) and `signoff sim signoff/bulkrow.toml
+lanes` on the same block gave, in ps:
+
+| corner | source | latency | rise skew | fall skew | least distortion | greatest distortion |
+|--------|--------|---------|-----------|-----------|------------------|---------------------|
+| typ_1p20V_27C | OpenSTA | 239.6 | 2.2 | 1.9 | 2.4 | 2.8 |
+| typ_1p20V_27C | bench | 239.4 | 2.66 | 2.31 | 0.29 | 0.64 |
+| slow_1p08V_125C | OpenSTA | 380.6 | 2.6 | 2.4 | 1.2 | 1.5 |
+| slow_1p08V_125C | bench | 380.2 | 3.27 | 2.91 | 0.03 | 0.39 |
+| fast_1p32V_m40C | OpenSTA | 157.5 | 1.8 | 1.7 | 1.3 | 1.5 |
+| slow_1p08V_150C | OpenSTA | 378.6 | 2.6 | 2.4 | 0.6 | 0.9 |
+
+Every figure is within its limit. The bench is the sign-off figure and OpenSTA the second
+simulation. `tests/test_lanes.py` holds them together: the latency within 1 %, the skew within
+1 ps and the distortion within 2.5 ps. The distortion agrees worst, because it is the difference of
+two 240 ps delays. signoff's arcs check holds each Liberty delay within 0.6 % of ngspice, which
+lets four stages move the distortion by 2 ps. The comparison catches twice or half the latency
+and the skew at both corners. For the distortion it catches twice OpenSTA's figure at typical
+and a swapped edge at typical only. The others are listed misses in the test.
+
+On the running 5 GHz clock the lanes fail. Their least swing is 11.7 % of VDD at typ_1p20V_27C
+and 0.01 % at slow_1p08V_125C, so the lane outputs hardly move. Each stage takes 30 to 130 ps
+and its output slews 25 to 100 ps, which leaves a 100 ps half period no time to reach the rail.
+OpenSTA times each edge alone and cannot see it. A probe with the same tree of the kit's
+sg13g2_buf_4 and sg13g2_inv_4 (extracted, no wiring, not committed) swung rail to rail at both CI
+corners, with 20 to 26 ps of distortion, so the lanes need clock buffers with more drive and
+balanced edges. The library has none yet, and the row stays open as `bulkrow:spec:lane_swing`.
+
 ## Still open
 
 - bu_clamp, the decaps, bu_ant and bu_cmlbuf are not drawn, so the block holds none of them.
   The strike current reaches the grid but no clamp yet, and the pad path sees no receiver load.
 - The PCells' Via1 fall short of the rule, as above.
+- The lanes do not carry the 5 GHz clock (Clock lanes, above).

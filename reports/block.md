@@ -133,19 +133,41 @@ among them). bu_ant is not drawn yet, so `repair_antennas` does not run.
 
 From `make block` (block/sta.tcl on build/block/rx_input.odb), one OpenSTA session per corner, with parasitics from OpenRCX on the kit's rules
 and the tech LEF's sheet resistance (`-lef_res`), and the constraints of `block/rx_input.sdc`.
-The constrained paths are the pad paths from PADP and PADN to RXP and RXN, driven by 50 ohm.
-Their setup check allows 5 ps (limit row esd_delay_add) and their hold check 0 ps, so the hold
-slack is the delay itself. With two nets and two edges there are four such paths per check.
+The CI corners take the Liberty of `lib/`, the sweep corners that of `build/sweep/lib/`.
+Every check and whether it can fail:
+
+| check | paths | bound | set in | can fail |
+|-------|-------|-------|--------|----------|
+| pad setup | PADP to RXP, PADN to RXN | at most 5 ps (limit row esd_delay_add) | SDC | yes |
+| pad hold | the same | at least 0 ps | SDC | no, the slack is the path's own delay |
+| lane latency | CLK_RX to each CLK[i] | at most 400 ps | SDC, and row lane_latency | yes |
+| lane hold | none | nothing bounds a lane from below | | no check |
+| lane skew | the same, per output edge | at most 5 ps | rows lane_skew_rise and lane_skew_fall | yes |
+| lane distortion | the same, rise less fall delay | -5 to 5 ps | rows lane_dcd_min and lane_dcd_max | yes |
+| slew and capacitance | every pin | the Liberty's limits | Liberty | yes |
+| lane swing | each CLK[i] on the running clock | row lane_swing | `benches/lanes.sp`, not OpenSTA | yes |
+
+The pad paths are driven by 50 ohm. With two nets and two edges there are four paths per check.
 
 | corner | worst setup slack | worst hold slack |
 |--------|-------------------|------------------|
+| fast_1p32V_m40C | 1.02 ps | 3.98 ps |
 | slow_1p08V_125C | 0.70 ps | 4.30 ps |
+| slow_1p08V_150C | 0.68 ps | 4.31 ps |
 | typ_1p20V_27C | 0.86 ps | 4.13 ps |
 
 The worst paths of each corner, by slack:
 
 | corner | check | path | edge | arrival | required | slack |
 |--------|-------|------|------|---------|----------|-------|
+| fast_1p32V_m40C | setup | PADN to RXN | fall | 3.98 ps | 5.00 ps | 1.02 ps |
+| fast_1p32V_m40C | setup | PADN to RXN | rise | 3.98 ps | 5.00 ps | 1.02 ps |
+| fast_1p32V_m40C | setup | PADP to RXP | fall | 3.98 ps | 5.00 ps | 1.02 ps |
+| fast_1p32V_m40C | setup | PADP to RXP | rise | 3.98 ps | 5.00 ps | 1.02 ps |
+| fast_1p32V_m40C | hold | PADP to RXP | fall | 3.98 ps | 0.00 ps | 3.98 ps |
+| fast_1p32V_m40C | hold | PADP to RXP | rise | 3.98 ps | 0.00 ps | 3.98 ps |
+| fast_1p32V_m40C | hold | PADN to RXN | fall | 3.98 ps | 0.00 ps | 3.98 ps |
+| fast_1p32V_m40C | hold | PADN to RXN | rise | 3.98 ps | 0.00 ps | 3.98 ps |
 | slow_1p08V_125C | setup | PADN to RXN | fall | 4.30 ps | 5.00 ps | 0.70 ps |
 | slow_1p08V_125C | setup | PADN to RXN | rise | 4.30 ps | 5.00 ps | 0.70 ps |
 | slow_1p08V_125C | setup | PADP to RXP | fall | 4.30 ps | 5.00 ps | 0.70 ps |
@@ -154,6 +176,14 @@ The worst paths of each corner, by slack:
 | slow_1p08V_125C | hold | PADP to RXP | rise | 4.30 ps | 0.00 ps | 4.30 ps |
 | slow_1p08V_125C | hold | PADN to RXN | fall | 4.30 ps | 0.00 ps | 4.30 ps |
 | slow_1p08V_125C | hold | PADN to RXN | rise | 4.30 ps | 0.00 ps | 4.30 ps |
+| slow_1p08V_150C | setup | PADN to RXN | fall | 4.32 ps | 5.00 ps | 0.68 ps |
+| slow_1p08V_150C | setup | PADN to RXN | rise | 4.32 ps | 5.00 ps | 0.68 ps |
+| slow_1p08V_150C | setup | PADP to RXP | fall | 4.31 ps | 5.00 ps | 0.69 ps |
+| slow_1p08V_150C | setup | PADP to RXP | rise | 4.31 ps | 5.00 ps | 0.69 ps |
+| slow_1p08V_150C | hold | PADP to RXP | fall | 4.31 ps | 0.00 ps | 4.31 ps |
+| slow_1p08V_150C | hold | PADP to RXP | rise | 4.31 ps | 0.00 ps | 4.31 ps |
+| slow_1p08V_150C | hold | PADN to RXN | fall | 4.32 ps | 0.00 ps | 4.32 ps |
+| slow_1p08V_150C | hold | PADN to RXN | rise | 4.32 ps | 0.00 ps | 4.32 ps |
 | typ_1p20V_27C | setup | PADN to RXN | fall | 4.13 ps | 5.00 ps | 0.86 ps |
 | typ_1p20V_27C | setup | PADN to RXN | rise | 4.13 ps | 5.00 ps | 0.86 ps |
 | typ_1p20V_27C | setup | PADP to RXP | fall | 4.13 ps | 5.00 ps | 0.87 ps |
@@ -168,18 +198,27 @@ A pad path's delay is the 50 ohm drive times the capacitance it charges, the ESD
 
 | corner | pad | ESD pin | wiring | R times C | OpenSTA |
 |--------|-----|---------|--------|-----------|---------|
+| fast_1p32V_m40C | PADP | 74.1 fF | 4.5 fF | 3.93 ps | 3.98 ps |
+| fast_1p32V_m40C | PADN | 74.1 fF | 4.5 fF | 3.93 ps | 3.98 ps |
 | slow_1p08V_125C | PADP | 80.5 fF | 4.5 fF | 4.25 ps | 4.30 ps |
 | slow_1p08V_125C | PADN | 80.5 fF | 4.5 fF | 4.25 ps | 4.30 ps |
+| slow_1p08V_150C | PADP | 80.7 fF | 4.5 fF | 4.26 ps | 4.31 ps |
+| slow_1p08V_150C | PADN | 80.7 fF | 4.5 fF | 4.26 ps | 4.32 ps |
 | typ_1p20V_27C | PADP | 77.1 fF | 4.5 fF | 4.08 ps | 4.13 ps |
 | typ_1p20V_27C | PADN | 77.1 fF | 4.5 fF | 4.08 ps | 4.13 ps |
 
-The lanes' clocks are not constrained. Their delay from CLK_RX to each lane's output, over
-both edges:
+The lanes, by `block/lanes.py` on OpenSTA's max paths from CLK_RX to each CLK[i], one report per
+output edge. Each delay is taken from the path's own launch edge. Skew is the greatest less the
+least lane delay of one edge, and distortion the rise less the fall delay of one lane:
 
-| corner | least delay | greatest delay | spread between lanes |
-|--------|-------------|----------------|----------------------|
-| slow_1p08V_125C | 376.7 ps | 380.6 ps | 2.6 ps |
-| typ_1p20V_27C | 234.8 ps | 239.6 ps | 2.2 ps |
+| corner | latency | slack | rise skew | fall skew | least distortion | greatest distortion |
+|--------|---------|-------|-----------|-----------|------------------|---------------------|
+| fast_1p32V_m40C | 157.5 ps | 242.5 ps | 1.8 ps | 1.7 ps | 1.3 ps | 1.5 ps |
+| slow_1p08V_125C | 380.6 ps | 19.4 ps | 2.6 ps | 2.4 ps | 1.2 ps | 1.5 ps |
+| slow_1p08V_150C | 378.6 ps | 21.4 ps | 2.6 ps | 2.4 ps | 0.6 ps | 0.9 ps |
+| typ_1p20V_27C | 239.6 ps | 160.4 ps | 2.2 ps | 1.9 ps | 2.4 ps | 2.8 ps |
+
+Every lane figure is within its limit at every corner.
 
 The slowest lane path is checked by hand (`block/hand_sum.py`): each cell's Liberty delay at
 its load (SPEF wire plus the pins on the net), with slews from the tables. A cell may differ
@@ -188,16 +227,26 @@ an effective capacitance.
 
 | corner | path | cell | edge | load | hand | OpenSTA |
 |--------|------|------|------|------|------|---------|
+| fast_1p32V_m40C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X rise | 7.56 fF | 35.6 ps | 35.3 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y fall | 7.19 fF | 22.7 ps | 22.4 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y rise | 15.80 fF | 41.1 ps | 39.6 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X rise | 13.20 fF | 52.8 ps | 52.3 ps |
 | slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X rise | 7.31 fF | 86.9 ps | 86.6 ps |
 | slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y fall | 6.70 fF | 53.7 ps | 53.1 ps |
 | slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y rise | 14.82 fF | 98.2 ps | 96.4 ps |
 | slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X rise | 12.22 fF | 133.3 ps | 132.0 ps |
+| slow_1p08V_150C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X rise | 7.31 fF | 86.8 ps | 86.5 ps |
+| slow_1p08V_150C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y fall | 6.70 fF | 53.9 ps | 53.3 ps |
+| slow_1p08V_150C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y rise | 14.82 fF | 97.4 ps | 95.5 ps |
+| slow_1p08V_150C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X rise | 12.22 fF | 132.0 ps | 130.8 ps |
 | typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X rise | 7.43 fF | 53.7 ps | 53.3 ps |
 | typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y fall | 6.93 fF | 33.1 ps | 32.8 ps |
 | typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y rise | 15.30 fF | 62.7 ps | 61.1 ps |
 | typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X rise | 12.69 fF | 83.5 ps | 82.7 ps |
 
+At fast_1p32V_m40C the largest difference is 3.7%.
 At slow_1p08V_125C the largest difference is 1.9%.
+At slow_1p08V_150C the largest difference is 2.0%.
 At typ_1p20V_27C the largest difference is 2.7%.
 
 No pin breaks a Liberty slew or capacitance limit.
