@@ -239,21 +239,17 @@ def test_garbled_cell_schematic_fails(tmp_path):
     assert f"{buffer}:{line}: " in result.stderr
 
 
-def test_pmos_body_on_another_rail_fails(tmp_path, written):
+@pytest.mark.parametrize("cell, old, new, says", [
+    ("bu_inv1", "XMP Y A VDD VDD", "XMP Y A VDD VBIAS", "the nwell node VBIAS of bu_inv1 is neither VDD nor a node"),
+    ("bu_tap", "RP VSS sub ptap1", "RP nwell sub ptap1", "the nwell node nwell of bu_tap is neither VDD nor a node"),
+])
+def test_well_node_on_another_net_fails(tmp_path, written, cell, old, new, says):
     _, _, cdl, facts = written
     cells = cells_copy(tmp_path)
-    inverter = cells / "bu_inv1.spice"
-    inverter.write_text(inverter.read_text().replace("XMP Y A VDD VDD", "XMP Y A VDD VBIAS"))
-    with pytest.raises(lvs_kit().CheckError, match="the nwell node VBIAS of bu_inv1 is neither VDD nor a node"):
-        lvs_kit().flatten(cdl, facts, str(cells))
-
-
-def test_tap_well_node_used_elsewhere_fails(tmp_path, written):
-    _, _, cdl, facts = written
-    cells = cells_copy(tmp_path)
-    tap = cells / "bu_tap.spice"
-    tap.write_text(tap.read_text().replace("RP VSS sub ptap1", "RP nwell sub ptap1"))
-    with pytest.raises(lvs_kit().CheckError, match="the nwell node nwell of bu_tap is neither VDD nor a node"):
+    schematic = cells / f"{cell}.spice"
+    assert old in schematic.read_text()
+    schematic.write_text(schematic.read_text().replace(old, new))
+    with pytest.raises(lvs_kit().CheckError, match=says):
         lvs_kit().flatten(cdl, facts, str(cells))
 
 
