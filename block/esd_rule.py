@@ -27,6 +27,9 @@ GDS_LAYERS = {"Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30, "
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
          "TopMetal1", "TopVia2", "TopMetal2")
 KIT_DIODES = ("sg13g2_DCNDiode", "sg13g2_DCPDiode")
+ESD_PCELLS = ("diodevdd_2kv", "diodevss_2kv")
+PIN_PURPOSE = 2
+TEXT_PURPOSE = 25
 
 
 class RuleError(ValueError):
@@ -135,14 +138,100 @@ def measure(gds, cell_name=KIT_CELL):
     return found
 
 
+# Via1 under the terminals of the kit's ESD PCells in a cell of ours
+
+def terminal_cuts(gds, cell_name):
+    """[(net, device, x, PCell cuts, our cuts)] for every Metal2 terminal of every ESD PCell placed
+    in the cell. A cut counts when it joins the terminal's Metal2 to the Metal1 that the PCell's
+    own cuts under the terminal land on. x is the device's left edge in um."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise RuleError(f"{gds}: no cell {cell_name}")
+
+    def index(name, purpose=0):
+        found = layout.find_layer(GDS_LAYERS[name], purpose)
+        if found is None:
+            raise RuleError(f"{cell_name}: no {name} ({GDS_LAYERS[name]}/{purpose})")
+        return found
+
+    # Net names from the port labels on Metal3
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    regions = {name: l2n.make_layer(index(name), name) for name in names}
+    labels = l2n.make_text_layer(index("Metal3", TEXT_PURPOSE), "labels")
+    for name in names:
+        l2n.connect(regions[name])
+    for lower, cut, upper in zip(names[0::2], names[1::2], names[2::2]):
+        l2n.connect(regions[lower], regions[cut])
+        l2n.connect(regions[cut], regions[upper])
+    l2n.connect(regions["Metal3"], labels)
+    l2n.extract_netlist()
+
+    via1 = db.Region(cell.begin_shapes_rec(index("Via1")))
+    found = []
+    for instance in cell.each_inst():
+        device = instance.cell
+        if device.name not in ESD_PCELLS:
+            continue
+
+        def own(name, purpose=0):
+            # a copy, because count() on a Region over the cell counts every placement of it
+            region = db.Region()
+            region.insert(device.begin_shapes_rec(index(name, purpose)))
+            return region
+
+        kit_via1 = own("Via1")
+        metal2 = own("Metal2").merged()
+        metal1 = own("Metal1").merged()
+        pins = own("Metal2", PIN_PURPOSE)
+        if pins.count() != 2:
+            raise RuleError(f"{cell_name}: {device.name} has {pins.count()} Metal2 terminals, not two")
+        for pin in pins.each():
+            terminal = metal2.interacting(db.Region(pin))
+            under = kit_via1.inside(terminal)
+            if under.is_empty():
+                raise RuleError(f"{cell_name}: no Via1 under a terminal of {device.name}")
+            landing = (terminal & metal1.interacting(under)).transformed(instance.cplx_trans)
+            cuts = via1.inside(landing).count()
+            inside = next(under.transformed(instance.cplx_trans).each()).bbox().center()
+            net = l2n.probe_net(regions["Metal2"], inside)
+            if net is None or not net.name:
+                raise RuleError(f"{cell_name}: a terminal of {device.name} reaches no labelled net")
+            left = instance.bbox().left * layout.dbu
+            found.append((net.name, device.name, round(left, 3), under.count(), cuts - under.count()))
+    if not found:
+        raise RuleError(f"{cell_name}: no {' or '.join(ESD_PCELLS)} placed")
+    return sorted(found, key=lambda row: (row[2], row[0]))
+
+
+def short_terminals(found, layer="Via1"):
+    """The rows of terminal_cuts whose cuts, the PCell's and ours, fall below the rule's count."""
+    if not found:
+        raise RuleError("no terminals to judge")
+    short = []
+    for row in found:
+        if len(row) != 5 or not all(isinstance(count, int) and count >= 0 for count in row[3:]):
+            raise RuleError(f"garbled terminal row {row!r}")
+        if row[3] + row[4] < least_cuts(layer):
+            short.append(row)
+    return short
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Prints the strike current, and per layer the density, least width and least cut count "
                     "of the rule. With --measure GDS, also what the kit's input pad cell gives each of its "
                     "diodes per layer (the least Metal2 cross-section within the diode's width, between the "
                     "pad pin and the diode's lowest Via1, and the Via1 cuts over the diode), and exits 1 "
-                    "if the figures that the rule takes from it differ.")
+                    "if the figures that the rule takes from it differ. With --cell GDS, the Via1 cuts under "
+                    "each terminal of the kit's ESD PCells in CELL, and exits 1 if one falls short.")
     parser.add_argument("--measure", metavar="GDS", help="the kit's sg13g2_io.gds")
+    parser.add_argument("--cell", metavar="GDS", help="a GDS that places diodevdd_2kv or diodevss_2kv")
+    parser.add_argument("--name", default="bu_esdin_diff", help="its cell (default %(default)s)")
     args = parser.parse_args(argv)
     print(f"strike: {STRIKE_VOLTS} V / {HBM_OHMS} ohm = {CURRENT:.3f} A")
     for layer in STACK:
@@ -150,6 +239,19 @@ def main(argv=None):
             print(f"rule: {layer} {density(layer):.3f} A/um, least width {least_width(layer):.3f} um")
         else:
             print(f"rule: {layer} {cut_current(layer) * 1e3:.2f} mA per cut, least {least_cuts(layer)} cuts")
+    if args.cell:
+        try:
+            found = terminal_cuts(args.cell, args.name)
+        except (RuleError, RuntimeError, OSError) as error:
+            print(f"esd rule: {error}", file=sys.stderr)
+            return 2
+        short = short_terminals(found)
+        for row in found:
+            net, device, left, kit, ours = row
+            print(f"{args.name}: {device} at x = {left:g} um, {net} terminal: {kit} + {ours} = {kit + ours} Via1 "
+                  f"cuts, rule {least_cuts('Via1')}{' SHORT' if row in short else ''}")
+        if short:
+            return 1
     if not args.measure:
         return 0
     try:

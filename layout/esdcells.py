@@ -30,6 +30,14 @@ WIDTH_SITES = 94
 HEIGHT_ROWS = 10
 VIA_INSET = 0.10    # via fields inside a ring strip
 
+# Our own Via1 under the PCells' terminals. Columns keep V1.b1 apart and the
+# cuts of a column V1.b, which the kit allows in an array of any size.
+VIA1_CUT = 0.19
+VIA1_SPACE = 0.22         # V1.b, along a column
+VIA1_ARRAY_SPACE = 0.29   # V1.b1, between columns
+VIA1_ENCLOSURE = 0.05     # V1.c1 and M2.c1, kept on every side
+VIA1_BORDER = 0.005       # Magic paints a cut with this border round it
+
 
 @dataclass
 class Device:
@@ -41,21 +49,65 @@ class Device:
     rail: db.DBox
     ring: db.DBox
     pad_diffusion_um2: float
+    pad_via1: list = field(default_factory=list)    # our cuts, as DBoxes
+    rail_via1: list = field(default_factory=list)
+
+
+def layer_region(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        raise ValueError(f"{cell.name}: no layer {spec[0]}/{spec[1]}")
+    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def pad_diffusion(layout, cell, pad):
     """Activ area that the pad terminal reaches through Via1, Metal1 and Cont."""
     def region(spec):
-        index = layout.find_layer(*spec)
-        if index is None:
-            raise ValueError(f"{cell.name}: no layer {spec[0]}/{spec[1]}")
-        return db.Region(cell.begin_shapes_rec(index)).merged()
+        return layer_region(layout, cell, spec)
 
     pin = db.Region(pad.to_itype(layout.dbu))
     metal2 = region(METAL2).interacting(pin)
     metal1 = region(METAL1).interacting(region(VIA1) & metal2)
     activ = region(ACTIV).interacting(region(CONT) & metal1)
     return activ.area() * layout.dbu ** 2
+
+
+def free_via1(metal2, metal1, cuts, dbu):
+    """Via1 cuts, as DBoxes, that fit where metal2 lies over metal1 and clear of cuts.
+    The leftmost column is filled first, each from the bottom up."""
+    size = round(VIA1_CUT / dbu)
+    pitch_x = size + round(VIA1_ARRAY_SPACE / dbu)
+    pitch_y = size + round(VIA1_SPACE / dbu)
+    grid = round(T.GRID / dbu)
+
+    def keepout(centre):
+        return db.Region(db.Box(centre.x - pitch_x + 1, centre.y - pitch_y + 1,
+                                centre.x + pitch_x - 1, centre.y + pitch_y - 1))
+
+    # Centres are tracked one unit outside their true bounds, so that a strip
+    # exactly one cut wide keeps an area. Every true bound lies on the grid.
+    room = (metal2 & metal1).merged().sized(-round(VIA1_ENCLOSURE / dbu)).sized(-(size // 2 - 1))
+    for cut in cuts.each():
+        room -= keepout(cut.bbox().center())
+    placed = []
+    while not room.is_empty():
+        corner = min((point for polygon in room.each() for point in polygon.each_point_hull()),
+                     key=lambda point: (point.x, point.y))
+        centre = db.Point(corner.x + 1, corner.y + 1)
+        if centre.x % grid or centre.y % grid:
+            raise ValueError(f"Via1 centre {centre} off the {T.GRID} um grid")
+        placed.append(db.Box(centre.x - size // 2, centre.y - size // 2, centre.x + size // 2, centre.y + size // 2))
+        room -= keepout(centre)
+    return [b.to_dtype(dbu) for b in placed]
+
+
+def terminal_via1(layout, cell, pin):
+    """Our cuts under one terminal, over the Metal1 that the PCell's own cuts there land on."""
+    dbu = layout.dbu
+    via1 = layer_region(layout, cell, VIA1)
+    metal2 = layer_region(layout, cell, METAL2).interacting(db.Region(pin.to_itype(dbu)))
+    metal1 = layer_region(layout, cell, METAL1).interacting(via1.inside(metal2))
+    return free_via1(metal2, metal1, via1, dbu)
 
 
 def read_device(path, model):
@@ -82,7 +134,8 @@ def read_device(path, model):
     for name, box in (("pad", pad), ("rail", rail)):
         if abs(box.width() - TERMINAL_WIDTH) > 1e-6:
             raise ValueError(f"{path}: {name} terminal is {box.width():.3f} um wide, not {TERMINAL_WIDTH}")
-    return Device(model, recog[0], cell.dbbox(), pad, rail, metal1[0], pad_diffusion(layout, cell, pad))
+    return Device(model, recog[0], cell.dbbox(), pad, rail, metal1[0], pad_diffusion(layout, cell, pad),
+                  terminal_via1(layout, cell, pad), terminal_via1(layout, cell, rail))
 
 
 @dataclass
@@ -196,6 +249,16 @@ def build(pcells):
         strip = terminal(p, "ring")
         cuts = box(strip.left + VIA_INSET, strip.bottom + VIA_INSET, strip.right - VIA_INSET, strip.top - VIA_INSET)
         cell.shapes.append(("via1", cuts, "VSS" if p.model == "diodevdd_2kv" else "VDD"))
+
+    # Our Via1 beside the PCells' own under their terminals
+    for p in cell.placements:
+        device = devices[p.model]
+        supply = "VDD" if p.model == "diodevdd_2kv" else "VSS"
+        for net, cuts in ((leg_of(cell, p), device.pad_via1), (supply, device.rail_via1)):
+            for cut in cuts:
+                b = p.to_cell(device, cut)
+                cell.shapes.append(("via1", box(b.left - VIA1_BORDER, b.bottom - VIA1_BORDER,
+                                                b.right + VIA1_BORDER, b.top + VIA1_BORDER), net))
     return cell
 
 

@@ -193,3 +193,33 @@ def test_each_fault_leaves_a_schematic_that_reads(repo_copy, fault):
         assert devices(changed) == devices(os.path.join(ROOT, "cells", "bu_esdin_diff.spice"))
     else:
         assert devices(changed) != devices(os.path.join(ROOT, "cells", "bu_esdin_diff.spice"))
+
+
+def strip(width, height, x=0.0, y=0.0):
+    return db.Region(db.DBox(x, y, x + width, y + height).to_itype(0.001))
+
+
+@pytest.mark.parametrize("width, cuts", [(0.29, 1), (0.285, 0), (0.77, 2), (0.765, 1)])
+def test_own_via1_columns_keep_the_enclosure_and_array_space(width, cuts):
+    # one row high: 0.19 um cut and 0.05 um on each side, columns 0.29 um apart
+    metal = strip(width, 0.29)
+    assert len(E.free_via1(metal, metal, db.Region(), 0.001)) == cuts
+
+
+@pytest.mark.parametrize("height, cuts", [(0.70, 2), (0.695, 1)])
+def test_own_via1_in_a_column_keep_the_cut_space(height, cuts):
+    metal = strip(0.29, height)
+    assert len(E.free_via1(metal, metal, db.Region(), 0.001)) == cuts
+
+
+@pytest.mark.parametrize("gap, cuts", [(0.22, 2), (0.215, 1)])
+def test_own_via1_keep_clear_of_the_pcell_cuts(gap, cuts):
+    # room for two of ours below the PCell's cut at the top
+    metal = strip(0.29, 0.70 + gap + 0.19)
+    kit = strip(0.19, 0.19, 0.05, 0.65 + gap)
+    assert len(E.free_via1(metal, metal, kit, 0.001)) == cuts
+
+
+def test_own_via1_only_where_both_metals_are():
+    assert E.free_via1(strip(0.29, 0.70), strip(0.29, 0.70, 0.005), db.Region(), 0.001) == \
+        E.free_via1(strip(0.285, 0.70, 0.005), strip(0.285, 0.70, 0.005), db.Region(), 0.001) == []

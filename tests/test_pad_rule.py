@@ -120,10 +120,13 @@ def pcell_terminals(pcell):
 
 @pytest.mark.parametrize("pcell", ["diodevdd_2kv", "diodevss_2kv"])
 def test_pcell_terminal_metal_meets_the_rule(pcell):
-    terminals = pcell_terminals(pcell)
-    assert sorted(cuts for _, cuts in terminals) == [72, 144]
-    for polygon, _ in terminals:
+    for polygon, _ in pcell_terminals(pcell):
         assert least_width(db.Region(polygon)) / 1000 >= rule.least_width("Metal2")
+
+
+@pytest.mark.parametrize("pcell", ["diodevdd_2kv", "diodevss_2kv"])
+def test_pcell_terminal_via1_counts(pcell):
+    assert sorted(cuts for _, cuts in pcell_terminals(pcell)) == [72, 144]
 
 
 @pytest.mark.xfail(strict=True, reason="the kit's diodevdd_2kv and diodevss_2kv PCells carry 72 Via1 cuts under "
@@ -132,3 +135,87 @@ def test_pcell_terminal_metal_meets_the_rule(pcell):
 def test_pcell_terminal_via1_meets_the_rule(pcell):
     for _, cuts in pcell_terminals(pcell):
         assert cuts >= rule.least_cuts("Via1")
+
+
+# Via1 under each terminal in the built cell, the PCell's and ours
+
+GDS = os.path.join(ROOT, "build", "gds", "bu_esdin_diff.gds")
+
+
+@pytest.fixture(scope="module")
+def terminals():
+    return rule.terminal_cuts(GDS, "bu_esdin_diff")
+
+
+def test_cell_terminal_via1_counts(terminals):
+    found = sorted((net, device, kit, ours) for net, device, _, kit, ours in terminals)
+    assert found == sorted([("PADP", "diodevdd_2kv", 72, 0), ("PADP", "diodevss_2kv", 72, 0),
+                            ("PADN", "diodevdd_2kv", 72, 0), ("PADN", "diodevss_2kv", 72, 0),
+                            ("VDD", "diodevdd_2kv", 144, 45), ("VDD", "diodevdd_2kv", 144, 45),
+                            ("VSS", "diodevss_2kv", 144, 45), ("VSS", "diodevss_2kv", 144, 45)])
+
+
+@pytest.mark.xfail(strict=True, reason="in bu_esdin_diff each pad terminal has 72 Via1 cuts, the PCell's own, which "
+                                       "fill its overlap with the diode's Metal1, and each supply terminal 189 "
+                                       "(144 of the PCell's and 45 of ours), where the rule asks 342")
+def test_cell_terminal_via1_meets_the_rule(terminals):
+    assert rule.short_terminals(terminals) == []
+
+
+def test_counting_sees_each_own_cut(tmp_path, terminals):
+    layout = db.Layout()
+    layout.read(GDS)
+    top = layout.cell("bu_esdin_diff")
+    via1 = layout.layer(rule.GDS_LAYERS["Via1"], 0)
+    metal2 = db.Region(layout.cell("diodevdd_2kv").begin_shapes_rec(layout.layer(rule.GDS_LAYERS["Metal2"], 0)))
+    # one of ours under the left diodevdd_2kv's VDD terminal
+    left = min((inst for inst in top.each_inst() if inst.cell.name == "diodevdd_2kv"), key=lambda i: i.bbox().left)
+    under = metal2.transformed(left.cplx_trans).merged()
+    shape = next(s for s in top.shapes(via1).each() if not under.interacting(db.Region(s.polygon)).is_empty())
+    top.shapes(via1).erase(shape)
+    layout.write(str(tmp_path / "less.gds"))
+    fewer = rule.terminal_cuts(str(tmp_path / "less.gds"), "bu_esdin_diff")
+    changed = [(before, after) for before, after in zip(terminals, fewer) if before != after]
+    assert changed == [(("VDD", "diodevdd_2kv", 0.4, 144, 45), ("VDD", "diodevdd_2kv", 0.4, 144, 44))]
+
+
+@pytest.mark.parametrize("kit, ours, short", [(144, 198, False), (144, 197, True), (342, 0, False), (341, 0, True)])
+def test_one_cut_short_of_the_rule_fails(kit, ours, short):
+    row = ("VDD", "diodevdd_2kv", 0.4, kit, ours)
+    assert rule.short_terminals([row]) == ([row] if short else [])
+
+
+def test_the_short_terminal_is_found_in_either_order():
+    enough = ("VDD", "diodevdd_2kv", 0.4, 144, 198)
+    short = ("PADP", "diodevdd_2kv", 0.4, 72, 269)
+    assert rule.short_terminals([enough, short]) == [short]
+    assert rule.short_terminals([short, enough]) == [short]
+
+
+@pytest.mark.parametrize("rows", [[], [("VDD", "diodevdd_2kv", 0.4, "144", 198)], [("VDD", "diodevdd_2kv", 0.4, 400, -1)],
+                                  [("VDD", "diodevdd_2kv", 400)]])
+def test_no_or_garbled_terminals_fail(rows):
+    with pytest.raises(rule.RuleError):
+        rule.short_terminals(rows)
+
+
+def test_cell_without_esd_devices_fails(tmp_path):
+    layout = db.Layout()
+    layout.read(GDS)
+    top = layout.cell("bu_esdin_diff")
+    for instance in list(top.each_inst()):
+        instance.delete()
+    layout.write(str(tmp_path / "bare.gds"))
+    with pytest.raises(rule.RuleError, match="no diodevdd_2kv or diodevss_2kv placed"):
+        rule.terminal_cuts(str(tmp_path / "bare.gds"), "bu_esdin_diff")
+    with pytest.raises(rule.RuleError, match="no cell nokit_cell"):
+        rule.terminal_cuts(GDS, "nokit_cell")
+
+
+def test_terminal_count_from_the_command_line(tmp_path, terminals):
+    result = subprocess.run([PYTHON, "block/esd_rule.py", "--cell", GDS], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == (1 if rule.short_terminals(terminals) else 0)
+    assert "diodevdd_2kv at x = 0.4 um, VDD terminal: 144 + 45 = 189 Via1 cuts, rule 342" in result.stdout
+    missing = subprocess.run([PYTHON, "block/esd_rule.py", "--cell", str(tmp_path / "none.gds")], cwd=ROOT,
+                             capture_output=True, text=True)
+    assert missing.returncode == 2

@@ -37,14 +37,39 @@ Our own wiring is never narrower than the PCells' own Metal2 terminals
 through 360 Via2 cuts, where its two diodes have 144 Via1 cuts between them.
 The current density that judges these widths for a 2 kV strike (1.33 A) is
 stated in [block.md](block.md), from the kit's sg13g2_IOPadIn. Our wiring
-meets it. The PCells' own Via1 arrays (72 cuts under a pad terminal) fall
-short of its 342 cuts, which stays open in `signoff/pending`.
+meets it, and the Via1 under the PCells' terminals do not (342 cuts asked).
+
+We add our own Via1 in the top cell wherever a PCell terminal's Metal2 lies
+over the Metal1 that its own cuts land on, clear of the PCell's cuts
+(`free_via1` in `layout/esdcells.py`). Each cut keeps 0.05 um of both metals
+on every side, columns are 0.29 um apart (V1.b1) and the cuts of a column
+0.22 um (V1.b). That finds room for one column of 45 cuts in the three gaps
+between the fingers of every supply terminal, where its spine crosses the
+ring, and none under the pad terminals.
+
+| terminal | PCell's Via1 | ours | total | rule |
+|----------|--------------|------|-------|------|
+| PADP, PADN (each diode) | 72 | 0 | 72 | 342 |
+| VDD (each diodevdd_2kv) | 144 | 45 | 189 | 342 |
+| VSS (each diodevss_2kv) | 144 | 45 | 189 | 342 |
+
+The pad terminals have no room left. In diodevdd_2kv each one lies over the
+diode's Metal1 stripe in three fingers of 1.545 by 3.56 um (16.50 um2 in all,
+14.70 um2 in diodevss_2kv), and with these rules a finger holds 3 by 8 cuts,
+which is exactly the PCell's own array. The stripe's edge lies 0.345 um from
+the PCell's first column (0.175 um in diodevss_2kv), where one more cut would
+need 0.42 um (0.01 um of V1.c, the 0.19 um cut and 0.22 um of V1.b). Even the
+whole stripe of diodevdd_2kv, 1.80 by 28.35 um, holds only 276 cuts with the
+same rules, so the diodes at m=1 cannot meet the rule, and it stays open in
+`signoff/pending`. Our cuts lie inside the PCells' own supply metal, and kpex
+finds the same capacitance as without them.
 
 ## Figures
 
 | figure | value | source |
 |--------|-------|--------|
 | area | 1895.04 um2 | LEF; 0.13 of sg13g2_IOPadIn's 14400 um2 (`make` area table) |
+| Via1 under each terminal | 72 (pad), 189 (supply) | `block/esd_rule.py --cell build/gds/bu_esdin_diff.gds` |
 | junction of each diode | 35.0028 um2 | `measure/junction_area.py` on the built GDS, signoff bench esd_geometry |
 | wiring capacitance per pad | 25.3 fF (12.56 to VDD, 12.70 to VSS) | kpex 2.5D in `make` |
 | added capacitance per pad | 74.7 to 80.7 fF | `reports/esd.md`, benches esd at -40 to 150 C |
