@@ -81,22 +81,59 @@ def parameter_fault(kind, parameters):
     return None
 
 
+# Inline comments: ngspice ends a line at any ';' or '//' and at a '$' after
+# white space or a comma. KLayout ends it at a ';' that starts a token, but it
+# keeps a glued ';' in a name (b;c is one net) and reads a '$' token as a node,
+# model or parameter. So we cut a ';' after white space, which both read alike,
+# and refuse every other form.
+
+def cut_comment(path, number, text):
+    """TEXT up to its ';' comment, and NUMBER if it had one."""
+    at = text.find(";")
+    body = text if at < 0 else text[:at]
+    if "//" in body:
+        token = next(token for token in body.split() if "//" in token)
+        raise Refusal(path, number, f"{token}: inline comment '//' is not read")
+    if at < 0:
+        return text, None
+    if at > 0 and not text[at - 1].isspace():
+        token = next(token for token in text.split() if ";" in token)
+        raise Refusal(path, number, f"{token}: inline comment ';' must follow white space")
+    return body, number
+
+
+def refuse_dollar_comment(path, token, line):
+    if token.startswith("$") or ",$" in token:
+        raise Refusal(path, line, f"{token}: inline comment '$' is not read "
+                                  "(ngspice ends the line there, KLayout does not)")
+
+
 def statements(path, lines):
-    """Statements with `+` lines joined, each a list of (token, line number)."""
+    """Statements with `+` lines joined and ';' comments cut, each a list of (token, line number)."""
     result = []
     current = None
+    comment = None
     for number, raw in enumerate(lines, 1):
         text = raw.strip()
+        if text.startswith("$"):
+            raise Refusal(path, number, "comment line starting with '$' is not read (start it with '*')")
         if text.startswith("+"):
             # KLayout hands a continuation after a comment or blank line to
             # some other statement, so we take it only right below its own.
             if current is None:
                 raise Refusal(path, number, "continuation line with no statement line right above it")
-            current += [(token, number) for token in text[1:].split()]
+            # KLayout joins the lines before it cuts at ';', so it would lose
+            # the '+' line that ngspice keeps.
+            if comment:
+                raise Refusal(path, comment, "inline comment ';' on a line continued by a '+' line "
+                                             "(KLayout drops the '+' line)")
+            body, comment = cut_comment(path, number, text[1:])
+            current += [(token, number) for token in body.split()]
             continue
         current = None
-        if text and not text.startswith("*"):
-            current = [(token, number) for token in text.split()]
+        if text and not text.startswith(("*", ";")):
+            body, comment = cut_comment(path, number, text)
+            current = [(token, number) for token in body.split()]
             result.append(current)
     return result
 
@@ -110,11 +147,15 @@ def check_element(path, statement):
     # Tokens, left to right
     bare = []
     parameters = {}
-    for token, line in tokens:
+    for index, (token, line) in enumerate(tokens):
+        following = tokens[index + 1][0] if index + 1 < len(tokens) else ""
         if token.startswith(("[", "$[")):
             raise Refusal(path, line, f"{token}: bracketed model names are not read")
-        if token.startswith("$") and ("=" in token or parameters):
+        if token.startswith("$") and "=" in token:
             raise Refusal(path, line, f"{token}: parameters starting with '$' are not read")
+        if token.startswith("$") and token != "$" and not parameters and "=" in following:
+            raise Refusal(path, line, f"{token}: model names starting with '$' are not read")
+        refuse_dollar_comment(path, token, line)
         if "=" in token:
             key, _, value = token.partition("=")
             if not key or not value:
@@ -130,8 +171,6 @@ def check_element(path, statement):
             raise Refusal(path, line, f"{token}: quotes are not read")
         else:
             bare.append((token, line))
-    if bare and bare[-1][0].startswith("$"):
-        raise Refusal(path, bare[-1][1], f"{bare[-1][0]}: model names starting with '$' are not read")
 
     # Element letter, nodes and model
     if letter not in ELEMENTS:
@@ -176,6 +215,8 @@ def scan(path):
                 raise Refusal(path, line, f"nested .subckt ({open_name} is open)")
             if len(statement) < 2:
                 raise Refusal(path, line, ".subckt without a name")
+            for token, token_line in statement[1:]:
+                refuse_dollar_comment(path, token, token_line)
             if any("=" in token for token, _ in statement[1:]):
                 raise Refusal(path, line, "parameters on .subckt are not read")
             open_name = statement[1][0]
@@ -185,6 +226,8 @@ def scan(path):
         elif command == ".ends":
             if not open_name:
                 raise Refusal(path, line, ".ends with no open .subckt")
+            for token, token_line in statement[1:]:
+                refuse_dollar_comment(path, token, token_line)
             if len(statement) > 2 or (len(statement) == 2 and statement[1][0].lower() != open_name.lower()):
                 raise Refusal(path, line, f".ends does not close {open_name}")
             open_name = None

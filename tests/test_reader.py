@@ -34,6 +34,16 @@ def devices(netlist):
     return result
 
 
+def calls(netlist):
+    """Every subcircuit call as name: (called circuit, nets in pin order)."""
+    result = {}
+    for circuit in netlist.each_circuit():
+        for call in circuit.each_subcircuit():
+            called = call.circuit_ref()
+            result[call.name] = (called.name, [call.net_for_pin(pin.id()).name for pin in called.each_pin()])
+    return result
+
+
 def refusal(path, load=None):
     with pytest.raises(reader.Refusal) as caught:
         (load or reader.read)(str(path))
@@ -57,6 +67,55 @@ def test_stock_reader_takes_bracketed_model_silently():
     (cls, _, values), = devices(netlist).values()
     assert cls == "$[RR1]"
     assert values["W"] == 0 and values["L"] == 0
+
+
+def stock(tmp_path, text):
+    path = tmp_path / "stock.spice"
+    path.write_text(".subckt inner x y\n.ends\n.subckt top a b c d\n" + text + "\n.ends\n")
+    netlist = db.Netlist()
+    netlist.read(str(path), db.NetlistSpiceReader())
+    return netlist
+
+
+def test_stock_reader_ends_the_line_at_a_semicolon_after_white_space(tmp_path):
+    line = "M1 a b c d sg13_lv_nmos w=0.74u l=0.13u"
+    assert devices(stock(tmp_path, line + " ; e f")) == devices(stock(tmp_path, line))
+    assert calls(stock(tmp_path, "X1 a b inner ;c d")) == {"1": ("INNER", ["A", "B"])}
+
+
+def test_stock_reader_keeps_a_glued_semicolon_in_a_name(tmp_path):
+    (_, nets, _), = devices(stock(tmp_path, "M1 a b;c c d sg13_lv_nmos w=0.74u l=0.13u")).values()
+    assert nets["G"] == "B;C"
+
+
+def test_stock_reader_loses_the_continuation_of_a_semicolon_line(tmp_path):
+    assert calls(stock(tmp_path, "X1 a ; note\n+ b inner")) == {"1": ("A", [])}
+
+
+def test_stock_reader_reads_on_past_a_dollar(tmp_path):
+    assert calls(stock(tmp_path, "X1 a b inner $ c")) == {"1": ("C", ["A", "B", "INNER", "$"])}
+
+
+# ngspice
+
+def test_ngspice_comment_forms(tmp_path):
+    deck = tmp_path / "comments.cir"
+    deck.write_text("* comment forms\n"
+                    "R1 a 0 1k ; note\n"
+                    "R2 a b;c 2k\n"
+                    "R3 a 0 3k $ note\n"
+                    "R4 a 0 4k $note\n"
+                    "R5 a 0 5k,$note\n"
+                    "R6 a 0 6k//note\n"
+                    "R7 a$b 0 7k\n"
+                    "R8 a 0 ; note\n"
+                    "+ 8k\n"
+                    "V1 a 0 1\n"
+                    ".control\nlisting\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    listed = [line.split(" : ", 1)[1] for line in result.stdout.splitlines() if " : r" in line]
+    assert listed == ["r1 a 0 1k", "r2 a b", "r3 a 0 3k", "r4 a 0 4k", "r5 a 0 5k,", "r6 a 0 6k",
+                      "r7 a$b 0 7k", "r8 a 0 8k"]
 
 
 # Read
@@ -112,10 +171,9 @@ def test_tap_makes_the_kit_tap_device(tmp_path):
         "N": ("ntap1", {"TIE": "A", "WELL": "B"}, {"A": 0.435, "P": 3.5})}
 
 
-@pytest.mark.parametrize("node", ["$4", "net$1"])
-def test_dollar_node_is_a_net_name(tmp_path, node):
-    (_, nets, _), = devices(reader.read(str(cell(tmp_path, f"D1 a {node} c diodevdd_2kv")))).values()
-    assert nets["E"] == node.upper()
+def test_dollar_inside_a_node_is_a_net_name(tmp_path):
+    (_, nets, _), = devices(reader.read(str(cell(tmp_path, "D1 a net$1 c diodevdd_2kv")))).values()
+    assert nets["E"] == "NET$1"
 
 
 def test_dollar_inside_a_subcircuit_name_reads(tmp_path):
@@ -123,6 +181,26 @@ def test_dollar_inside_a_subcircuit_name_reads(tmp_path):
     path.write_text(".subckt inv$1 x y\n.ends\n.subckt top a b\nX1 a b inv$1\n.ends\n")
     assert reader.scan(str(path)) == ["inv$1", "top"]
     reader.read(str(path))
+
+
+@pytest.mark.parametrize("commented, plain", [
+    ("M1 a b c d sg13_lv_nmos w=0.74u l=0.13u ; drive", "M1 a b c d sg13_lv_nmos w=0.74u l=0.13u"),
+    ("D1 a b c diodevdd_2kv m=2 ;pad c", "D1 a b c diodevdd_2kv m=2"),
+    ("XMN a b c d sg13_lv_nmos w=0.74u l=0.13u\t; drive", "XMN a b c d sg13_lv_nmos w=0.74u l=0.13u"),
+    ("RN a b ntap1\n+ A=0.435p P=3.5u ; tap", "RN a b ntap1 A=0.435p P=3.5u"),
+    ("RN a b ntap1 A=0.435p P=3.5u\n+ ; tap", "RN a b ntap1 A=0.435p P=3.5u"),
+    ("; tap\nRN a b ntap1 A=0.435p P=3.5u", "RN a b ntap1 A=0.435p P=3.5u"),
+], ids=["M", "D", "X_mos", "continuation", "continuation_comment_only", "comment_line"])
+def test_semicolon_comment_after_white_space_reads(tmp_path, commented, plain):
+    expected = devices(reader.read(str(cell(tmp_path, plain))))
+    assert devices(reader.read(str(cell(tmp_path, commented)))) == expected
+
+
+def test_semicolon_comment_on_subcircuit_lines_reads(tmp_path):
+    path = tmp_path / "case.spice"
+    path.write_text(".subckt inner x y ; pins\n.ends inner ;\n.subckt top a b\nX1 a b inner ; c d\n.ends\n")
+    assert reader.scan(str(path)) == ["inner", "top"]
+    assert calls(reader.read(str(path))) == {"1": ("INNER", ["A", "B"])}
 
 
 # Refused: the file, the line of the token at fault, the reason
@@ -150,7 +228,7 @@ def test_refuses_binary_file(tmp_path):
 
 @pytest.mark.parametrize("line, fragment", [
     ("XMN a b c d sg13_lv_nmos $W=600n w=0.74u l=0.13u", "$W=600n: parameters starting with '$'"),
-    ("RN a b ntap1 A=0.435p P=3.5u $foo", "$foo: parameters starting with '$'"),
+    ("RN a b ntap1 A=0.435p P=3.5u $foo", "$foo: inline comment '$'"),
     ("C1 a b cap_cmim $W=6u", "$W=6u: parameters starting with '$'"),
     ("D1 a b c $diodevdd_2kv m=1", "$diodevdd_2kv: model names starting with '$'"),
     ("M1 a b c d [sg13_lv_nmos] w=0.74u l=0.13u", "bracketed model"),
@@ -188,6 +266,17 @@ def test_refuses_binary_file(tmp_path):
     ("XMN a b c d sg13_lv_nmos l=0.13u", "parameter W is missing"),
     ("RN a b ntap1 A=0.435p", "parameter P is missing"),
     ("X1 a b nocell", "subcircuit nocell is not defined"),
+    ("M1 a b c d sg13_lv_nmos w=0.74u l=0.13u $ drive", "$: inline comment '$'"),
+    ("M1 a b c d sg13_lv_nmos w=0.74u l=0.13u\t$drive", "$drive: inline comment '$'"),
+    ("M1 a b c d sg13_lv_nmos w=0.74u l=0.13u;drive", "l=0.13u;drive: inline comment ';' must follow white space"),
+    ("D1 a b c diodevdd_2kv m=2 $pad", "$pad: inline comment '$'"),
+    ("D1 a b c diodevdd_2kv $ m=2", "$: inline comment '$'"),
+    ("D1 a $4 c diodevdd_2kv", "$4: inline comment '$'"),
+    ("D1 a b c diodevdd_2kv m=2,$pad", "m=2,$pad: inline comment '$'"),
+    ("D1 a b;c c diodevdd_2kv", "b;c: inline comment ';' must follow white space"),
+    ("XMN a b c d sg13_lv_nmos w=0.74u l=0.13u $ drive", "$: inline comment '$'"),
+    ("XMN a b c d sg13_lv_nmos; w=0.74u l=0.13u", "sg13_lv_nmos;: inline comment ';' must follow white space"),
+    ("RN a b ntap1 A=0.435p P=3.5u //tap", "//tap: inline comment '//'"),
 ])
 def test_refuses_element_line(tmp_path, line, fragment):
     path = cell(tmp_path, line)
@@ -216,9 +305,25 @@ def test_dollar_inside_a_value_is_not_a_dollar_token(tmp_path):
     (".subckt inner x y\n.ends\n.subckt top a b\nX1 a b inner w=1u\n.ends\n", 4, "parameters on a subcircuit call"),
     ("* no subcircuit\n", None, "no .subckt"),
     ("", None, "no .subckt"),
+    (".subckt top a b\nRN a b ntap1\n+ A=0.435p P=3.5u $ tap\n.ends\n", 3, "$: inline comment '$'"),
+    (".subckt top a b\nRN a b ntap1\n+ A=0.435p P=3.5u;tap\n.ends\n", 3, "P=3.5u;tap: inline comment ';'"),
+    (".subckt top a b\nRN a b ntap1 ; tap\n+ A=0.435p P=3.5u\n.ends\n", 2,
+     "inline comment ';' on a line continued by a '+' line"),
+    (".subckt top a b\nRN a b\n+ ntap1 ; tap\n+ A=0.435p P=3.5u\n.ends\n", 3,
+     "inline comment ';' on a line continued by a '+' line"),
+    (".subckt top a b\nRN a b ntap1 A=0.435p P=3.5u\n; tap\n+ A=0.435p\n.ends\n", 4, "continuation line"),
+    (".subckt inner x y\n.ends\n.subckt top a b\nX1 a b inner $ c\n.ends\n", 4, "$: inline comment '$'"),
+    (".subckt inner x y\n.ends\n.subckt top a b\nX1 a b inner;c\n.ends\n", 4, "inner;c: inline comment ';'"),
+    (".subckt top a b $ c\n.ends\n", 1, "$: inline comment '$'"),
+    (".subckt top a b;c\n.ends\n", 1, "b;c: inline comment ';'"),
+    (".subckt top a\n.ends top $ c\n", 2, "$: inline comment '$'"),
+    ("$ note\n.subckt top a\n.ends\n", 1, "comment line starting with '$'"),
 ], ids=["continuation_after_comment", "continuation_first", "include", "outside_subckt", "nested",
         "ends_alone", "ends_other_name", "no_ends", "defined_twice", "subckt_parameters", "subckt_no_name",
-        "pin_count", "call_parameters", "comment_only", "empty"])
+        "pin_count", "call_parameters", "comment_only", "empty", "continuation_dollar", "continuation_glued_semicolon",
+        "semicolon_then_continuation", "semicolon_on_continuation_then_more", "continuation_after_semicolon_line",
+        "call_dollar", "call_glued_semicolon", "subckt_dollar", "subckt_glued_semicolon", "ends_dollar",
+        "dollar_line"])
 def test_refuses_file(tmp_path, text, line, fragment):
     path = tmp_path / "case.spice"
     path.write_text(text)
