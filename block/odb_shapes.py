@@ -1,14 +1,13 @@
 """Shapes of an OpenROAD database in block coordinates, as (layer, x1, y1, x2, y2)."""
 
 
-# First bytes of every OpenDB file. odb.read_db aborts the whole process on
-# a file without them, so we look before we read.
+# First bytes of every OpenDB file
 MAGIC = b"EHTABDAN"
 
 
 def open_block(path):
     """The database and its block; ValueError if the file holds none."""
-    import odb
+    import openroad
 
     try:
         with open(path, "rb") as handle:
@@ -17,8 +16,19 @@ def open_block(path):
         raise ValueError(f"{path}: {error.strerror}") from None
     if head != MAGIC:
         raise ValueError(f"{path} is not an OpenDB database (it begins {head!r})")
-    db = odb.dbDatabase.create()
-    odb.read_db(db, path)
+
+    # We read through Design.readDb, which raises on a file cut short where
+    # odb.read_db aborts the process (signal 6). A failed read leaves a half
+    # built database whose destructor aborts as well, so we disown the Tech
+    # and Design and let them live until the process ends.
+    tech = openroad.Tech()
+    design = openroad.Design(tech)
+    tech.thisown = design.thisown = False
+    try:
+        design.readDb(path)
+    except RuntimeError as error:
+        raise ValueError(f"{path} is not a whole OpenDB database ({error})") from None
+    db = design.getDb()
     chip = db.getChip()
     if chip is None or chip.getBlock() is None:
         raise ValueError(f"{path} holds no block")

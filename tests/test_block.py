@@ -98,7 +98,9 @@ def test_cut_short_database_fails_the_vbias_check(routed, tmp_path):
     data = (repo / "build" / "block" / "rx_input.odb").read_bytes()
     (tmp_path / "cut.odb").write_bytes(data[: len(data) // 2])
     result = run(repo, "openroad", "-python", "-exit", "block/vbias_check.py", str(tmp_path / "cut.odb"))
-    assert result.returncode != 0
+    assert result.returncode == 2, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "VBIAS check: cannot read" in result.stderr and "is not a whole OpenDB database" in result.stderr
+    assert "Traceback" not in result.stdout + result.stderr
     assert "0 opens, 0 shorts" not in result.stdout
 
 

@@ -16,7 +16,7 @@ TOP = "bu_esdin_diff"
 # written out here so that a wrong number read by the script shows.
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "nwell": (31, 0), "recog_esd": (99, 30),
-    "thickgateox": (44, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_pin": (8, 2),
+    "thickgateox": (44, 0), "salblock": (28, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_pin": (8, 2),
     "metal1_text": (8, 25), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "metal3_text": (30, 25), "text": (63, 0),
 }
@@ -208,6 +208,25 @@ def test_thick_oxide_excludes_the_junction(tmp_path):
     sketch = both_legs(Sketch())
     sketch.box("thickgateox", -1, -1, LENGTH + 1, WIDTH + 1)
     fails(measure(sketch.write(tmp_path / "cell.gds")), 1, "PADP reaches 0 diodevdd_2kv junctions")
+
+
+# esd_derivations.lvs takes SalBlock out of every ESD junction, as it does thick oxide
+@pytest.mark.parametrize("y, says", [(0, "PADP reaches 0 diodevdd_2kv junctions"),
+                                     (10, "PADP reaches 0 diodevss_2kv junctions")], ids=["vdd", "vss"])
+def test_salblock_excludes_the_junction(tmp_path, y, says):
+    sketch = both_legs(Sketch())
+    sketch.box("salblock", -1, y - 1, LENGTH + 1, y + WIDTH + 1)
+    fails(measure(sketch.write(tmp_path / "cell.gds")), 1, says)
+
+
+@pytest.mark.parametrize("start, measured", [(LENGTH, DOCUMENTED), (LENGTH - 0.005, "34.9965"),
+                                             (LENGTH - 5, area(LENGTH - 5))], ids=["beside", "5nm", "5um"])
+def test_salblock_over_the_end_of_a_stripe(tmp_path, start, measured):
+    sketch = both_legs(Sketch())
+    sketch.box("salblock", start, 9, LENGTH + 1, 10 + WIDTH + 1)
+    expected = dict.fromkeys(NAMES, DOCUMENTED)
+    expected["junction_p_vss_um2"] = measured
+    assert figures(measure(sketch.write(tmp_path / "cell.gds"))) == expected
 
 
 def test_diodes_placed_as_subcells(tmp_path):

@@ -306,13 +306,13 @@ def test_unreadable_database_exits_2(tmp_path, content, says):
     assert "Traceback" not in result.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: odb.read_db aborts the process (signal 6) on a file that "
-                                       "begins like a database but is cut short, so the exit is 134, not 2")
 def test_truncated_database_exits_2(tmp_path):
     database = tmp_path / "cut.odb"
     database.write_bytes(open(os.path.join(BUILD, "rx_input.odb"), "rb").read()[:2000])
     result = run_tree(database, tmp_path)
-    assert result.returncode == 2
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "lanes tree:" in result.stderr and "is not a whole OpenDB database" in result.stderr
+    assert "Traceback" not in result.stderr
 
 
 # OpenSTA's figures against the lanes bench on the extracted cells, once

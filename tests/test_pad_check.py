@@ -137,6 +137,33 @@ def test_a_thin_wire_beside_the_route_is_judged():
     assert "PADP: Metal5 least width 0.300 um, needs 2.520 um" in failures
 
 
+def end_to_end(upper, lower, gap=0):
+    """The straight route cut at y = 30 um into two pieces, the lower one GAP below the upper."""
+    return [metal(0, 50000, upper, 51000, owner="pin PADP"), metal(0, 30000, upper, 51000, owner="route 1"),
+            metal(0, 10000, lower, 30000 - gap, owner="route 2"), via(0, 12000, NEEDED, 28000, 360),
+            metal(0, 10000, 4000, 30000, "Metal3", "u_esd/PADP")]
+
+
+def test_pieces_meeting_end_to_end_are_one_path():
+    nodes = end_to_end(4000, 4000)
+    assert check.on_paths(check.neighbours(nodes), [0], [4]) == [0, 1, 2, 3, 4]
+    lines, failures = verdict(pad_net(nodes, [0], [4]))
+    assert failures == []
+    assert "PADP: Metal4 least width 4.000 um, needs 2.520 um" in lines
+    assert "PADP: Via3 360 cuts on every path, needs 342" in lines
+
+
+@pytest.mark.parametrize("upper, lower", [(4000, NEEDED - 5), (NEEDED - 5, 4000)])
+def test_the_narrower_of_two_pieces_end_to_end_is_judged(upper, lower):
+    _, failures = verdict(pad_net(end_to_end(upper, lower), [0], [4]))
+    assert failures == ["PADP: Metal4 least width 2.515 um, needs 2.520 um"]
+
+
+def test_pieces_one_grid_step_apart_end_to_end_are_no_path():
+    _, failures = verdict(pad_net(end_to_end(4000, 4000, gap=5), [0], [4]))
+    assert failures == ["PADP: no path from pin PADP to u_esd/PADP"]
+
+
 def test_the_source_is_judged_for_a_pad_but_not_for_the_cell():
     # a pin 1 um wide on top of the route
     nodes = [metal(0, 51000, 1000, 52000, owner="pin PADP")] + straight()[1:]
@@ -153,10 +180,10 @@ def test_a_net_with_a_problem_fails_unjudged():
 
 # databases
 
-def build_case(tmp_path, width="4.0", cuts="360", straps="1", drop="", wire="special"):
+def build_case(tmp_path, width="4.0", cuts="360", straps="1", drop="", wire="special", split=""):
     out = tmp_path / "case.odb"
     env = dict(ENV, PAD_WIDTH=width, PAD_CUTS=cuts, PAD_STRAPS=straps, PAD_DROP=drop, PAD_WIRE=wire,
-               PAD_OUT=str(out))
+               PAD_SPLIT=split, PAD_OUT=str(out))
     result = subprocess.run(["openroad", "-no_init", "-exit", "tests/cases/block/pad_case.tcl"], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
@@ -188,6 +215,14 @@ def test_database_via_one_cut_short_fails(tmp_path):
     assert "FAIL PADP: Via3 341 cuts on every path, needs 342" in result.stdout
 
 
+def test_database_route_in_two_pieces_end_to_end_passes(tmp_path):
+    result = run_check(build_case(tmp_path, width="2.52", cuts="342", split="45.0"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "pad check: PADP: Metal4 least width 2.520 um, needs 2.520 um" in result.stdout
+    assert "pad check: PADN: Via3 342 cuts on every path, needs 342" in result.stdout
+    assert "pad check: 4 nets, 0 failures" in result.stdout
+
+
 def test_database_with_router_wiring_on_the_pads_fails(tmp_path):
     result = run_check(build_case(tmp_path, wire="routed"))
     assert result.returncode == 1
@@ -207,15 +242,31 @@ def test_database_without_supply_straps_fails(tmp_path):
     assert "FAIL VDD: no TopMetal1 strap" in result.stdout and "FAIL VSS: no TopMetal1 strap" in result.stdout
 
 
+def refused(result, says):
+    """Exit 2 with the check's own message, not a crash."""
+    assert result.returncode == 2, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "pad check: cannot read" in result.stderr and says in result.stderr
+    assert "Traceback" not in result.stdout + result.stderr
+    assert "failures" not in result.stdout
+    return True
+
+
 def test_missing_database_cannot_be_read(tmp_path):
-    result = run_check(tmp_path / "none.odb")
-    assert result.returncode == 2
-    assert "cannot read" in result.stderr
+    assert refused(run_check(tmp_path / "none.odb"), "no such file")
+
+
+def test_empty_database_cannot_be_read(tmp_path):
+    (tmp_path / "empty.odb").write_bytes(b"")
+    assert refused(run_check(tmp_path / "empty.odb"), "empty")
+
+
+def test_foreign_file_cannot_be_read(tmp_path):
+    (tmp_path / "foreign.odb").write_bytes(b"nokit database\n" * 40)
+    assert refused(run_check(tmp_path / "foreign.odb"), "is not an OpenDB database")
 
 
 def test_cut_short_database_cannot_be_read(tmp_path):
     data = build_case(tmp_path).read_bytes()
-    (tmp_path / "cut.odb").write_bytes(data[: len(data) // 2])
-    result = run_check(tmp_path / "cut.odb")
-    assert result.returncode != 0
-    assert "0 failures" not in result.stdout
+    for size in (9, len(data) // 4, len(data) // 2, len(data) * 3 // 4, len(data) - 1):
+        (tmp_path / "cut.odb").write_bytes(data[:size])
+        assert refused(run_check(tmp_path / "cut.odb"), "is not a whole OpenDB database"), size

@@ -165,21 +165,30 @@ def run_check(path):
                           capture_output=True, text=True, cwd=ROOT)
 
 
+def refused(result, says):
+    """Exit 2 with the check's own message, not a crash."""
+    assert result.returncode == 2, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "VBIAS check: cannot read" in result.stderr and says in result.stderr
+    assert "Traceback" not in result.stdout + result.stderr
+    return True
+
+
 def test_missing_database_fails(tmp_path):
-    result = run_check(tmp_path / "nothing.odb")
-    assert result.returncode == 2
-    assert "cannot read" in result.stderr
+    assert refused(run_check(tmp_path / "nothing.odb"), "no such file")
 
 
 def test_empty_database_fails(tmp_path):
     (tmp_path / "empty.odb").write_bytes(b"")
-    result = run_check(tmp_path / "empty.odb")
-    assert result.returncode == 2
-    assert "cannot read" in result.stderr
+    assert refused(run_check(tmp_path / "empty.odb"), "empty")
 
 
 def test_garbled_database_fails(tmp_path):
     (tmp_path / "garbled.odb").write_text("this is no database\n")
     result = run_check(tmp_path / "garbled.odb")
-    assert result.returncode != 0
+    assert refused(result, "is not an OpenDB database")
     assert "VBIAS check: 0 opens" not in result.stdout
+
+
+def test_database_cut_short_after_its_magic_bytes_fails(tmp_path):
+    (tmp_path / "cut.odb").write_bytes(b"EHTABDAN" + bytes(range(200)))
+    assert refused(run_check(tmp_path / "cut.odb"), "is not a whole OpenDB database")

@@ -60,7 +60,14 @@ foreach pad {PADP PADN} {
   set wire [odb::dbSWire_create $net FIXED]
   set centre [expr {($x1 + $x2) / 2}]
   set left [expr {$centre - $width / 2}]
-  odb::dbSBox_create $wire [$tech findLayer Metal4] $left $y1 [expr {$left + $width}] [$die yMax] IOWIRE
+  # PAD_SPLIT (um) draws the route as two pieces that meet end to end there
+  if {$::env(PAD_SPLIT) eq ""} {
+    odb::dbSBox_create $wire [$tech findLayer Metal4] $left $y1 [expr {$left + $width}] [$die yMax] IOWIRE
+  } else {
+    set split [ord::microns_to_dbu $::env(PAD_SPLIT)]
+    odb::dbSBox_create $wire [$tech findLayer Metal4] $left $y1 [expr {$left + $width}] $split IOWIRE
+    odb::dbSBox_create $wire [$tech findLayer Metal4] $left $split [expr {$left + $width}] [$die yMax] IOWIRE
+  }
   odb::dbSBox_create $wire $via $centre [expr {($y1 + $y2) / 2}] IOWIRE
   pads::pin $block $pad Metal4 [list $left [expr {[$die yMax] - 1000}] [expr {$left + $width}] [$die yMax]]
 }
