@@ -246,8 +246,15 @@ hiding a fault, and low where it is a stated cost.
      - High: the cell can't be released while it stands.
      - Our top cell adds Via1 on the PCells' Metal1 and Metal2 overlap. The
        rule is never narrowed.
-     - Open: ``brief:cell:bu_esdin_diff`` and the listed misses of
-       ``tests/test_pad_rule.py``.
+     - Partly done. ``layout/esdcells.py`` adds 45 Via1 under each supply
+       terminal (144 to 189), counted by ``block/esd_rule.py --cell`` and
+       ``tests/test_pad_rule.py::test_cell_terminal_via1_counts``. The pad
+       terminals have no room, because the PCell's 3 by 8 arrays fill their
+       overlap with the diode's Metal1, and the whole anode stripe would hold
+       at most 276 cuts. The rule can't be met at m=1. Open:
+       ``brief:cell:bu_esdin_diff`` and the listed misses
+       ``test_cell_terminal_via1_meets_the_rule`` and
+       ``test_pcell_terminal_via1_meets_the_rule``.
    * - R21
      - The block LVS built its netlist from ``rx_input.v`` and its own DEF
        reader, so an instance that the flow inserts with a signal pin was "not

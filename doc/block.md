@@ -72,12 +72,22 @@ Our own wiring in the cell meets it. Each pad bar is 4.00 um of Metal3 and reach
 through 360 Via2 cuts. The PCells' own metal meets it too: their pad terminals are 3.60 um of
 Metal2 with fingers of 3.56 um, and their supply terminals 2.60 um, all above 2.52 um.
 
-The PCells' Via1 do not. Each diodevdd_2kv and diodevss_2kv has 72 Via1 cuts under its pad
-terminal and 144 under the other, where the rule asks 342, so each cut would carry 18.5 mA
-against the 3.90 mA of the kit's pad cell. The PCells are the kit's own 2 kV devices and we
-draw nothing inside them, so this stays a listed miss
-(`tests/test_pad_rule.py::test_pcell_terminal_via1_meets_the_rule`). Metal1 and the contacts
-belong to the diodes themselves and are not judged.
+The Via1 under the PCells' terminals do not. Each diodevdd_2kv and diodevss_2kv has 72 Via1
+cuts of its own under its pad terminal and 144 under its supply terminal. We add 45 more under
+each supply terminal in the top cell, where the terminal's Metal2 still lies over its Metal1
+([esdin_diff.md](esdin_diff.md)), and there is no room under the pad terminals.
+`block/esd_rule.py --cell build/gds/bu_esdin_diff.gds` counts the cuts of the built cell, the
+PCell's and ours, that join each terminal's Metal2 to its Metal1:
+
+| terminal | Via1 | strike current per cut |
+|----------|------|------------------------|
+| PADP, PADN (each diode) | 72 | 18.5 mA |
+| VDD, VSS (each supply terminal) | 189 | 7.05 mA |
+
+The rule asks 342 cuts, or 3.90 mA per cut as in the kit's pad cell, so both stay listed misses
+(`tests/test_pad_rule.py::test_cell_terminal_via1_meets_the_rule` for the cell and
+`test_pcell_terminal_via1_meets_the_rule` for the bare PCells). Metal1 and the contacts belong
+to the diodes themselves and are not judged.
 
 ## Pad routes
 
@@ -227,8 +237,9 @@ rising edge and, 620 ps later, a lone falling edge, which gives the delays that 
 from the Liberty. The other runs the 5 GHz clock, and row lane_swing asks that every lane swing
 over at least 90 % of VDD on it.
 
-`make block` at commit ec67147's block (`reports/block.md`) and `signoff sim signoff/bulkrow.toml
-lanes` on the same block gave, in ps:
+`.ci/run` on a clean clone of commit 3671cb1 gave these, in ps: OpenSTA's from `make block`
+(`reports/block.md`) and the bench's from `signoff sim signoff/bulkrow.toml lanes` in
+`tests/test_lanes.py`.
 
 | corner | source | latency | rise skew | fall skew | least distortion | greatest distortion |
 |--------|--------|---------|-----------|-----------|------------------|---------------------|
@@ -259,5 +270,5 @@ balanced edges. The library has none yet, and the row stays open as `bulkrow:spe
 
 - bu_clamp, the decaps, bu_ant and bu_cmlbuf are not drawn, so the block holds none of them.
   The strike current reaches the grid but no clamp yet, and the pad path sees no receiver load.
-- The PCells' Via1 fall short of the rule, as above.
+- The Via1 under the ESD cell's terminals fall short of the rule even with ours, as above.
 - The lanes do not carry the 5 GHz clock (Clock lanes, above).
