@@ -17,7 +17,7 @@ not built yet is a row of `signoff/pending`.
 | `build/venv/bin/python block/lanes.py CORNER...` | lane latency, skew per edge and distortion from OpenSTA's lane reports in `build/block/`, against the rows of `signoff/bulkrow.toml`; exit 1 past a limit, 2 on unreadable input |
 | `openroad -python -exit block/lanes_tree.py ODB SPEF OUT` | the clock lanes of the routed block as the subcircuit `rx_lanes`, each net as the SPEF's resistors and capacitors; exit 2 on unreadable input |
 | `openroad -python -exit block/pad_check.py ODB` | least width and cut count on every strike path of PADP, PADN, VDD and VSS against the rule of [doc/block.md](doc/block.md); exit 1 on a failure or a missing net, 2 if it cannot read the database |
-| `build/venv/bin/python block/esd_rule.py [--measure GDS]` | the strike rule per layer, optionally measured again on the kit's IO cell |
+| `build/venv/bin/python block/esd_rule.py [--measure GDS] [--cell GDS]` | the strike rule per layer, optionally measured again on the kit's IO cell (`--measure`), or the Via1 under each ESD PCell terminal of a cell of ours counted against it (`--cell`, exit 1 when one falls short) |
 | `build/venv/bin/python block/hand_sum.py JSON --liberty LIB --spef SPEF --port-load PF` | hand sum of the Liberty delays along the slowest lane, against OpenSTA |
 | `make block-lvs` | `block/lvs_kit.py`: the kit's KLayout LVS deck on the routed block against a flat netlist from its database (OpenROAD's `write_cdl` and the placement, written by `block/lvs_odb.py` under `openroad -python`) and `cells/`; it stands in for signoff's routed LVS, which can't extract the ESD diodes |
 | `openroad -python -exit block/vbias_check.py ODB` | the VBIAS check on one database: opens to the block pin and shorts to other nets' fixed metal; exit 1 on any, 2 if it cannot read the database |
