@@ -127,7 +127,7 @@ build/block/sta.log: build/block/rx_input.gds block/sta.tcl block/sta_corner.tcl
 
 # The clock lanes as a subcircuit for benches/lanes.sp, and their STA figures
 # against the limits of signoff/bulkrow.toml at every corner
-build/block/rx_lanes.sp: build/block/sta.log block/lanes_tree.py block/odb_shapes.py $(wildcard cells/*.spice)
+build/block/rx_lanes.sp: build/block/sta.log block/lanes_tree.py block/spef.py block/odb_shapes.py $(wildcard cells/*.spice)
 	openroad -python -exit block/lanes_tree.py build/block/rx_input.odb build/block/rx_input.spef $@
 
 build/block/lanes.ok: build/block/sta.log block/lanes.py signoff/bulkrow.toml | $(VPY)

@@ -2,12 +2,15 @@
 import argparse
 import bisect
 import json
-import re
+import os
 import sys
 
 from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_multi_liberty
 from liberty.tokenized import UnexpectedToken
 from liberty.types import EscapedString
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spef  # noqa: E402
 
 # Each cell's hand delay must lie within this share of OpenSTA's. It leaves
 # out the effective capacitance that OpenSTA computes for a resistive load,
@@ -138,35 +141,12 @@ def read_spef(path):
     """{net: (total capacitance pF, [(instance or None, pin, direction, cell or None)])} of a SPEF file."""
     try:
         with open(path) as f:
-            text = f.read()
+            nets, _ = spef.read(f.read(), path)
     except OSError as error:
         raise HandError(f"{path}: {error.strerror}") from None
-    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.M)
-    if not unit or unit.group(2).upper() not in ("FF", "PF"):
-        raise HandError(f"{path}: no *C_UNIT in fF or pF")
-    scale = float(unit.group(1)) * (1e-3 if unit.group(2).upper() == "FF" else 1.0)
-    names = dict(re.findall(r"^(\*\d+)\s+(\S+)$", text.split("*PORTS")[0], re.M))
-    nets = {}
-    for block in re.findall(r"^\*D_NET .*?^\*END", text, re.M | re.S):
-        head = re.match(r"\*D_NET\s+(\S+)\s+(\S+)", block)
-        conn = re.search(r"^\*CONN\n(.*?)^\*(?:CAP|RES|END)", block, re.M | re.S)
-        if not head or not conn:
-            raise HandError(f"{path}: a *D_NET without its total or *CONN section")
-        net = names.get(head.group(1), head.group(1))
-        try:
-            total = float(head.group(2)) * scale
-        except ValueError:
-            raise HandError(f"{path}: {net}: total {head.group(2)!r}") from None
-        pins = []
-        for kind, pin, direction, rest in re.findall(r"^\*([IP])\s+(\S+)\s+([IOB])\b(.*)$", conn.group(1), re.M):
-            if kind == "P":
-                pins.append((None, names.get(pin, pin), direction, None))
-                continue
-            instance, _, terminal = pin.rpartition(":")
-            cell = re.search(r"\*D\s+(\S+)", rest)
-            pins.append((names.get(instance, instance), terminal, direction, cell.group(1) if cell else None))
-        nets[net] = (total, pins)
-    return nets
+    except spef.SpefError as error:
+        raise HandError(str(error)) from None
+    return {net: (data["total"] * 1e12, list(data["conn"])) for net, data in nets.items()}
 
 
 # The sum

@@ -4,6 +4,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spef  # noqa: E402
+
 SOURCE = "CLK_RX"
 RAILS = ("VBIAS", "VDD", "VSS")
 SUBCKT = "rx_lanes"
@@ -50,52 +53,14 @@ def subckt_ports(cells_dir, cell):
 # SPEF
 
 def read_spef(text, path="SPEF"):
-    """{net: {"ports", "pins", "ground", "coupling", "res"}} in farad and ohm; pins as (instance, pin)."""
-    def unit(key, units):
-        found = re.search(rf"^\*{key}\s+(\S+)\s+(\S+)", text, re.M)
-        if not found or found.group(2).upper() not in units:
-            raise TreeError(f"{path}: no *{key} in {', '.join(units)}")
-        return float(found.group(1)) * units[found.group(2).upper()]
-
-    farad = unit("C_UNIT", {"FF": 1e-15, "PF": 1e-12})
-    ohm = unit("R_UNIT", {"OHM": 1.0, "KOHM": 1e3})
-    head = text.split("*PORTS")[0].split("*D_NET")[0]
-    names = dict(re.findall(r"^(\*\d+)\s+(\S+)$", head, re.M))
-
-    def name(token):
-        return names.get(token, token)
-
-    nets = {}
-    for section in re.findall(r"^\*D_NET .*?^\*END", text, re.M | re.S):
-        lines = section.splitlines()
-        net = name(lines[0].split()[1])
-        data = nets[net] = {"ports": [], "pins": [], "ground": [], "coupling": [], "res": []}
-        part = None
-        for number, line in enumerate(lines[1:-1], 2):
-            tokens = line.split()
-            if not tokens:
-                continue
-            if tokens[0] in ("*CONN", "*CAP", "*RES"):
-                part = tokens[0]
-                continue
-            try:
-                if part == "*CONN" and tokens[0] == "*P" and len(tokens) >= 3:
-                    data["ports"].append(name(tokens[1]))
-                elif part == "*CONN" and tokens[0] == "*I" and len(tokens) >= 3:
-                    instance, _, pin = tokens[1].rpartition(":")
-                    data["pins"].append((name(instance), pin))
-                elif part == "*CAP" and len(tokens) == 3:
-                    data["ground"].append((tokens[1], float(tokens[2]) * farad))
-                elif part == "*CAP" and len(tokens) == 4:
-                    data["coupling"].append((tokens[1], tokens[2], float(tokens[3]) * farad))
-                elif part == "*RES" and len(tokens) == 4:
-                    data["res"].append((tokens[1], tokens[2], float(tokens[3]) * ohm))
-                else:
-                    raise ValueError
-            except ValueError:
-                raise TreeError(f"{path}: net {net}: line not read: {line.strip()!r}") from None
-    if not nets:
-        raise TreeError(f"{path}: no *D_NET")
+    """block/spef.py's nets, each with its instance pins as (instance, pin) and its ports apart."""
+    try:
+        nets, name = spef.read(text, path)
+    except spef.SpefError as error:
+        raise TreeError(str(error)) from None
+    for data in nets.values():
+        data["pins"] = [(instance, pin) for instance, pin, _, _ in data["conn"] if instance is not None]
+        data["ports"] = [pin for instance, pin, _, _ in data["conn"] if instance is None]
     return nets, name
 
 
@@ -243,7 +208,6 @@ def main(argv=None):
     parser.add_argument("--cells", default="cells", help="folder of the cell schematics (port order)")
     args = parser.parse_args(argv)
     try:
-        sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
         import odb_shapes
 
         _, block = odb_shapes.open_block(args.odb)

@@ -392,3 +392,35 @@ def test_a_swapped_edge_is_caught(simulated, corner, figure):
 def test_half_the_distortion_is_caught(simulated, corner):
     sta = lanes.corner_figures(BUILD, corner, 8)["dcd_max_ps"]
     assert not agrees("dcd_max_ps", sta / 2, simulated[corner]["dcd_max_ps"])
+
+
+# The one SPEF reader, block/spef.py
+
+spef = load_module(os.path.join("block", "spef.py"))
+
+
+def test_spef_connections_keep_their_order_direction_and_cell():
+    nets, name = spef.read(open(os.path.join(CASES, "tiny_spef.txt")).read(), "tiny")
+    assert nets["mid"]["conn"] == [("u1", "Y", "O", "bu_inv1"), ("u2", "A", "I", "bu_inv1")]
+    assert nets["CLK[0]"]["conn"] == [("u2", "Y", "O", "bu_inv1"), (None, "CLK[0]", "O", None)]
+    assert nets["mid"]["total"] == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("*R_UNIT 1 OHM", "*R_UNIT 1 NOKIT", "R_UNIT"),
+    ("*D_NET *2 2.0", "*D_NET *2 two", "total 'two'"),
+    ("*D_NET *2 2.0", "*D_NET *2", "without its net and total"),
+    ("*I *6:A I *D bu_inv1", "*I *6:A X *D bu_inv1", "line not read"),
+    ("*I *6:A I *D bu_inv1", "*I *6:A IO *D bu_inv1", "line not read"),
+])
+def test_garbled_spef_is_refused(old, new, says):
+    text = open(os.path.join(CASES, "tiny_spef.txt")).read()
+    assert old in text
+    with pytest.raises(spef.SpefError, match=re.escape(says)):
+        spef.read(text.replace(old, new), "tiny")
+
+
+def test_spef_without_nets_is_refused():
+    text = open(os.path.join(CASES, "tiny_spef.txt")).read()
+    with pytest.raises(spef.SpefError, match="no \\*D_NET"):
+        spef.read(text.split("*D_NET")[0], "tiny")
