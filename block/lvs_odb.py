@@ -4,7 +4,8 @@ import json
 import os
 import sys
 
-from openroad import Design, Tech
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import odb_shapes  # noqa: E402
 
 
 def fail(message):
@@ -65,16 +66,10 @@ def main(argv=None):
     parser.add_argument("json", help="the facts to write")
     args = parser.parse_args(argv)
     odb_path, cells, cdl, json_path = args.odb, args.cells, args.cdl, args.json
-    if not os.path.isfile(odb_path):
-        fail(f"database {odb_path} does not exist")
-
-    # The Tech must outlive the Design, or readDb crashes
-    tech = Tech()
-    design = Design(tech)
     try:
-        design.readDb(odb_path)
-    except RuntimeError as error:
-        fail(f"readDb refused {odb_path} ({error})")
+        design = odb_shapes.open_design(odb_path)
+    except ValueError as error:
+        fail(f"database {error}")
     block = design.getBlock()
     if block is None:
         fail(f"database {odb_path} holds no block")

@@ -1,14 +1,18 @@
 """Shapes of an OpenROAD database in block coordinates, as (layer, x1, y1, x2, y2)."""
-
+import os
 
 # First bytes of every OpenDB file
 MAGIC = b"EHTABDAN"
 
 
-def open_block(path):
-    """The database and its block; ValueError if the file holds none."""
+def open_design(path):
+    """An openroad.Design holding the database at path; ValueError if it can't be read."""
     import openroad
 
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    if os.path.getsize(path) == 0:
+        raise ValueError(f"{path}: empty file")
     try:
         with open(path, "rb") as handle:
             head = handle.read(len(MAGIC))
@@ -28,7 +32,12 @@ def open_block(path):
         design.readDb(path)
     except RuntimeError as error:
         raise ValueError(f"{path} is not a whole OpenDB database ({error})") from None
-    db = design.getDb()
+    return design
+
+
+def open_block(path):
+    """The database and its block; ValueError if the file holds none."""
+    db = open_design(path).getDb()
     chip = db.getChip()
     if chip is None or chip.getBlock() is None:
         raise ValueError(f"{path} holds no block")

@@ -360,9 +360,6 @@ def main(argv=None):
                     f"net, 2 when the database cannot be read.")
     parser.add_argument("odb", help="the block's .odb")
     args = parser.parse_args(argv)
-    if not os.path.isfile(args.odb) or os.path.getsize(args.odb) == 0:
-        print(f"pad check: cannot read {args.odb}: no such file, or empty", file=sys.stderr)
-        return 2
     try:
         nets, dbu = read_nets(args.odb)
     except (ValueError, RuntimeError, OSError) as error:

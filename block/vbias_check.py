@@ -256,9 +256,6 @@ def main(argv=None):
     parser.add_argument("odb", help="the block's .odb, after fillers and global_connect")
     args = parser.parse_args(argv)
 
-    if not os.path.isfile(args.odb) or os.path.getsize(args.odb) == 0:
-        print(f"VBIAS check: cannot read {args.odb}: no such file, or empty", file=sys.stderr)
-        return 2
     try:
         block = read_block(args.odb)
         opens = find_opens(block)

@@ -197,7 +197,7 @@ def test_missing_input_fails(tmp_path, option, what):
 
 @pytest.mark.parametrize("content, says", [
     (b"", "is empty"),
-    (b"not a database\n", "is not an OpenDB Database"),
+    (b"not a database\n", "is not an OpenDB database"),
     (None, "[ERROR ORD-0054]"),
 ], ids=["empty", "text", "cut short"])
 def test_garbled_database_fails(tmp_path, content, says):

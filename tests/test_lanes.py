@@ -294,7 +294,7 @@ def run_tree(database, tmp_path):
                           cwd=ROOT, env=ENV, capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("content, says", [(None, "No such file"), (b"", "not an OpenDB database"),
+@pytest.mark.parametrize("content, says", [(None, "no such file"), (b"", "empty file"),
                                            (b"nokit database" * 40, "not an OpenDB database")])
 def test_unreadable_database_exits_2(tmp_path, content, says):
     database = tmp_path / "nokit.odb"
