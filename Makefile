@@ -70,10 +70,27 @@ $(LEF) &: $(GEN) layout/esdcells.py $(PCELLS) lef/write_lef.py | $(VPY)
 views: $(LEF)
 	cp $(LEF) lef/
 
+# The input edge of every arc: a kit sg13g2_buf_1's output, normalised
+# (doc/characterisation.md). signoff's arcs check and the characteriser both
+# read the committed signoff/waveform.toml; `make waveform` copies a fresh
+# build there, and a test compares the two.
+.PHONY: waveform
+all: build/char/waveform.toml
+
+build/extracted/sg13g2_buf_1.spice:
+	signoff extract signoff/bulkrow.toml sg13g2_buf_1
+
+build/char/waveform.toml: char/driver_edge.py char/input_edge.py char/characterise.py char/waveform.py \
+  build/extracted/sg13g2_buf_1.spice | $(VPY)
+	$(VPY) char/driver_edge.py --netlist build/extracted/sg13g2_buf_1.spice --out $@ --run-dir build/run/edge
+
+waveform: build/char/waveform.toml
+	cp $< signoff/waveform.toml
+
 # Liberty of the row cells, characterised on the netlists that signoff
 # extracts and simulates. `make liberty` copies the CI corners' files to
 # lib/, where they are committed (signoff's rebuilt check compares the two).
-CHAR := char/characterise.py char/waveform.py char/liberty_text.py
+CHAR := char/characterise.py char/waveform.py char/liberty_text.py char/input_edge.py signoff/waveform.toml
 CHAR_CELLS := bu_tiehi bu_tielo bu_inv1 bu_buf2
 CHAR_IN := $(CHAR) $(CHAR_CELLS:%=build/extracted/%.spice) $(ROW:%=lef/%.lef) lef/bu_esdin_diff.lef \
   build/pex/bu_esdin_diff.spice signoff/bulkrow.toml signoff/bulkrow.limits.toml
@@ -143,6 +160,7 @@ block-lvs: build/block/rx_input.gds | $(VPY)
 reports: all block
 	$(VPY) reports/esd.py
 	$(VPY) reports/vs_kit.py
+	$(VPY) reports/kit_liberty.py
 	$(VPY) block/report.py
 
 test: all

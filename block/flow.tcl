@@ -129,11 +129,12 @@ vbias::draw
 pads::draw_routes $block $esd {PADP RXP PADN RXN}
 pads::draw_supplies $block $esd
 
-# Clock pins on the sides
+# Clock pins on the right side, the recovered clock beside the lanes it
+# feeds, so that it does not cross the macro inside the tree
 proc pin_at {name layer x y} {
   place_pin -pin_name $name -layer $layer -location [list $x $y] -force_to_die_boundary
 }
-pin_at CLK_RX Metal3 0 [expr {$margin_y + $core_height / 2}]
+pin_at CLK_RX Metal3 $die_width [expr {$margin_y + $core_height / 2}]
 for {set lane 0} {$lane < 8} {incr lane} {
   pin_at "CLK\[$lane\]" Metal3 $die_width [expr {$margin_y + ($lane + 1.5) * $core_height / 10}]
 }

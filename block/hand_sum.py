@@ -5,11 +5,9 @@ import json
 import os
 import sys
 
-from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_multi_liberty
-from liberty.tokenized import UnexpectedToken
-from liberty.types import EscapedString
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
+import liberty_read  # noqa: E402
 import spef  # noqa: E402
 
 # Each cell's hand delay must lie within this share of OpenSTA's. It leaves
@@ -36,87 +34,12 @@ class HandError(ValueError):
 
 # Liberty
 
-def text_of(value):
-    """An attribute value or argument list from liberty-parser as text, without quotes."""
-    if isinstance(value, list):
-        return ", ".join(text_of(item) for item in value)
-    if isinstance(value, EscapedString):
-        return value.value
-    return str(value)
-
-
-def numbers(text, what):
-    try:
-        return [float(value) for value in text.replace(",", " ").split()]
-    except ValueError:
-        raise HandError(f"{what}: {text!r} is not a list of numbers") from None
-
-
-def parse_failure(path, error):
-    """A HandError saying where liberty-parser stopped and what it found there."""
-    if not isinstance(error, ExceptionWithLineNum):
-        return HandError(f"{path}: liberty-parser: {error}")
-    detail, line = error.e, error.line_num
-    if not isinstance(detail, UnexpectedToken):
-        return HandError(f"{path}: line {line + 1}: liberty-parser: {detail!r}")
-    expected = detail.expected
-    if isinstance(expected, list):
-        expected = " or ".join(f"'{token}'" for token in expected)
-    found = "".join(detail.actual) if isinstance(detail.actual, list) else detail.actual
-    if found is None:
-        return HandError(f"{path}: the file ends where liberty-parser expected {expected}")
-    return HandError(f"{path}: line {line + 1}: liberty-parser expected {expected}, found {found!r}")
-
-
-def attribute(group, name):
-    """The last value of a simple attribute as text, or None."""
-    values = group.get_attributes(name)
-    return text_of(values[-1]) if values else None
-
-
 def read_liberty(path):
-    """{cell: {"pins": {pin: capacitance pF}, "arcs": {(from, to): {"sense": s, table: (i1, i2, rows)}}}}."""
+    """Cells, pins and arcs of a Liberty file (char/liberty_read.py)."""
     try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as error:
-        raise HandError(f"{path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise HandError(f"{path}: not a text file") from None
-    try:
-        groups = parse_multi_liberty(text)
-    except LibertyParserError as error:
-        raise parse_failure(path, error) from None
-    libraries = [group for group in groups if group.group_name == "library"]
-    if len(libraries) != 1:
-        raise HandError(f"{path}: {len(libraries)} library groups")
-    cells = {}
-    for cell_group in libraries[0].get_groups("cell"):
-        name = text_of(cell_group.args)
-        cell = cells[name] = {"pins": {}, "arcs": {}}
-        for pin_group in cell_group.get_groups("pin"):
-            pin = text_of(pin_group.args)
-            capacitance = attribute(pin_group, "capacitance")
-            if capacitance is not None:
-                cell["pins"][pin] = numbers(capacitance, f"{path}: {name}/{pin}")[0]
-            for timing in pin_group.get_groups("timing"):
-                related, sense = attribute(timing, "related_pin"), attribute(timing, "timing_sense")
-                if related is None or sense is None:
-                    raise HandError(f"{path}: {name}/{pin} has a timing group without related_pin or timing_sense")
-                arc = cell["arcs"][related, pin] = {"sense": sense}
-                for table in timing.groups:
-                    what = f"{path}: {name}/{pin} {table.group_name}"
-                    values = table.get_attributes("values")
-                    index_1, index_2 = table.get_attributes("index_1"), table.get_attributes("index_2")
-                    if not values or not index_1 or not index_2:
-                        raise HandError(f"{what} lacks an index or its values")
-                    rows = [numbers(text_of(row), what) for row in values[0]]
-                    first = numbers(text_of(index_1[0]), what)
-                    second = numbers(text_of(index_2[0]), what)
-                    if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
-                        raise HandError(f"{what} is {len(rows)} rows for {len(first)} x {len(second)}")
-                    arc[table.group_name] = (first, second, rows)
-    return cells
+        return liberty_read.read_liberty(path)
+    except liberty_read.LibertyReadError as error:
+        raise HandError(str(error)) from None
 
 
 def between(index, value):

@@ -16,11 +16,12 @@ module rx_input (PADP, PADN, RXP, RXN, CLK_RX, CLK);
   assign RXN = PADN;
   bu_esdin_diff u_esd (.PADP(PADP), .PADN(PADN));
 
-  // clock fan-out to the lanes
-  bu_buf2 u_ck_in (.A(CLK_RX), .X(ck_in));
+  // clock fan-out to the lanes; each bu_buf2 of the middle level drives
+  // four lane buffers, the heaviest load of the tree
+  bu_inv1 u_ck_in (.A(CLK_RX), .Y(ck_in));
   bu_inv1 u_ck_n (.A(ck_in), .Y(ck_n));
-  bu_inv1 u_ck_p0 (.A(ck_n), .Y(ck_p0));
-  bu_inv1 u_ck_p1 (.A(ck_n), .Y(ck_p1));
+  bu_buf2 u_ck_p0 (.A(ck_n), .X(ck_p0));
+  bu_buf2 u_ck_p1 (.A(ck_n), .X(ck_p1));
   bu_buf2 u_ck_out0 (.A(ck_p0), .X(CLK[0]));
   bu_buf2 u_ck_out1 (.A(ck_p0), .X(CLK[1]));
   bu_buf2 u_ck_out2 (.A(ck_p0), .X(CLK[2]));

@@ -13,9 +13,11 @@ from dataclasses import dataclass
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
 import area_table  # noqa: E402
+import input_edge  # noqa: E402
 import liberty_text  # noqa: E402
 import waveform  # noqa: E402
 from liberty_text import CellFigures, Corner, LibertyError, Thresholds  # noqa: E402
+from input_edge import WaveformError  # noqa: E402
 from waveform import MeasureError, NotSettled  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -81,6 +83,7 @@ class RowCell:
     output: str = ""
     function: str = ""
     loads: tuple = ()
+    rails: tuple = RAILS
 
     @property
     def inverting(self):
@@ -106,18 +109,29 @@ ROW = (
 
 # Inputs
 
-def corner_from_config(config, name):
-    """(process, vdd, temp) of corner name in the config or the files it includes."""
-    seen = []
+def config_files(config, root=ROOT):
+    """(path, data) of a sign-off configuration and of every file it includes, in reading order."""
+    files = []
     pending = [config]
     while pending:
         path = pending.pop(0)
-        full = os.path.join(ROOT, path)
         try:
-            with open(full, "rb") as f:
+            with open(os.path.join(root, path), "rb") as f:
                 data = tomllib.load(f)
-        except (OSError, tomllib.TOMLDecodeError) as error:
+        except OSError as error:
+            raise CharError(f"{path}: {error.strerror}") from None
+        except tomllib.TOMLDecodeError as error:
             raise CharError(f"{path}: {error}") from None
+        files.append((path, data))
+        include = data.get("include", [])
+        pending += [include] if isinstance(include, str) else list(include)
+    return files
+
+
+def corner_from_config(config, name):
+    """(process, vdd, temp) of corner name in the config or the files it includes."""
+    seen = []
+    for path, data in config_files(config):
         for entry in data.get("corner", []):
             seen.append(entry.get("name"))
             if entry.get("name") == name:
@@ -125,8 +139,6 @@ def corner_from_config(config, name):
                     return entry["process"], float(entry["vdd"]), float(entry["temp"])
                 except (KeyError, TypeError, ValueError) as error:
                     raise CharError(f"{path}: corner {name}: {error!r}") from None
-        include = data.get("include", [])
-        pending += [include] if isinstance(include, str) else list(include)
     raise CharError(f"corner {name} is not in {config} (it has {', '.join(map(str, seen)) or 'none'})")
 
 
@@ -179,7 +191,7 @@ def subckt_port_list(path, name):
 def subckt_ports(path, cell):
     """Port names of cell's .subckt in path, checked against its pins and rails."""
     ports = subckt_port_list(path, cell.name)
-    needed = [p for p in (cell.input, cell.output) if p] + list(RAILS)
+    needed = [p for p in (cell.input, cell.output) if p] + list(cell.rails)
     missing = [p for p in needed if p not in ports]
     extra = [p for p in ports if p not in needed]
     if missing or extra:
@@ -345,24 +357,31 @@ def leakage_job(folder, cell, corner, netlist, ports):
     return figures
 
 
-def arc_times(slew, settle, thresholds):
-    """(ramp, rising edge start, falling edge start, end) of the input waveform, in s."""
-    ramp = slew / (thresholds.slew_upper - thresholds.slew_lower)
+def arc_times(slew, settle, thresholds, shape):
+    """(edge duration, rising edge start, falling edge start, end) of the input waveform, in s."""
+    duration = input_edge.duration(shape, slew, thresholds.slew_lower, thresholds.slew_upper)
     rise = START
-    fall = rise + ramp + settle
-    return ramp, rise, fall, fall + ramp + settle
+    fall = rise + duration + settle
+    return duration, rise, fall, fall + duration + settle
 
 
-def arc_deck(cell, corner, netlist, ports, slew, settle, thresholds):
-    ramp, rise, fall, end = arc_times(slew, settle, thresholds)
-    step = max(min(ramp, FASTEST_EDGE) / STEPS_PER_EDGE, end / WINDOW_STEPS)
+def input_pwl(shape, slew, thresholds, rise, fall, vdd):
+    """The input source's pwl: low, the edge up at rise, the edge down at fall."""
+    pairs = ["0 0"]
+    for start, rising in ((rise, True), (fall, False)):
+        pairs += input_edge.pwl_pairs(shape, slew, thresholds.slew_lower, thresholds.slew_upper, start, rising, vdd)
+    return f"pwl({' '.join(pairs)})"
+
+
+def arc_deck(cell, corner, netlist, ports, slew, settle, thresholds, shape):
+    _, rise, fall, end = arc_times(slew, settle, thresholds, shape)
+    step = max(min(slew, FASTEST_EDGE) / STEPS_PER_EDGE, end / WINDOW_STEPS)
     deck = deck_head(f"{cell.name} {cell.input} to {cell.output}, {corner.name}, "
                      f"input slew {slew * 1e9:g} ns", corner, netlist)
     vectors = []
     for index, load in enumerate(cell.loads):
         deck += supplies(corner, index)
-        deck.append(f"vin{index} in{index} 0 pwl(0 0 {rise:.6g} 0 {rise + ramp:.6g} {corner.vdd:g} "
-                    f"{fall:.6g} {corner.vdd:g} {fall + ramp:.6g} 0)")
+        deck.append(f"vin{index} in{index} 0 {input_pwl(shape, slew, thresholds, rise, fall, corner.vdd)}")
         deck.append(instance(cell, ports, index, f"in{index}"))
         # The load has its own ammeter, so its charge cancels sample by sample in the
         # internal energy. Subtracting C V^2 instead left 0.9 fJ of gear's error at 0.3 pF.
@@ -371,20 +390,21 @@ def arc_deck(cell, corner, netlist, ports, slew, settle, thresholds):
         vectors += [f"v(in{index})", f"v(out{index})", f"i(vdd{index})", f"i(vbias{index})",
                     f"i(vin{index})", f"i(vload{index})"]
     deck.append(TRAN_OPTIONS)
-    deck += control(f"tran {step:.4g} {end:.6g} 0 {step:.4g}", "arc.txt", vectors)
+    # past the window by two steps, so that its end lies inside the samples
+    deck += control(f"tran {step:.4g} {end + 2 * step:.6g} 0 {step:.4g}", "arc.txt", vectors)
     return "\n".join(deck) + "\n"
 
 
-def arc_job(folder, cell, corner, netlist, ports, slew_index, thresholds):
+def arc_job(folder, cell, corner, netlist, ports, slew_index, thresholds, shape):
     """Both edges of every load at one input slew: delays, slews, energies, input charge."""
     slew = SLEWS[slew_index] * 1e-9
     settle = SETTLE_BASE + SETTLE_PER_FARAD * cell.loads[-1] * 1e-12
     for attempt in range(SETTLE_TRIES):
-        deck = arc_deck(cell, corner, netlist, ports, slew, settle, thresholds)
+        deck = arc_deck(cell, corner, netlist, ports, slew, settle, thresholds, shape)
         run_ngspice(folder, "arc.sp", deck, ["arc.txt"])
         columns = read_columns(os.path.join(folder, "arc.txt"))
         try:
-            return measure_arc(cell, corner, columns, slew, settle, thresholds)
+            return measure_arc(cell, corner, columns, slew, settle, thresholds, shape)
         except NotSettled as error:
             if attempt == SETTLE_TRIES - 1:
                 raise CharError(f"{cell.name} at {corner.name}, input slew {SLEWS[slew_index]} ns: "
@@ -395,8 +415,8 @@ def arc_job(folder, cell, corner, netlist, ports, slew_index, thresholds):
         settle *= 2
 
 
-def measure_arc(cell, corner, columns, slew, settle, thresholds):
-    _, rise, fall, end = arc_times(slew, settle, thresholds)
+def measure_arc(cell, corner, columns, slew, settle, thresholds, shape):
+    duration, rise, fall, end = arc_times(slew, settle, thresholds, shape)
     times = columns.get("time")
     if times is None:
         raise MeasureError("arc.txt has no time column")
@@ -423,9 +443,10 @@ def measure_arc(cell, corner, columns, slew, settle, thresholds):
                              + corner.vbias * -waveform.integral(times, ivbias, start, stop))
             load_energy = corner.vdd * waveform.integral(times, iload, start, stop) if output_rising else 0.0
             charge = -waveform.integral(times, iin, start, stop)
+            edge_charge = -waveform.integral(times, iin, start, start + duration)
             edges[input_rising] = {"output_rising": output_rising, "delay": delay, "slew": out_slew,
                                    "energy": supply_energy - load_energy, "window": stop - start,
-                                   "charge": charge}
+                                   "charge": charge, "edge_charge": edge_charge}
         results.append(edges)
     return results
 
@@ -511,7 +532,7 @@ def job(task):
     kind, args = task
     try:
         return RUNNERS[kind](*args)
-    except (CharError, MeasureError) as error:
+    except (CharError, MeasureError, WaveformError) as error:
         return CharError(str(error))
 
 
@@ -552,7 +573,7 @@ def assemble(cell, corner, area, leakage, arcs):
     return figures
 
 
-def characterise(corners, netlists, lef_dir, run_dir, workers, thresholds, esd_netlist):
+def characterise(corners, netlists, lef_dir, run_dir, workers, thresholds, shape, esd_netlist):
     """{corner name: [CellFigures]} for every corner, the row cells and then bu_esdin_diff."""
     areas = {cell.name: lef_area(os.path.join(lef_dir, f"{cell.name}.lef"), cell.name) for cell in ROW}
     areas[ESD] = lef_area(os.path.join(lef_dir, f"{ESD}.lef"), ESD)
@@ -577,7 +598,7 @@ def characterise(corners, netlists, lef_dir, run_dir, workers, thresholds, esd_n
             if cell.kind == "logic":
                 for i in range(len(SLEWS)):
                     tasks.append(((corner.name, cell.name, i),
-                                  ("arc", (os.path.join(folder, f"slew{i}"), *common, i, thresholds))))
+                                  ("arc", (os.path.join(folder, f"slew{i}"), *common, i, thresholds, shape))))
         tasks.append(((corner.name, ESD, "esd"),
                       ("esd", (os.path.join(run_dir, corner.name, ESD), corner, os.path.abspath(esd_netlist),
                                esd_ports_found))))
@@ -613,7 +634,8 @@ def main(argv=None):
                         help="a corner of the config, or NAME:PROCESS:VDD:TEMP (process tt ss ff sf fs)")
     parser.add_argument("--out-dir", required=True, help="folder for LIBRARY_CORNER.lib")
     parser.add_argument("--config", default="signoff/bulkrow.toml",
-                        help="sign-off configuration whose [[corner]] entries name the corners")
+                        help="sign-off configuration whose [[corner]] entries name the corners and whose "
+                             "[models] waveform is the input edge")
     parser.add_argument("--library", default="bulkrow", help="library name before the corner")
     parser.add_argument("--netlists", default="build/extracted",
                         help="folder of CELL.spice from signoff extract")
@@ -635,14 +657,16 @@ def main(argv=None):
         if args.jobs < 1:
             raise CharError(f"--jobs {args.jobs}")
         thresholds = Thresholds()
-        figures = characterise(corners, args.netlists, args.lef, args.run_dir, args.jobs, thresholds,
+        shape = input_edge.from_config(config_files(args.config))
+        figures = characterise(corners, args.netlists, args.lef, args.run_dir, args.jobs, thresholds, shape,
                                args.esd_netlist)
         texts = {}
         for corner in corners:
             texts[corner.name] = liberty_text.library(
                 args.library, corner, thresholds, SLEWS, LOADS_X1, figures[corner.name],
-                "Generated by char/characterise.py from the extracted netlists; do not edit.")
-    except (CharError, LibertyError) as error:
+                "Generated by char/characterise.py from the extracted netlists, every input edge shaped as "
+                f"the [models] waveform of {args.config}; do not edit.")
+    except (CharError, LibertyError, WaveformError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 

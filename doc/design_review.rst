@@ -5,7 +5,8 @@ The plan was reviewed before any cell was drawn (R0 to R10), again after a
 routing probe of the first row cells (R11, R12) and once more on the changed
 block flow (R13 to R17). A second reading of the plan found three more cases.
 The second review, after the first usable release, measured what had landed and
-read the plan for the remaining cells (R18 to R26).
+read the plan for the remaining cells (R18 to R26), and R27 came from running our
+characteriser on the kit's own cells.
 Each row gives the failing case, how severe it is, the fix or the reason there
 is none, and what shows the fix holds. Where the part is not built yet, the
 row names the ``signoff/pending`` row that keeps it open.
@@ -291,7 +292,7 @@ hiding a fault, and low where it is a stated cost.
      - ``block/sta.tcl`` takes its list of Liberty files, and ``make
        block`` times the block with the sweep's Liberty too. The lane
        figures are rows of the lanes bench, so the sweep will judge them.
-     - ``reports/block.md``: pad paths 3.98 to 4.32 ps against 5 ps and the
+     - ``reports/block.md``: pad paths 3.98 to 4.31 ps against 5 ps and the
        lane figures at all four corners. Open: ``brief:sweep:make_target``.
    * - R25
      - A release can never be cut while nmoscl_2 leaks 75 uA at ff 1.32 V and
@@ -310,3 +311,21 @@ hiding a fault, and low where it is a stated cost.
      - ``tests/test_pad_hand_sum.py``: unequal paths in both orders, a pair
        whose arrival and delay disagree, and a tie. ``tests/test_block.py``
        finds the pick the longest path at all four corners.
+   * - R27
+     - The Liberty was optimistic against the kit's own method: on the kit's
+       sg13g2_inv_1 and sg13g2_buf_2, with a straight ramp on the input, our
+       characteriser's delays came out a median 2 to 5 % below the kit's
+       Liberty and down to 0.82 of it where the input slew meets the output
+       transition, while the kit drove every input with a buf_1.
+     - High: the chip team closes the input path on these tables.
+     - Every input edge is a kit sg13g2_buf_1's output, its load set so that
+       its 20/80 slew is the index, normalised once and declared to signoff
+       as ``[models] waveform`` (``char/driver_edge.py``,
+       ``signoff/waveform.toml``). The block's clock tree was rebalanced,
+       because the slower tables put its lane latency past 400 ps in
+       OpenSTA (doc/characterisation.md).
+     - ``reports/kit_liberty.md``: every median of the kit cells' delay and
+       transition tables within 3 % (0.978 to 1.015, against 0.951 to 0.993
+       with the ramp). signoff's arcs check with the declared waveform.
+       ``tests/test_driver_edge.py``. sg13g2_buf_2's pin capacitance misses
+       its 15 % (open: ``brief:kit:comparison``).

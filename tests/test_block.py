@@ -22,7 +22,7 @@ SWEEP_LIBERTY = sorted(glob.glob(os.path.join(ROOT, "build", "sweep", "lib", "bu
 
 
 def copy_project(dst):
-    return copy_sources(dst, ("block", "lef", "lib", "signoff"))
+    return copy_sources(dst, ("block", "char", "lef", "lib", "signoff"))
 
 
 def run(repo, *command):
@@ -365,13 +365,7 @@ def test_lane_distortion_with_swapped_edges_is_caught(timed, corner):
     assert hand_sum.distortion_difference(lane_delays(timed, corner, swap=True)) > hand_sum.DISTORTION_AGREE
 
 
-SMALL_DISTORTION = pytest.mark.xfail(strict=True, reason="listed miss: at slow_1p08V_150C OpenSTA's distortion is "
-                                                          "0.6 to 0.9 ps, so twice or half of it lies within the 0.6 ps "
-                                                          "the hand sum may differ")
-
-
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=SMALL_DISTORTION) if corner == "slow_1p08V_150C"
-                                    else corner for corner in CORNERS])
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_lane_distortion_a_factor_of_two_off_is_caught(timed, corner, factor):
     lanes = scaled(lane_delays(timed, corner), factor)

@@ -44,7 +44,7 @@ def value(result, key):
 
 
 def copy_project(dst):
-    return copy_sources(dst, ("block", "cells", "measure", "netlist"))
+    return copy_sources(dst, ("block", "cells", "char", "measure", "netlist"))
 
 
 def edit_odb(folder, edit, *args):
@@ -137,7 +137,7 @@ def test_routed_block_matches(routed):
     assert value(result, "match") == "yes"
     assert value(result, "wells") == "11"
     for kind, count in [("diodevdd_2kv", 2), ("diodevss_2kv", 2), ("ntap1", 11), ("ptap1", 1),
-                        ("sg13_lv_nmos", 69), ("sg13_lv_pmos", 69)]:
+                        ("sg13_lv_nmos", 70), ("sg13_lv_pmos", 70)]:
         assert value(result, f"device {kind}") == (f"{count} matched, 0 mismatched, 0 layout only, "
                                                     "0 schematic only")
     assert value(result, "written ntap1") == "26"
@@ -150,7 +150,7 @@ def test_routed_block_matches(routed):
 def test_extra_antenna_diode_matches(antenna):
     result = antenna
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "t_antenna 1" in value(result, "instances") and "bu_fill4 15" in value(result, "instances")
+    assert "t_antenna 1" in value(result, "instances") and "bu_fill4 14" in value(result, "instances")
     assert value(result, "written dantenna") == "1"
     assert value(result, "device dantenna") == "1 matched, 0 mismatched, 0 layout only, 0 schematic only"
     assert value(result, "unconnected pins") == "25"
@@ -576,7 +576,7 @@ def test_block_netlist_ties_wells_through_taps(written):
     ports = lines[1].split()[2:]
     assert "PADP,RXP" in ports and "PADN,RXN" in ports and "RXP" not in ports and "PADP" not in ports
     assert [line.split()[2] for line in lines if line.startswith("Du_esd/")] == ["PADP,RXP"] * 2 + ["PADN,RXN"] * 2
-    assert summary["masters"]["bu_fill1"] == 60 and sum(summary["masters"].values()) == 156
+    assert summary["masters"]["bu_fill1"] == 58 and sum(summary["masters"].values()) == 155
     assert not any(line.startswith("X") for line in lines)
     pmos = [line.split() for line in lines if line.endswith("sg13_lv_pmos") or " sg13_lv_pmos " in line]
     assert pmos and all(fields[4].startswith("nwell_") for fields in pmos)

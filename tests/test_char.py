@@ -12,6 +12,7 @@ from conftest import KIT, ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "char"))
 import characterise  # noqa: E402
+import input_edge  # noqa: E402
 from characterise import CharError, RowCell  # noqa: E402
 from liberty_text import Corner, Thresholds  # noqa: E402
 from waveform import MeasureError  # noqa: E402
@@ -22,6 +23,7 @@ KIT_LIBERTY = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_std
 COMMITTED = os.path.join(ROOT, "lib", "bulkrow_typ_1p20V_27C.lib")
 CONFIG = "signoff/bulkrow.toml"
 TYP = Corner("typ_1p20V_27C", "tt", 1.2, 27, 0.68)
+SHAPE = input_edge.from_config(characterise.config_files(CONFIG))
 
 
 @pytest.fixture(autouse=True)
@@ -175,14 +177,14 @@ def test_output_that_never_switches_fails_after_every_window(tmp_path):
     path = case("bu_inv1_stuck.spice")
     with pytest.raises(CharError, match=f"not within .* after {characterise.SETTLE_TRIES} windows"):
         characterise.arc_job(str(tmp_path / "arc"), cell, TYP, path, characterise.subckt_ports(path, cell), 0,
-                             Thresholds())
+                             Thresholds(), SHAPE)
 
 
 def test_missing_vector_is_no_measurement():
     cell = row_cell("bu_inv1")
     columns = {"time": [0.0, 1.0], "v(in0)": [0.0, 1.2], "v(out0)": [1.2, 0.0], "i(vdd0)": [0.0, 0.0]}
     with pytest.raises(MeasureError, match="has no 'i\\(vbias0\\)'"):
-        characterise.measure_arc(cell, TYP, columns, 1e-10, 1e-9, Thresholds())
+        characterise.measure_arc(cell, TYP, columns, 1e-10, 1e-9, Thresholds(), SHAPE)
 
 
 def test_failed_run_writes_no_liberty(tmp_path, capsys):
@@ -248,21 +250,36 @@ def header_number(path, pattern):
         return float(re.search(pattern, f.read()).group(1))
 
 
+def declared_edge(slew, start, rising, vdd):
+    """pwl pairs of signoff/waveform.toml's edge, its 20 to 80 % stretched to slew, read without char/."""
+    with open(os.path.join(ROOT, "signoff", "waveform.toml"), "rb") as f:
+        points = tomllib.load(f)["models"]["waveform"]
+
+    def time_at(share):
+        for (t0, s0), (t1, s1) in zip(points, points[1:]):
+            if s0 < share <= s1:
+                return t0 + (share - s0) * (t1 - t0) / (s1 - s0)
+
+    scale = slew / (time_at(0.8) - time_at(0.2))
+    return " ".join(f"{start + t * scale:.6g} {(s if rising else 1 - s) * vdd:.6g}" for t, s in points)
+
+
 def test_one_entry_against_a_separate_run(tmp_path):
-    """cell_rise and cell_fall of bu_inv1 at 0.3294 ns and 64.8 fF, by .meas on a plain trap run."""
+    """cell_rise and cell_fall of bu_inv1 at 0.3294 ns and 64.8 fF, by .meas on a plain trap run with
+    the declared input edge; a straight ramp gives a cell_fall 10 % shorter."""
     slew_index, load_index = 3, 3
     slew = characterise.SLEWS[slew_index] * 1e-9
     load = characterise.LOADS_X1[load_index] * 1e-12
     vdd = header_number(COMMITTED, r"nom_voltage : (\S+);")
     vbias = header_number(COMMITTED, r"voltage_map \(VBIAS, (\S+)\);")
-    edge = slew / 0.6
+    up, down = declared_edge(slew, 1e-9, True, vdd), declared_edge(slew, 6e-9, False, vdd)
     deck = f"""* bu_inv1, one table point by .meas
 .lib cornerMOSlv.lib mos_tt
 .include {extracted("bu_inv1")}
 .temp 27
 vdd vdd 0 {vdd}
 vbias vbias 0 {vbias}
-va a 0 pwl(0 0 1n 0 {1e-9 + edge} {vdd} 6n {vdd} {6e-9 + edge} 0)
+va a 0 pwl(0 0 {up} {down})
 xinv a y vbias vdd 0 bu_inv1
 cy y 0 {load}
 .meas tran tfall trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1
@@ -282,4 +299,4 @@ tran 1p 11n
     assert set(measured) == {"tfall", "trise"}, result.stdout[-2000:]
     for table, name in (("cell_fall", "tfall"), ("cell_rise", "trise")):
         entry = liberty_entry(COMMITTED, "bu_inv1", table, slew_index, load_index)
-        assert entry == pytest.approx(measured[name], rel=0.05), table
+        assert entry == pytest.approx(measured[name], rel=0.02), table

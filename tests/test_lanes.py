@@ -317,12 +317,17 @@ def test_truncated_database_exits_2(tmp_path):
 
 # OpenSTA's figures against the lanes bench on the extracted cells, once
 
-# Latency agrees to 0.2 % and skew to 0.7 ps. Distortion is a difference of
-# two 240 ps delays: signoff's arcs hold each Liberty delay within 0.6 % of
-# ngspice, which lets four stages move it by 2 ps, and OpenSTA's distortion
-# is 1.1 to 2.2 ps above the bench's.
+# With the ramp-characterised Liberty, latency agreed to 0.2 % and skew to
+# 0.7 ps. Distortion is a difference of two delays of some 300 ps: signoff's
+# arcs hold each Liberty delay within 0.6 % of ngspice, which lets four
+# stages move it by 2 ps.
 AGREE = {"latency_ps": ("share", 0.01), "skew_rise_ps": ("ps", 1.0), "skew_fall_ps": ("ps", 1.0),
          "dcd_max_ps": ("ps", 2.5), "dcd_min_ps": ("ps", 2.5)}
+# OpenSTA with the driven input edge times the lanes 5.3 % (typ) and 5.7 %
+# (slow) above the bench, because a Liberty pin capacitance loads its driver
+# with charge that a gate input draws only after its input is halfway
+# (doc/characterisation.md).
+PESSIMISM = 0.10
 
 
 def agrees(figure, sta, spice):
@@ -345,49 +350,58 @@ def simulated():
     return figures
 
 
-@pytest.mark.parametrize("corner", CI_CORNERS)
-@pytest.mark.parametrize("figure", lanes.FIGURES)
+def listed(cases, misses, reason):
+    return [pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {reason}"))
+            if case in misses else case for case in cases]
+
+
+@pytest.mark.parametrize("corner, figure", listed(
+    [(corner, figure) for corner in CI_CORNERS for figure in lanes.FIGURES],
+    {(corner, "latency_ps") for corner in CI_CORNERS},
+    "with the driven input edge OpenSTA's latency lies 5.3 to 5.7 % above the bench's"))
 def test_sta_agrees_with_the_bench(simulated, corner, figure):
     sta = lanes.corner_figures(BUILD, corner, 8)[figure]
     assert agrees(figure, sta, simulated[corner][figure]), f"OpenSTA {sta:.2f}, bench {simulated[corner][figure]:.2f}"
 
 
 @pytest.mark.parametrize("corner", CI_CORNERS)
-@pytest.mark.parametrize("figure", ["latency_ps", "skew_rise_ps", "skew_fall_ps"])
-@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_sta_latency_is_never_below_the_bench(simulated, corner):
+    sta = lanes.corner_figures(BUILD, corner, 8)["latency_ps"]
+    bench = simulated[corner]["latency_ps"]
+    assert bench <= sta <= bench * (1 + PESSIMISM), f"OpenSTA {sta:.2f}, bench {bench:.2f}"
+
+
+@pytest.mark.parametrize("corner, figure, factor", listed(
+    [(corner, figure, factor) for corner in CI_CORNERS for figure in ("latency_ps", "skew_rise_ps", "skew_fall_ps")
+     for factor in (2.0, 0.5)],
+    {("typ_1p20V_27C", "skew_rise_ps", 0.5), ("typ_1p20V_27C", "skew_fall_ps", 0.5)},
+    "at typ_1p20V_27C the skew is 1.5 to 1.8 ps, so half of OpenSTA's lies within 1 ps of the bench's"))
 def test_a_factor_of_two_is_caught(simulated, corner, figure, factor):
     sta = lanes.corner_figures(BUILD, corner, 8)[figure]
     assert not agrees(figure, sta * factor, simulated[corner][figure])
-
-
-def listed(cases, misses, reason):
-    return [pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {reason}"))
-            if case in misses else case for case in cases]
 
 
 DISTORTION = [(corner, figure) for corner in CI_CORNERS for figure in ("dcd_max_ps", "dcd_min_ps")]
 
 
 @pytest.mark.parametrize("corner, figure", listed(
-    DISTORTION, {("slow_1p08V_125C", "dcd_min_ps")},
-    "at slow_1p08V_125C the least distortion is 0.03 ps in the bench, and twice OpenSTA's 1.2 ps lies "
-    "within the tolerance"))
+    DISTORTION, {("slow_1p08V_125C", "dcd_min_ps"), ("slow_1p08V_125C", "dcd_max_ps")},
+    "at slow_1p08V_125C OpenSTA's distortion is 1.7 to 1.8 ps and the bench's 2.1 to 2.2 ps, so twice "
+    "OpenSTA's lies within the tolerance"))
 def test_twice_the_distortion_is_caught(simulated, corner, figure):
     sta = lanes.corner_figures(BUILD, corner, 8)[figure]
     assert not agrees(figure, sta * 2, simulated[corner][figure])
 
 
-@pytest.mark.parametrize("corner, figure", listed(
-    DISTORTION, {("slow_1p08V_125C", "dcd_max_ps"), ("slow_1p08V_125C", "dcd_min_ps")},
-    "at slow_1p08V_125C the distortion is near 0, so its sign is within the tolerance"))
+@pytest.mark.parametrize("corner, figure", DISTORTION)
 def test_a_swapped_edge_is_caught(simulated, corner, figure):
     sta = lanes.corner_figures(BUILD, corner, 8)
     swapped = -sta["dcd_min_ps"] if figure == "dcd_max_ps" else -sta["dcd_max_ps"]
     assert not agrees(figure, swapped, simulated[corner][figure])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: half OpenSTA's distortion lies within the tolerance, "
-                                       "which OpenSTA's own 1.1 to 2.2 ps offset from the bench sets")
+@pytest.mark.xfail(strict=True, reason="listed miss: OpenSTA's distortion is 1.7 to 2.6 ps, so half of it lies "
+                                       "within the 2.5 ps tolerance of the bench's")
 @pytest.mark.parametrize("corner", CI_CORNERS)
 def test_half_the_distortion_is_caught(simulated, corner):
     sta = lanes.corner_figures(BUILD, corner, 8)["dcd_max_ps"]

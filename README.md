@@ -11,7 +11,7 @@ not built yet is a row of `signoff/pending`.
 
 | command | does |
 |---------|------|
-| `make` | venvs, the kit's ESD devices (`layout/pcells.py`), every cell's GDS (Magic) and LEF, every schematic through `netlist/reader.py`, kpex extraction of bu_esdin_diff, Liberty at the CI and sweep corners, the routed block with its timing (`make block`), the area table against the kit; everything that `signoff run` judges |
+| `make` | venvs, the kit's ESD devices (`layout/pcells.py`), every cell's GDS (Magic) and LEF, every schematic through `netlist/reader.py`, kpex extraction of bu_esdin_diff, the characteriser's input edge (`build/char/waveform.toml`), Liberty at the CI and sweep corners, the routed block with its timing (`make block`), the area table against the kit; everything that `signoff run` judges |
 | `make test` | pytest, then `signoff run signoff/bulkrow.toml`, then prints `signoff/pending`; fails on SIGNOFF FAIL or ERROR |
 | `make block` | the routed block rx_input in `build/block/`: `block/flow.tcl` (floorplan, taps, PDN, VBIAS grid, the pad routes and ESD supply wiring of `block/pad_routes.tcl`, place, route, the VBIAS and pad checks gating detailed routing), `block/merge_gds.py` for the GDS, `block/sta.tcl` for one extraction and then `block/sta_corner.tcl` at all four corners (`lib/` and `build/sweep/lib/`), `block/lanes_tree.py` for the lanes bench's subcircuit, and `block/lanes.py`, which stops the build when a lane figure is past its limit |
 | `build/venv/bin/python block/lanes.py CORNER...` | lane latency, skew per edge and distortion from OpenSTA's lane reports in `build/block/`, against the rows of `signoff/bulkrow.toml`; exit 1 past a limit, 2 on unreadable input |
@@ -21,15 +21,18 @@ not built yet is a row of `signoff/pending`.
 | `build/venv/bin/python block/hand_sum.py JSON --liberty LIB --spef SPEF --port-load PF` | hand sum of the Liberty delays along the slowest lane, against OpenSTA |
 | `make block-lvs` | `block/lvs_kit.py`: the kit's KLayout LVS deck on the routed block against a flat netlist from its database (OpenROAD's `write_cdl` and the placement, written by `block/lvs_odb.py` under `openroad -python`) and `cells/`; it stands in for signoff's routed LVS, which can't extract the ESD diodes |
 | `openroad -python -exit block/vbias_check.py ODB` | the VBIAS check on one database: opens to the block pin and shorts to other nets' fixed metal; exit 1 on any, 2 if it cannot read the database |
+| `make waveform` | copies the input edge that `make` builds from the kit's sg13g2_buf_1 to `signoff/waveform.toml`, which signoff's arcs check and the characteriser read (a test compares the two) |
 | `make liberty` | copies the Liberty that `make` characterises at the CI corners (`build/lib/`) to `lib/`, where it is committed (rebuilt compares the two) |
 | `make sweep-liberty` | Liberty at the sweep corners fast_1p32V_m40C and slow_1p08V_150C, in `build/sweep/lib/` (not committed) |
 | `make views` | copies the generated LEF from `build/lef` to `lef/`, where it is committed (signoff's rebuilt check compares the two) |
-| `make reports` | rewrites `reports/esd.md` (our ESD figures at both CI corners, hand values, the kit IO cell's diodes), `reports/vs_kit.md` (our row cells beside the kit's, one harness) and `reports/block.md` with `block.png`; tests compare each with a fresh run |
+| `make reports` | rewrites `reports/esd.md` (our ESD figures at both CI corners, hand values, the kit IO cell's diodes), `reports/vs_kit.md` (our row cells beside the kit's, one harness), `reports/kit_liberty.md` (the kit's cells through our characteriser against the kit's Liberty) and `reports/block.md` with `block.png`; tests compare each with a fresh run |
 | `make release` | the sweep on this commit, then `signoff run --release` |
 | `signoff extract signoff/bulkrow.toml CELL` | Magic's extracted netlist of a row cell or a kit cell, in `build/extracted/` |
 | `build/venv/bin/python netlist/reader.py FILE...` | reads schematics strictly; a refused line is printed as `FILE:LINE: reason` |
 | `build/venv/bin/python measure/junction_area.py GDS --cell CELL` | junction area of each ESD diode, per pad leg |
-| `build/venv/bin/python char/characterise.py --out-dir DIR CORNER...` | NLDM Liberty of the row cells on signoff's extracted netlists |
+| `build/venv/bin/python char/characterise.py --out-dir DIR CORNER...` | NLDM Liberty of the row cells on signoff's extracted netlists, every input driven by the `[models] waveform` of the configuration |
+| `build/venv/bin/python char/driver_edge.py --netlist NETLIST --out FILE` | the input edge: the kit's sg13g2_buf_1 (its `signoff extract` netlist) loaded to the index slew, normalised, as a waveform file; `--survey NAME:PROCESS:VDD:TEMP...` tabulates its edges at every index slew instead |
+| `build/venv/bin/python reports/kit_liberty.py [--keep DIR]` | the kit's sg13g2_inv_1 and sg13g2_buf_2 characterised with a ramp and with the driven edge, against the kit's Liberty, into `reports/kit_liberty.md` ([doc/characterisation.md](doc/characterisation.md)) |
 | `build/venv/bin/python reports/vs_kit.py [--keep DIR]` | our row cells and the kit's in one ngspice harness, into `reports/vs_kit.md` |
 | `build/venv/bin/python netlist/from_deck.py IN OUT` | ESD devices of an extracted netlist in their models' terminal order |
 | `build/venv/bin/python char/esd_hand.py --temp T --vdd V` | hand values of one ESD pad: junction C and leakage from the kit's model cards, pad metal of the bare PCells from Magic |
@@ -65,12 +68,12 @@ on what `make` alone built, then calls `make test` and requires the same verdict
 | `cells/` | hand-written schematics, one `.subckt` per file |
 | `netlist/` | `reader.py`, the strict SPICE reader (kit ESD form and `;` comments after white space accepted, `$` parameters, `$` comments and bracketed models refused); `from_deck.py`, extracted ESD devices in model order |
 | `benches/` | ngspice benches that signoff runs: `esd.sp` (leakage, added capacitance, mismatch), `esd_rx.sp` (delay added to a first-stage fixture), `lanes.sp` (the block's clock lanes: latency, skew, distortion and swing on the 5 GHz clock) |
-| `char/` | `characterise.py` with `waveform.py` and `liberty_text.py` (the Liberty characteriser), `esd_hand.py` (hand values for the ESD benches) |
+| `char/` | `characterise.py` with `waveform.py`, `input_edge.py` and `liberty_text.py` (the Liberty characteriser), `driver_edge.py` (its input edge), `liberty_read.py` (Liberty through liberty-parser, for the hand sum and the kit comparison), `esd_hand.py` (hand values for the ESD benches) |
 | `lib/` | committed Liberty at typ_1p20V_27C and slow_1p08V_125C, generated by `char/characterise.py`; bu_esdin_diff's entry carries its pads' capacitance from the kpex netlist |
 | `verilog/` | functional models, rails under `USE_POWER_PINS`; `tests/verilog/tb_cells.v` checks them in Icarus |
 | `block/` | the routed block: `rx_input.v` and `.sdc`, `flow.tcl` (OpenROAD), `vbias_grid.tcl` and `vbias_check.py` (the VBIAS grid and its check), `pad_routes.tcl`, `pad_check.py` and `esd_rule.py` (strike paths and their rule), `merge_gds.py`, `sta.tcl` and `sta_corner.tcl`, `lanes.py` and `lanes_tree.py`, `hand_sum.py`, `spef.py` (the SPEF reader of both), `lvs_kit.py` with `lvs_odb.py` (the kit deck's LVS of the block), `report.py` (writes `reports/block.md`) |
-| `reports/` | committed reports with their generators: `esd.py` writes `esd.md`, `vs_kit.py` writes `vs_kit.md`, `block/report.py` writes `block.md` |
+| `reports/` | committed reports with their generators: `esd.py` writes `esd.md`, `vs_kit.py` writes `vs_kit.md`, `kit_liberty.py` writes `kit_liberty.md`, `block/report.py` writes `block.md` |
 | `measure/` | own checks on the built GDS: `tap_ties.py` runs the kit's KLayout LVS deck on bu_tap and requires one ntap1 and one ptap1 (signoff's lvs takes ties as wires); `junction_area.py` measures each ESD junction (signoff bench esd_geometry) |
-| `signoff/` | `bulkrow.toml`, the locked `bulkrow.limits.toml`, `pending` |
+| `signoff/` | `bulkrow.toml`, the locked `bulkrow.limits.toml`, `waveform.toml` (the input edge, written by `char/driver_edge.py`), `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes (`faults/*.patch` are deliberate test bugs applied to copies), `tests/fixtures/` files taken from the kit's tools, with their source |
-| `doc/` | [template.md](doc/template.md), [esdin_diff.md](doc/esdin_diff.md), [block.md](doc/block.md), [design_review.rst](doc/design_review.rst) |
+| `doc/` | [template.md](doc/template.md), [esdin_diff.md](doc/esdin_diff.md), [characterisation.md](doc/characterisation.md), [block.md](doc/block.md), [design_review.rst](doc/design_review.rst) |

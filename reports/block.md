@@ -27,22 +27,22 @@ Every figure below comes from `make block` (block/flow.tcl, log build/block/flow
 |------|-------|
 | die | 63.36 x 54.60 um |
 | rows | 384 sites in 21 row segments |
-| row cells other than fillers | 250 sites |
-| utilisation of the rows | 65.1 % (taps included, fillers and endcaps not) |
+| row cells other than fillers | 252 sites |
+| utilisation of the rows | 65.6 % (taps included, fillers and endcaps not) |
 
 | cell | count |
 |------|-------|
 | bu_esdin_diff | 1 |
-| bu_buf2 | 21 |
-| bu_fill1 | 60 |
-| bu_fill2 | 5 |
-| bu_fill4 | 16 |
-| bu_inv1 | 15 |
+| bu_buf2 | 22 |
+| bu_fill1 | 58 |
+| bu_fill2 | 7 |
+| bu_fill4 | 15 |
+| bu_inv1 | 14 |
 | bu_tap | 26 |
 | bu_tiehi | 6 |
 | bu_tielo | 6 |
 
-Of the 155 row cells, 48 are logic and tie cells, 26 are taps and 81 are fillers.
+Of the 154 row cells, 48 are logic and tie cells, 26 are taps and 80 are fillers.
 42 of the bu_fill1 are endcaps at the row ends, because a cell's P+ Activ lies
 0.18 um from its side and needs a neighbour's NWell for the 0.31 um of NW.c. tapcell starts a row
 14.4 or 28.8 um in and so leaves the 6.24 um segments bare, which is why 20 taps are placed in
@@ -55,14 +55,14 @@ Global route, final congestion report:
 | layer | resource | demand | usage | overflow |
 |-------|----------|--------|-------|----------|
 | Metal1 | 0 | 0 | 0.00 % | 0 |
-| Metal2 | 132 | 8 | 6.06 % | 0 |
-| Metal3 | 437 | 2 | 0.46 % | 0 |
+| Metal2 | 117 | 12 | 10.26 % | 0 |
+| Metal3 | 437 | 6 | 1.37 % | 0 |
 | Metal4 | 626 | 0 | 0.00 % | 0 |
-| Metal5 | 768 | 7 | 0.91 % | 0 |
+| Metal5 | 768 | 0 | 0.00 % | 0 |
 
-Metal2 offers 132 resources against several hundred on the layers above, because the VBIAS
+Metal2 offers 117 resources against several hundred on the layers above, because the VBIAS
 rail takes most of it (design review R12). Detailed routing took
-4 iterations, with these violation counts after each: 9, 5, 5, 0.
+4 iterations, with these violation counts after each: 8, 3, 1, 0.
 It ended with 0 violations.
 
 ## Strike paths
@@ -117,8 +117,8 @@ macro's pin (supplies) to the macro's pin or the TopMetal1 straps:
 
 | check | instance pins | wire shapes | block pin shapes | other shapes | opens | shorts |
 |-------|---------------|-------------|------------------|--------------|-------|--------|
-| before detailed routing | 155 | 135 | 1 | 5041 | 0 | 0 |
-| routed | 155 | 135 | 1 | 5041 | 0 | 0 |
+| before detailed routing | 154 | 135 | 1 | 5045 | 0 | 0 |
+| routed | 154 | 135 | 1 | 5045 | 0 | 0 |
 
 `check_power_grid` reports every shape connected on VBIAS, VDD, VSS.
 
@@ -153,8 +153,8 @@ The pad paths are driven by 50 ohm. With two nets and two edges there are four p
 |--------|-------------------|------------------|
 | fast_1p32V_m40C | 1.02 ps | 3.98 ps |
 | slow_1p08V_125C | 0.70 ps | 4.30 ps |
-| slow_1p08V_150C | 0.68 ps | 4.31 ps |
-| typ_1p20V_27C | 0.86 ps | 4.13 ps |
+| slow_1p08V_150C | 0.69 ps | 4.31 ps |
+| typ_1p20V_27C | 0.87 ps | 4.13 ps |
 
 The worst paths of each corner, by slack:
 
@@ -164,34 +164,34 @@ The worst paths of each corner, by slack:
 | fast_1p32V_m40C | setup | PADN to RXN | rise | 3.98 ps | 5.00 ps | 1.02 ps |
 | fast_1p32V_m40C | setup | PADP to RXP | fall | 3.98 ps | 5.00 ps | 1.02 ps |
 | fast_1p32V_m40C | setup | PADP to RXP | rise | 3.98 ps | 5.00 ps | 1.02 ps |
-| fast_1p32V_m40C | hold | PADP to RXP | fall | 3.98 ps | 0.00 ps | 3.98 ps |
-| fast_1p32V_m40C | hold | PADP to RXP | rise | 3.98 ps | 0.00 ps | 3.98 ps |
 | fast_1p32V_m40C | hold | PADN to RXN | fall | 3.98 ps | 0.00 ps | 3.98 ps |
 | fast_1p32V_m40C | hold | PADN to RXN | rise | 3.98 ps | 0.00 ps | 3.98 ps |
+| fast_1p32V_m40C | hold | PADP to RXP | fall | 3.98 ps | 0.00 ps | 3.98 ps |
+| fast_1p32V_m40C | hold | PADP to RXP | rise | 3.98 ps | 0.00 ps | 3.98 ps |
 | slow_1p08V_125C | setup | PADN to RXN | fall | 4.30 ps | 5.00 ps | 0.70 ps |
 | slow_1p08V_125C | setup | PADN to RXN | rise | 4.30 ps | 5.00 ps | 0.70 ps |
 | slow_1p08V_125C | setup | PADP to RXP | fall | 4.30 ps | 5.00 ps | 0.70 ps |
 | slow_1p08V_125C | setup | PADP to RXP | rise | 4.30 ps | 5.00 ps | 0.70 ps |
-| slow_1p08V_125C | hold | PADP to RXP | fall | 4.30 ps | 0.00 ps | 4.30 ps |
-| slow_1p08V_125C | hold | PADP to RXP | rise | 4.30 ps | 0.00 ps | 4.30 ps |
 | slow_1p08V_125C | hold | PADN to RXN | fall | 4.30 ps | 0.00 ps | 4.30 ps |
 | slow_1p08V_125C | hold | PADN to RXN | rise | 4.30 ps | 0.00 ps | 4.30 ps |
-| slow_1p08V_150C | setup | PADN to RXN | fall | 4.32 ps | 5.00 ps | 0.68 ps |
-| slow_1p08V_150C | setup | PADN to RXN | rise | 4.32 ps | 5.00 ps | 0.68 ps |
+| slow_1p08V_125C | hold | PADP to RXP | fall | 4.30 ps | 0.00 ps | 4.30 ps |
+| slow_1p08V_125C | hold | PADP to RXP | rise | 4.30 ps | 0.00 ps | 4.30 ps |
+| slow_1p08V_150C | setup | PADN to RXN | fall | 4.31 ps | 5.00 ps | 0.69 ps |
+| slow_1p08V_150C | setup | PADN to RXN | rise | 4.31 ps | 5.00 ps | 0.69 ps |
 | slow_1p08V_150C | setup | PADP to RXP | fall | 4.31 ps | 5.00 ps | 0.69 ps |
 | slow_1p08V_150C | setup | PADP to RXP | rise | 4.31 ps | 5.00 ps | 0.69 ps |
+| slow_1p08V_150C | hold | PADN to RXN | fall | 4.31 ps | 0.00 ps | 4.31 ps |
+| slow_1p08V_150C | hold | PADN to RXN | rise | 4.31 ps | 0.00 ps | 4.31 ps |
 | slow_1p08V_150C | hold | PADP to RXP | fall | 4.31 ps | 0.00 ps | 4.31 ps |
 | slow_1p08V_150C | hold | PADP to RXP | rise | 4.31 ps | 0.00 ps | 4.31 ps |
-| slow_1p08V_150C | hold | PADN to RXN | fall | 4.32 ps | 0.00 ps | 4.32 ps |
-| slow_1p08V_150C | hold | PADN to RXN | rise | 4.32 ps | 0.00 ps | 4.32 ps |
-| typ_1p20V_27C | setup | PADN to RXN | fall | 4.13 ps | 5.00 ps | 0.86 ps |
-| typ_1p20V_27C | setup | PADN to RXN | rise | 4.13 ps | 5.00 ps | 0.86 ps |
+| typ_1p20V_27C | setup | PADN to RXN | fall | 4.13 ps | 5.00 ps | 0.87 ps |
+| typ_1p20V_27C | setup | PADN to RXN | rise | 4.13 ps | 5.00 ps | 0.87 ps |
 | typ_1p20V_27C | setup | PADP to RXP | fall | 4.13 ps | 5.00 ps | 0.87 ps |
 | typ_1p20V_27C | setup | PADP to RXP | rise | 4.13 ps | 5.00 ps | 0.87 ps |
-| typ_1p20V_27C | hold | PADP to RXP | fall | 4.13 ps | 0.00 ps | 4.13 ps |
-| typ_1p20V_27C | hold | PADP to RXP | rise | 4.13 ps | 0.00 ps | 4.13 ps |
 | typ_1p20V_27C | hold | PADN to RXN | fall | 4.13 ps | 0.00 ps | 4.13 ps |
 | typ_1p20V_27C | hold | PADN to RXN | rise | 4.13 ps | 0.00 ps | 4.13 ps |
+| typ_1p20V_27C | hold | PADP to RXP | fall | 4.13 ps | 0.00 ps | 4.13 ps |
+| typ_1p20V_27C | hold | PADP to RXP | rise | 4.13 ps | 0.00 ps | 4.13 ps |
 
 A pad path's delay is the 50 ohm drive times the capacitance it charges, the ESD cell's pin
 (Liberty, from the extracted netlist) and the wiring (SPEF). The hand value takes the product:
@@ -203,7 +203,7 @@ A pad path's delay is the 50 ohm drive times the capacitance it charges, the ESD
 | slow_1p08V_125C | PADP | 80.5 fF | 4.5 fF | 4.25 ps | 4.30 ps |
 | slow_1p08V_125C | PADN | 80.5 fF | 4.5 fF | 4.25 ps | 4.30 ps |
 | slow_1p08V_150C | PADP | 80.7 fF | 4.5 fF | 4.26 ps | 4.31 ps |
-| slow_1p08V_150C | PADN | 80.7 fF | 4.5 fF | 4.26 ps | 4.32 ps |
+| slow_1p08V_150C | PADN | 80.7 fF | 4.5 fF | 4.26 ps | 4.31 ps |
 | typ_1p20V_27C | PADP | 77.1 fF | 4.5 fF | 4.08 ps | 4.13 ps |
 | typ_1p20V_27C | PADN | 77.1 fF | 4.5 fF | 4.08 ps | 4.13 ps |
 
@@ -213,10 +213,10 @@ least lane delay of one edge, and distortion the rise less the fall delay of one
 
 | corner | latency | slack | rise skew | fall skew | least distortion | greatest distortion |
 |--------|---------|-------|-----------|-----------|------------------|---------------------|
-| fast_1p32V_m40C | 157.5 ps | 242.5 ps | 1.8 ps | 1.7 ps | 1.3 ps | 1.5 ps |
-| slow_1p08V_125C | 380.6 ps | 19.4 ps | 2.6 ps | 2.4 ps | 1.2 ps | 1.5 ps |
-| slow_1p08V_150C | 378.6 ps | 21.4 ps | 2.6 ps | 2.4 ps | 0.6 ps | 0.9 ps |
-| typ_1p20V_27C | 239.6 ps | 160.4 ps | 2.2 ps | 1.9 ps | 2.4 ps | 2.8 ps |
+| fast_1p32V_m40C | 151.3 ps | 248.7 ps | 1.3 ps | 1.2 ps | 1.3 ps | 1.4 ps |
+| slow_1p08V_125C | 364.9 ps | 35.1 ps | 1.9 ps | 1.9 ps | 1.7 ps | 1.8 ps |
+| slow_1p08V_150C | 362.3 ps | 37.7 ps | 1.9 ps | 1.9 ps | 1.2 ps | 1.3 ps |
+| typ_1p20V_27C | 228.7 ps | 171.3 ps | 1.6 ps | 1.5 ps | 2.5 ps | 2.6 ps |
 
 Every lane figure is within its limit at every corner.
 
@@ -227,27 +227,27 @@ an effective capacitance.
 
 | corner | path | cell | edge | load | hand | OpenSTA |
 |--------|------|------|------|------|------|---------|
-| fast_1p32V_m40C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X rise | 7.56 fF | 35.6 ps | 35.3 ps |
-| fast_1p32V_m40C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y fall | 7.19 fF | 22.7 ps | 22.4 ps |
-| fast_1p32V_m40C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y rise | 15.80 fF | 41.1 ps | 39.6 ps |
-| fast_1p32V_m40C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X rise | 13.20 fF | 52.8 ps | 52.3 ps |
-| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X rise | 7.31 fF | 86.9 ps | 86.6 ps |
-| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y fall | 6.70 fF | 53.7 ps | 53.1 ps |
-| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y rise | 14.82 fF | 98.2 ps | 96.4 ps |
-| slow_1p08V_125C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X rise | 12.22 fF | 133.3 ps | 132.0 ps |
-| slow_1p08V_150C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X rise | 7.31 fF | 86.8 ps | 86.5 ps |
-| slow_1p08V_150C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y fall | 6.70 fF | 53.9 ps | 53.3 ps |
-| slow_1p08V_150C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y rise | 14.82 fF | 97.4 ps | 95.5 ps |
-| slow_1p08V_150C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X rise | 12.22 fF | 132.0 ps | 130.8 ps |
-| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_in (bu_buf2) | X rise | 7.43 fF | 53.7 ps | 53.3 ps |
-| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_n (bu_inv1) | Y fall | 6.93 fF | 33.1 ps | 32.8 ps |
-| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_p1 (bu_inv1) | Y rise | 15.30 fF | 62.7 ps | 61.1 ps |
-| typ_1p20V_27C | CLK_RX to CLK[7] | u_ck_out7 (bu_buf2) | X rise | 12.69 fF | 83.5 ps | 82.7 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[0] | u_ck_in (bu_inv1) | Y fall | 3.96 fF | 17.9 ps | 17.9 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[0] | u_ck_n (bu_inv1) | Y rise | 8.04 fF | 27.1 ps | 26.8 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[0] | u_ck_p0 (bu_buf2) | X rise | 16.40 fF | 51.6 ps | 50.8 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[0] | u_ck_out0 (bu_buf2) | X rise | 13.94 fF | 49.7 ps | 49.2 ps |
+| slow_1p08V_125C | CLK_RX to CLK[0] | u_ck_in (bu_inv1) | Y fall | 3.71 fF | 41.4 ps | 41.4 ps |
+| slow_1p08V_125C | CLK_RX to CLK[0] | u_ck_n (bu_inv1) | Y rise | 7.55 fF | 63.6 ps | 63.0 ps |
+| slow_1p08V_125C | CLK_RX to CLK[0] | u_ck_p0 (bu_buf2) | X rise | 15.42 fF | 128.0 ps | 126.4 ps |
+| slow_1p08V_125C | CLK_RX to CLK[0] | u_ck_out0 (bu_buf2) | X rise | 12.97 fF | 123.7 ps | 122.2 ps |
+| slow_1p08V_150C | CLK_RX to CLK[0] | u_ck_in (bu_inv1) | Y fall | 3.72 fF | 41.5 ps | 41.4 ps |
+| slow_1p08V_150C | CLK_RX to CLK[0] | u_ck_n (bu_inv1) | Y rise | 7.55 fF | 63.0 ps | 62.4 ps |
+| slow_1p08V_150C | CLK_RX to CLK[0] | u_ck_p0 (bu_buf2) | X rise | 15.42 fF | 126.9 ps | 125.4 ps |
+| slow_1p08V_150C | CLK_RX to CLK[0] | u_ck_out0 (bu_buf2) | X rise | 12.97 fF | 122.7 ps | 121.2 ps |
+| typ_1p20V_27C | CLK_RX to CLK[0] | u_ck_in (bu_inv1) | Y fall | 3.83 fF | 25.9 ps | 25.9 ps |
+| typ_1p20V_27C | CLK_RX to CLK[0] | u_ck_n (bu_inv1) | Y rise | 7.79 fF | 40.8 ps | 40.4 ps |
+| typ_1p20V_27C | CLK_RX to CLK[0] | u_ck_p0 (bu_buf2) | X rise | 15.89 fF | 79.2 ps | 78.3 ps |
+| typ_1p20V_27C | CLK_RX to CLK[0] | u_ck_out0 (bu_buf2) | X rise | 13.44 fF | 76.5 ps | 75.5 ps |
 
-At fast_1p32V_m40C the largest difference is 3.7%.
-At slow_1p08V_125C the largest difference is 1.9%.
-At slow_1p08V_150C the largest difference is 2.0%.
-At typ_1p20V_27C the largest difference is 2.7%.
+At fast_1p32V_m40C the largest difference is 1.4%.
+At slow_1p08V_125C the largest difference is 1.2%.
+At slow_1p08V_150C the largest difference is 1.2%.
+At typ_1p20V_27C the largest difference is 1.3%.
 
 No pin breaks a Liberty slew or capacitance limit.
 
