@@ -145,3 +145,27 @@ def test_uncoupled_netlist_with_a_garbled_value_fails(tmp_path):
     netlist.write_text(".subckt sg13g2_buf_2 X A VDD VSS\nCw1 A net1 2.6x\n.ends sg13g2_buf_2\n")
     with pytest.raises(KitError, match="no capacitance in farads"):
         KL.uncoupled(str(netlist), KL.CELLS[1], str(tmp_path / "out"))
+
+
+def capacitance_rows(report):
+    """{(corner, cell, edge of A): cells of the capacitance table} of a report's text."""
+    table = report[report.index("## Input capacitance"):]
+    rows = {}
+    for line in table.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 16 and cells[0] in {corner.name for corner in KL.CORNERS}:
+            rows[tuple(cells[:3])] = cells
+    return rows
+
+
+def test_inner_coupling_draws_twice_its_value(fresh):
+    """By hand: a capacitor from A to a node that swings against it carries twice its value per edge."""
+    rows = capacitance_rows(fresh)
+    assert len(rows) == 8
+    for (corner, cell, side), cells in rows.items():
+        whole, bare, coupling = float(cells[4]), float(cells[8]), float(cells[9])
+        if cell == "sg13g2_inv_1":
+            assert coupling == 0 and bare == pytest.approx(whole, abs=0.002)
+        else:
+            assert coupling > 0.2
+            assert whole - bare == pytest.approx(2 * coupling, rel=0.05), (corner, side)
