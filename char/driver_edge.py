@@ -34,31 +34,21 @@ WINDOW_STEPS = 20000
 
 # The driver in ngspice
 
-def ramp_pwl(slew, start, rising, vdd, thresholds):
-    return input_edge.pwl_pairs(input_edge.RAMP, slew, thresholds.slew_lower, thresholds.slew_upper,
-                                start, rising, vdd)
-
-
 def driver_times(slew, load, thresholds=Thresholds()):
     """(ramp, rising start, falling start, end) of the driver's input, with time to settle."""
-    ramp = input_edge.duration(input_edge.RAMP, slew, thresholds.slew_lower, thresholds.slew_upper)
     settle = characterise.SETTLE_BASE + characterise.SETTLE_PER_FARAD * load
-    rise = characterise.START
-    fall = rise + ramp + settle
-    return ramp, rise, fall, fall + ramp + settle
+    return characterise.arc_times(slew, settle, thresholds, input_edge.RAMP)
 
 
 def driver_deck(netlist, corner, slew, load, thresholds):
     """sg13g2_buf_1 driving load, its input an ideal ramp of slew up and then down."""
     _, rise, fall, end = driver_times(slew, load, thresholds)
-    up = ramp_pwl(slew, rise, True, corner.vdd, thresholds)
-    down = ramp_pwl(slew, fall, False, corner.vdd, thresholds)
     step = max(min(slew, 0.1e-9) / STEPS_PER_SLEW, end / WINDOW_STEPS)
     nodes = " ".join(DRIVER_PORTS[p] for p in driver_ports(netlist))
     deck = characterise.deck_head(f"{DRIVER} output edges, {corner.name}, input slew {slew * 1e9:g} ns, "
                                   f"load {load * 1e15:.4g} fF", corner, netlist)
     deck += [f"vdd vdd 0 {corner.vdd:g}",
-             f"vin in 0 pwl(0 0 {' '.join(up)} {' '.join(down)})",
+             f"vin in 0 {characterise.input_pwl(input_edge.RAMP, slew, thresholds, rise, fall, corner.vdd)}",
              f"x1 {nodes} {DRIVER}",
              f"cload out 0 {load:.6g}",
              characterise.TRAN_OPTIONS]

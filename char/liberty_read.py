@@ -171,7 +171,7 @@ def read_liberty(path):
     for cell_group in libraries[0].get_groups("cell"):
         name = text_of(cell_group.args)
         cell = cells[name] = {"pins": {}, "figures": {}, "arcs": {}, "constraints": {}, "power": {}}
-        repeated = set()
+        repeated = {"arcs": set(), "constraints": set(), "power": set()}
         for pin_group in cell_group.get_groups("pin"):
             pin = text_of(pin_group.args)
             what = f"{path}: {name}/{pin}"
@@ -183,21 +183,18 @@ def read_liberty(path):
                 kind = attribute(timing, "timing_type") or "combinational"
                 if related is None or (sense is None and kind not in SENSELESS):
                     raise LibertyReadError(f"{what} has a timing group without related_pin or timing_sense")
-                if kind in SENSELESS:
-                    key, store = (related, pin, kind), cell["constraints"]
-                else:
-                    key, store = (related, pin), cell["arcs"]
-                if key in store:
-                    repeated.add((id(store), key))
-                store[key] = {"sense": sense, "type": kind, **tables(timing, what, known)}
+                store, key = ("constraints", (related, pin, kind)) if kind in SENSELESS else ("arcs", (related, pin))
+                if key in cell[store]:
+                    repeated[store].add(key)
+                cell[store][key] = {"sense": sense, "type": kind, **tables(timing, what, known)}
             for power in pin_group.get_groups("internal_power"):
                 related = attribute(power, "related_pin")
                 if related is None:
                     continue
                 if (related, pin) in cell["power"]:
-                    repeated.add((id(cell["power"]), (related, pin)))
+                    repeated["power"].add((related, pin))
                 cell["power"][related, pin] = tables(power, f"{what} internal_power", known)
-        for store in (cell["arcs"], cell["constraints"], cell["power"]):
-            for key in [key for key in store if (id(store), key) in repeated]:
-                del store[key]
+        for store, keys in repeated.items():
+            for key in keys:
+                del cell[store][key]
     return cells
