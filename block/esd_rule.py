@@ -1,7 +1,10 @@
 """The 2 kV strike rule for the pad and supply wiring, and its measurement on the kit's input pad cell."""
 import argparse
 import math
+import os
 import sys
+
+MEASURE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "measure")
 
 STRIKE_VOLTS = 2000
 HBM_OHMS = 1500
@@ -28,6 +31,8 @@ STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "TopMetal1", "TopVia2", "TopMetal2")
 KIT_DIODES = ("sg13g2_DCNDiode", "sg13g2_DCPDiode")
 ESD_PCELLS = ("diodevdd_2kv", "diodevss_2kv")
+# Which terminals carry a strike from a pad, and which from a supply
+TERMINAL_KINDS = {"PADP": "pad", "PADN": "pad", "VDD": "supply", "VSS": "supply"}
 PIN_PURPOSE = 2
 TEXT_PURPOSE = 25
 
@@ -221,6 +226,41 @@ def short_terminals(found, layer="Via1"):
     return short
 
 
+def least_by_kind(found):
+    """{'pad': n, 'supply': n}: the fewest Via1, the PCell's and ours, under a terminal of each kind."""
+    if not found:
+        raise RuleError("no terminals to judge")
+    least = {}
+    for row in found:
+        if len(row) != 5 or not all(isinstance(count, int) and count >= 0 for count in row[3:]):
+            raise RuleError(f"garbled terminal row {row!r}")
+        kind = TERMINAL_KINDS.get(row[0])
+        if kind is None:
+            raise RuleError(f"terminal on net {row[0]}, which is neither a pad nor a supply")
+        least[kind] = min(least.get(kind, row[3] + row[4]), row[3] + row[4])
+    missing = sorted(set(TERMINAL_KINDS.values()) - set(least))
+    if missing:
+        raise RuleError(f"no {' or '.join(missing)} terminal")
+    return least
+
+
+def netlist_agrees(found, netlist, cell_name):
+    """Raises RuleError unless the netlist's cell holds, per kind, as many ESD diodes as the GDS places."""
+    sys.path.insert(0, MEASURE)
+    import junction_area
+
+    try:
+        counts = junction_area.netlist_diodes(netlist, cell_name)
+    except (junction_area.CannotRun, junction_area.BadLayout) as error:
+        raise RuleError(str(error)) from None
+    for pcell in ESD_PCELLS:
+        kind = pcell[len("diode"):-len("_2kv")]
+        listed = sum(m for (_, each), m in counts.items() if each == kind)
+        placed = sum(1 for row in found if row[1] == pcell) // 2
+        if listed != placed:
+            raise RuleError(f"netlist {netlist} holds {listed} {pcell} in {cell_name}, the GDS places {placed}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Prints the strike current, and per layer the density, least width and least cut count "
@@ -228,11 +268,32 @@ def main(argv=None):
                     "diodes per layer (the least Metal2 cross-section within the diode's width, between the "
                     "pad pin and the diode's lowest Via1, and the Via1 cuts over the diode), and exits 1 "
                     "if the figures that the rule takes from it differ. With --cell GDS, the Via1 cuts under "
-                    "each terminal of the kit's ESD PCells in CELL, and exits 1 if one falls short.")
+                    "each terminal of the kit's ESD PCells in CELL, and exits 1 if one falls short. With "
+                    "--figures as well, only the fewest per terminal kind as 'pad_via1_cuts = N' and "
+                    "'supply_via1_cuts = N' (the lines of signoff's bench esd_strike), exit 0 once counted.")
     parser.add_argument("--measure", metavar="GDS", help="the kit's sg13g2_io.gds")
     parser.add_argument("--cell", metavar="GDS", help="a GDS that places diodevdd_2kv or diodevss_2kv")
     parser.add_argument("--name", default="bu_esdin_diff", help="its cell (default %(default)s)")
+    parser.add_argument("--figures", action="store_true", help="with --cell: the fewest cuts per terminal kind")
+    parser.add_argument("--netlist", metavar="SPICE",
+                        help="with --figures: the cell's netlist, which must hold the ESD diodes the GDS places")
     args = parser.parse_args(argv)
+    if args.netlist and not args.figures:
+        parser.error("--netlist goes with --figures")
+    if args.figures:
+        if not args.cell or args.measure:
+            parser.error("--figures goes with --cell alone")
+        try:
+            found = terminal_cuts(args.cell, args.name)
+            if args.netlist:
+                netlist_agrees(found, args.netlist, args.name)
+            least = least_by_kind(found)
+        except (RuleError, RuntimeError, OSError) as error:
+            print(f"esd rule: {error}", file=sys.stderr)
+            return 2
+        for kind in ("pad", "supply"):
+            print(f"{kind}_via1_cuts = {least[kind]}")
+        return 0
     print(f"strike: {STRIKE_VOLTS} V / {HBM_OHMS} ohm = {CURRENT:.3f} A")
     for layer in STACK:
         if layer in THICKNESS_NM:

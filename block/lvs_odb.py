@@ -68,11 +68,9 @@ def main(argv=None):
     odb_path, cells, cdl, json_path = args.odb, args.cells, args.cdl, args.json
     try:
         design = odb_shapes.open_design(odb_path)
+        block = odb_shapes.block_of(design, odb_path)
     except ValueError as error:
         fail(f"database {error}")
-    block = design.getBlock()
-    if block is None:
-        fail(f"database {odb_path} holds no block")
     found = facts(block)
 
     # Only the used masters' schematics go to write_cdl, which keeps the first

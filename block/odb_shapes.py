@@ -20,6 +20,11 @@ def open_design(path):
         raise ValueError(f"{path}: {error.strerror}") from None
     if head != MAGIC:
         raise ValueError(f"{path} is not an OpenDB database (it begins {head!r})")
+    # readDb takes a UTF-8 string only, and raises TypeError on any other name
+    try:
+        os.fsencode(path).decode("utf-8")
+    except UnicodeDecodeError:
+        raise ValueError(f"{path!r}: the file name is not UTF-8, which OpenROAD cannot open") from None
 
     # We read through Design.readDb, which raises on a file cut short where
     # odb.read_db aborts the process (signal 6). A failed read leaves a half
@@ -32,16 +37,25 @@ def open_design(path):
         design.readDb(path)
     except RuntimeError as error:
         raise ValueError(f"{path} is not a whole OpenDB database ({error})") from None
+    except TypeError as error:
+        raise ValueError(f"{path!r}: OpenROAD cannot take the file name ({error})") from None
     return design
+
+
+def block_of(design, path):
+    """The design's block; ValueError if its database holds none, or one without units."""
+    chip = design.getDb().getChip()
+    if chip is None or chip.getBlock() is None:
+        raise ValueError(f"{path} holds no block")
+    if chip.getBlock().getDbUnitsPerMicron() <= 0:
+        raise ValueError(f"{path} holds a block without database units")
+    return chip.getBlock()
 
 
 def open_block(path):
     """The database and its block; ValueError if the file holds none."""
-    db = open_design(path).getDb()
-    chip = db.getChip()
-    if chip is None or chip.getBlock() is None:
-        raise ValueError(f"{path} holds no block")
-    return db, chip.getBlock()
+    design = open_design(path)
+    return design.getDb(), block_of(design, path)
 
 
 def rect(box, dx=0, dy=0):

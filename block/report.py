@@ -4,6 +4,7 @@ import glob
 import json
 import os
 import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -14,6 +15,7 @@ FLOW = "`make block` (block/flow.tcl, log build/block/flow.log)"
 STA = "`make block` (block/sta.tcl on build/block/rx_input.odb)"
 # Liberty of the CI corners is committed; the sweep's is built by make
 LIBERTY_DIRS = ("lib", os.path.join("build", "sweep", "lib"))
+DIE_STEP = os.path.join(os.path.dirname(os.path.abspath(__file__)), "die_area.py")
 
 
 class Missing(ValueError):
@@ -88,11 +90,28 @@ def read_flow_log(text):
     return log
 
 
-def read_def(text):
-    units = int(need(re.search(r"UNITS DISTANCE MICRONS (\d+)", text), "DEF units")[1])
-    die = need(re.search(r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", text), "DEF DIEAREA")
-    x1, y1, x2, y2 = (int(v) / units for v in die.groups())
+def read_die(text):
+    """Width and height in um of the one die line of block/die_area.py."""
+    found = re.findall(r"^die: (\S+) (\S+) (\S+) (\S+) um$", text, re.M)
+    if len(found) != 1:
+        raise Missing(f"one die line from block/die_area.py, found {len(found)}")
+    try:
+        x1, y1, x2, y2 = map(float, found[0])
+    except ValueError:
+        raise Missing(f"numbers in the die line 'die: {' '.join(found[0])} um'") from None
     return {"width": x2 - x1, "height": y2 - y1}
+
+
+def die_of(odb, openroad="openroad"):
+    """The die of the routed database, read through odb by block/die_area.py."""
+    try:
+        result = subprocess.run([openroad, "-python", "-exit", DIE_STEP, odb], capture_output=True, text=True)
+    except OSError as error:
+        raise Missing(f"openroad for the die ({error.strerror})") from None
+    if result.returncode != 0:
+        said = [line for line in result.stderr.splitlines() if line.startswith("die area: ")]
+        raise Missing(f"die of {odb}: " + (said[-1] if said else f"openroad exited {result.returncode}"))
+    return read_die(result.stdout)
 
 
 def read_antenna_data(lef_paths):
@@ -149,6 +168,14 @@ def pad_drive(sdc):
     if not found:
         raise Missing("set_drive of PADP and PADN in the SDC")
     return float(found[1]) * 1e3
+
+
+def pad_arrival(paths, pad):
+    """The latest setup arrival of the paths from a pad, in ps; hold paths start from the same pad."""
+    arrivals = [arrival for kind, _, name, arrival, _, _ in paths if kind == "setup" and name.split(" to ")[0] == pad]
+    if not arrivals:
+        raise Missing(f"setup path from {pad}")
+    return max(arrivals)
 
 
 def timing_checks(sta, build, sdc):
@@ -349,7 +376,7 @@ def markdown(log, size, antenna_data, sta, checks, electrical, limits):
     ]
     for corner, figures in checks.items():
         for pad, (pin, wire, product) in figures["pads"].items():
-            ours = max(arrival for kind, _, name, arrival, _, _ in sta[corner]["paths"] if kind == "setup" and name.startswith(pad))
+            ours = pad_arrival(sta[corner]["paths"], pad)
             lines.append(f"| {corner} | {pad} | {pin:.1f} fF | {wire:.1f} fF | {product:.2f} ps | {ours:.2f} ps |")
     lines += [
         "",
@@ -425,11 +452,11 @@ def main(argv=None):
     parser.add_argument("--no-picture", action="store_true", help="write block.md only")
     args = parser.parse_args(argv)
     try:
-        for name in ("flow.log", "rx_input.def", "rx_input.gds", "rx_input.spef"):
+        for name in ("flow.log", "rx_input.odb", "rx_input.gds", "rx_input.spef"):
             if not os.path.isfile(os.path.join(args.build, name)):
                 raise Missing(os.path.join(args.build, name))
         log = read_flow_log(open(os.path.join(args.build, "flow.log")).read())
-        size = read_def(open(os.path.join(args.build, "rx_input.def")).read())
+        size = die_of(os.path.join(args.build, "rx_input.odb"))
         lefs = sorted(glob.glob("lef/bu_*.lef"))
         if not lefs:
             raise Missing("cell LEF in lef/")
@@ -445,8 +472,12 @@ def main(argv=None):
     except (Missing, KeyError, OSError, json.JSONDecodeError, hand_sum.HandError, lanes.LaneError) as error:
         print(f"report: cannot write the block report: {error}", file=sys.stderr)
         return 1
-    with open(os.path.join(args.out, "block.md"), "w") as out:
-        out.write(text)
+    try:
+        with open(os.path.join(args.out, "block.md"), "w") as out:
+            out.write(text)
+    except OSError as error:
+        print(f"report: cannot write {args.out}/block.md: {error.strerror}", file=sys.stderr)
+        return 1
     if not args.no_picture:
         properties = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
         if not os.path.isfile(properties):

@@ -6,7 +6,8 @@ routing probe of the first row cells (R11, R12) and once more on the changed
 block flow (R13 to R17). A second reading of the plan found three more cases.
 The second review, after the first usable release, measured what had landed and
 read the plan for the remaining cells (R18 to R26), and R27 came from running our
-characteriser on the kit's own cells.
+characteriser on the kit's own cells. The third review measured the lanes bench on the
+running clock and read the plan for the CML lanes (R28 to R33).
 Each row gives the failing case, how severe it is, the fix or the reason there
 is none, and what shows the fix holds. Where the part is not built yet, the
 row names the ``signoff/pending`` row that keeps it open.
@@ -252,8 +253,10 @@ hiding a fault, and low where it is a stated cost.
        ``tests/test_pad_rule.py::test_cell_terminal_via1_counts``. The pad
        terminals have no room, because the PCell's 3 by 8 arrays fill their
        overlap with the diode's Metal1, and the whole anode stripe would hold
-       at most 276 cuts. The rule can't be met at m=1. Open:
-       ``brief:cell:bu_esdin_diff`` and the listed misses
+       at most 276 cuts. The 4 kV PCells carry 144 and 216. The rule can't
+       be met at m=1. Open: the spec rows ``esd_strike_pad_via1`` and
+       ``esd_strike_supply_via1`` (bench ``esd_strike``, pending
+       ``bulkrow:spec:esd_strike_*``) and the listed misses
        ``test_cell_terminal_via1_meets_the_rule`` and
        ``test_pcell_terminal_via1_meets_the_rule``.
    * - R21
@@ -266,8 +269,13 @@ hiding a fault, and low where it is a stated cost.
        ``write_cdl`` (``cells/`` as masters) and reads rows and ports
        through odb. A macro keeps the body ties of its own schematic.
        ``block/hand_sum.py`` reads Liberty through liberty-parser and takes
-       cells from the SPEF.
-     - ``tests/test_block_lvs.py``: a dantenna cell placed in a copy of the
+       cells from the SPEF. ``block/report.py`` takes the die from the
+       routed database through ``block/die_area.py``, the last hand DEF
+       read. Every database opener goes through ``block/odb_shapes.py``.
+     - ``tests/test_odb_open.py``: each opener refuses a database without a
+       chip, a block without database units and a file name that is not
+       UTF-8, with exit 2 and its own message.
+       ``tests/test_block_lvs.py``: a dantenna cell placed in a copy of the
        routed database is carried and matched, and the faults
        block_lvs_rx_swapped (now a pad-route fault) and
        block_lvs_esd_diode_dropped and the tap without ntap1 are caught.
@@ -329,3 +337,63 @@ hiding a fault, and low where it is a stated cost.
        with the ramp). signoff's arcs check with the declared waveform.
        ``tests/test_driver_edge.py``. sg13g2_buf_2's pin capacitance misses
        its 15 % (open: ``brief:kit:comparison``).
+   * - R28
+     - CMOS stages can't carry the 5 GHz clock at the slow corners. On the
+       running clock the lanes swing 0.02 % of VDD at slow_1p08V_125C. At
+       ss 1.08 V an lv inverter takes 100 to 110 ps at a fan-out of four
+       against the 100 ps half period, and every sized CMOS tree of 4 to 10
+       stages lost the clock at both slow corners in the review's probe.
+     - High: the lanes would deliver no clock at the slow corners.
+     - The clock stays in CML from the pads to the lanes: bu_cmlbuf as the
+       first stage and a fan-out tree of bu_cmlbuf to differential lane
+       outputs, with the lane timing limits kept. bu_inv1 and bu_buf2 stay
+       spare gates.
+     - Open: ``bulkrow:spec:lane_swing`` (the lanes bench on the CMOS tree,
+       ``doc/block.md``), ``brief:cell:bu_cmlbuf``.
+   * - R29
+     - A bu_cmlbuf sized for its own table alone does not carry a tree of
+       itself: the swing falls below 300 mV at the fan-out-4 stage at ss
+       125 C, because each stage's output net carries about 80 fF and the
+       tail loses headroom inside the tree.
+     - High: a cell that meets its rows would still lose the clock in the
+       block.
+     - An own row for the cell, stated before layout: at least 300 mV on
+       the running clock when driven by a bu_cmlbuf and loaded by the tree's
+       fan-out, at every corner. Fan-out, pair and tail ratio come from a
+       chain probe, with a second drive where one cell can't meet both.
+     - Open: ``brief:cell:bu_cmlbuf``, ``brief:cmlbuf:table``.
+   * - R30
+     - Lane distortion can't fail in a symmetric bench. Without mismatch the
+       crossing distortion is below 0.01 ps, while the kit's mismatch gives
+       4 to 5 ps per lane stage for a 10 by 0.13 um pair.
+     - High: a distortion past 5 ps would pass.
+     - Distortion and skew are judged with mismatch (signoff ``samples`` on
+       the kit's mismatch sections), and the pair is sized for it.
+     - Open: ``bulkrow:spec:cml_*``, ``brief:cell:bu_cmlbuf``.
+   * - R31
+     - OpenSTA's single-ended CML edges contradict the bench's crossings:
+       rise and fall of one output differ by about 9 ps while the crossings
+       agree within 0.01 ps, and ``block/lanes.py`` would stop ``make
+       block`` on a correct tree.
+     - Medium: a correct tree would be refused.
+     - A CML lane's delay is the mean of opposite single-ended edges, with a
+       stated tolerance against the crossing. The Liberty stays
+       single-ended.
+     - Open: ``brief:cell:bu_cmlbuf`` (the CML lanes come after it).
+   * - R32
+     - Resistor corners are never simulated. Every run loads the typical
+       resistors, while rppd moves 10 % and rhigh 25 % over res_bcs and
+       res_wcs, and a CML swing is I times R.
+     - High: a swing that passes at the typical resistor would fail at
+       res_bcs.
+     - The cml and lanes benches also run at ss 125 C with res_bcs and
+       res_wcs, in a configuration beside CI's, and the design keeps its
+       swing margin for it.
+     - Open: ``brief:cmlbuf:table``, ``brief:sweep:make_target``.
+   * - R33
+     - The lanes skip ss 1.08 V at -40 C, where the tails have least
+       headroom.
+     - Medium: the corner most likely to lose swing is never run.
+     - The lane rows run at -40, 27, 125 and 150 C, with the first stage
+       driven at the pads' common mode and least swing.
+     - Open: ``bulkrow:spec:lane_swing``, ``brief:sweep:make_target``.

@@ -229,6 +229,15 @@ def test_schematic_missing_for_a_master_fails(tmp_path):
     assert f"cell schematic {cells / 'bu_tap.spice'} does not exist (master bu_tap)" in result.stderr
 
 
+def test_schematic_of_another_master_fails(tmp_path):
+    cells = cells_copy(tmp_path)
+    shutil.copy(cells / "bu_buf2.spice", cells / "bu_inv1.spice")
+    module = lvs_kit()
+    with pytest.raises(module.CheckError, match="bu_inv1.spice: holds bu_buf2, one subcircuit bu_inv1 is expected"):
+        module.read_cell(str(cells / "bu_inv1.spice"), "bu_inv1")
+    assert module.read_cell(str(cells / "bu_buf2.spice"), "bu_buf2").pins == ["A", "X", "VBIAS", "VDD", "VSS"]
+
+
 def test_garbled_cell_schematic_fails(tmp_path):
     cells = cells_copy(tmp_path)
     buffer = cells / "bu_buf2.spice"

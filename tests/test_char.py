@@ -264,12 +264,16 @@ def declared_edge(slew, start, rising, vdd):
     return " ".join(f"{start + t * scale:.6g} {(s if rising else 1 - s) * vdd:.6g}" for t, s in points)
 
 
-def test_one_entry_against_a_separate_run(tmp_path):
-    """cell_rise and cell_fall of bu_inv1 at 0.3294 ns and 64.8 fF, by .meas on a plain trap run with
-    the declared input edge; a straight ramp gives a cell_fall 10 % shorter."""
-    slew_index, load_index = 3, 3
-    slew = characterise.SLEWS[slew_index] * 1e-9
-    load = characterise.LOADS_X1[load_index] * 1e-12
+SLEW_INDEX, LOAD_INDEX = 3, 3
+
+
+@pytest.fixture(scope="module")
+def separate_run(tmp_path_factory):
+    """cell_fall and cell_rise of bu_inv1 at 0.3294 ns and 64.8 fF in ns, by .meas on a plain trap run
+    with the declared input edge; a straight ramp gives a cell_fall 10 % shorter."""
+    folder = tmp_path_factory.mktemp("point")
+    slew = characterise.SLEWS[SLEW_INDEX] * 1e-9
+    load = characterise.LOADS_X1[LOAD_INDEX] * 1e-12
     vdd = header_number(COMMITTED, r"nom_voltage : (\S+);")
     vbias = header_number(COMMITTED, r"voltage_map \(VBIAS, (\S+)\);")
     up, down = declared_edge(slew, 1e-9, True, vdd), declared_edge(slew, 6e-9, False, vdd)
@@ -290,13 +294,36 @@ tran 1p 11n
 .endc
 .end
 """
-    shutil.copy(characterise.SPICEINIT, tmp_path / ".spiceinit")
-    (tmp_path / "point.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True)
+    shutil.copy(characterise.SPICEINIT, folder / ".spiceinit")
+    (folder / "point.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     measured = {name: float(value) * 1e9 for name, value in
                 re.findall(r"^(tfall|trise)\s*=\s*(\S+)", result.stdout, re.M)}
     assert set(measured) == {"tfall", "trise"}, result.stdout[-2000:]
+    return measured
+
+
+def test_one_entry_against_a_separate_run(separate_run):
     for table, name in (("cell_fall", "tfall"), ("cell_rise", "trise")):
-        entry = liberty_entry(COMMITTED, "bu_inv1", table, slew_index, load_index)
-        assert entry == pytest.approx(measured[name], rel=0.02), table
+        entry = liberty_entry(COMMITTED, "bu_inv1", table, SLEW_INDEX, LOAD_INDEX)
+        assert entry == pytest.approx(separate_run[name], rel=0.02), table
+
+
+def test_arc_that_switches_against_a_separate_run(tmp_path, separate_run):
+    """The characteriser's own run of bu_inv1 at one input slew: each edge's delay at 64.8 fF, the
+    output's sense, and delays and slews that grow with the load."""
+    cell = row_cell("bu_inv1")
+    path = extracted("bu_inv1")
+    arcs = characterise.arc_job(str(tmp_path / "arc"), cell, TYP, path, characterise.subckt_ports(path, cell),
+                                SLEW_INDEX, Thresholds(), SHAPE)
+    assert len(arcs) == len(cell.loads)
+    point = arcs[LOAD_INDEX]
+    assert point[True]["output_rising"] is False and point[False]["output_rising"] is True
+    # one netlist and one input edge on both sides; the two edges lie 10 % apart
+    assert point[True]["delay"] * 1e9 == pytest.approx(separate_run["tfall"], rel=0.005)
+    assert point[False]["delay"] * 1e9 == pytest.approx(separate_run["trise"], rel=0.005)
+    for input_rising in (True, False):
+        delays = [edges[input_rising]["delay"] for edges in arcs]
+        slews = [edges[input_rising]["slew"] for edges in arcs]
+        assert delays == sorted(delays) and slews == sorted(slews) and slews[0] > 0

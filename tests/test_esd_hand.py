@@ -190,6 +190,27 @@ def test_breakdown_limit(name, written):
         assert knee < written["bv"] - 0.1
 
 
+@pytest.mark.parametrize("temp_c, below_bv", [(27.0, True), (125.0, False)])
+def test_breakdown_knee_by_hand(temp_c, below_bv):
+    """diodevss_mod's knee, where the reverse current reaches ibv: bv less nbv*vt*ln(ibv/is), with is
+    scaled from tnom = 27 C by eg and xti and kT/q from the constants' textbook values. Where is*bv/vt
+    already exceeds ibv, as at 125 C (1.2 nA against 1 nA), ngspice puts the knee at bv."""
+    card = VSS_CARD
+    temp, tnom = temp_c + 273.15, 300.15
+    vt = 1.380649e-23 * temp / 1.602176634e-19
+    sat = card["is"] * AREA * math.exp((temp / tnom - 1) * card["eg"] / (card["n"] * vt)) \
+        * (temp / tnom) ** (card["xti"] / card["n"])
+    assert (card["ibv"] >= sat * card["bv"] / vt) == below_bv
+    knee = card["bv"] - card["nbv"] * vt * math.log(card["ibv"] / sat) if below_bv else card["bv"]
+    junction = esd_hand.Junction(kit_card("diodevss_mod"), AREA, PJ, temp_c)
+    # the model's 1 - knee/vt beside ibv/is moves the knee by under 1 uV
+    assert junction.breakdown == pytest.approx(knee, abs=1e-4)
+    if below_bv:
+        # twice ibv, or n in place of nbv, moves it by 24 mV or more
+        assert abs(knee - card["nbv"] * vt * math.log(2) - junction.breakdown) > 0.02
+        assert abs(card["bv"] - card["n"] * vt * math.log(card["ibv"] / sat) - junction.breakdown) > 0.1
+
+
 def test_both_breakdown_branches_are_exercised():
     vdd = esd_hand.Junction(kit_card("diodevdd_mod"), AREA, PJ, 27.0)
     vss = esd_hand.Junction(kit_card("diodevss_mod"), AREA, PJ, 27.0)

@@ -137,15 +137,28 @@ def test_a_thin_wire_beside_the_route_is_judged():
     assert "PADP: Metal5 least width 0.300 um, needs 2.520 um" in failures
 
 
-def end_to_end(upper, lower, gap=0):
-    """The straight route cut at y = 30 um into two pieces, the lower one GAP below the upper."""
-    return [metal(0, 50000, upper, 51000, owner="pin PADP"), metal(0, 30000, upper, 51000, owner="route 1"),
-            metal(0, 10000, lower, 30000 - gap, owner="route 2"), via(0, 12000, NEEDED, 28000, 360),
+def end_to_end(first, second, gap=0):
+    """The straight route cut at y = 30 um into two pieces, the lower one GAP below the upper;
+    FIRST and SECOND are their widths."""
+    return [metal(0, 50000, first, 51000, owner="pin PADP"), metal(0, 30000, first, 51000, owner="route 1"),
+            metal(0, 10000, second, 30000 - gap, owner="route 2"), via(0, 12000, NEEDED, 28000, 360),
             metal(0, 10000, 4000, 30000, "Metal3", "u_esd/PADP")]
 
 
-def test_pieces_meeting_end_to_end_are_one_path():
-    nodes = end_to_end(4000, 4000)
+def side_by_side(first, second, gap=0):
+    """A route running right from the pin, cut at x = 20 um into two pieces that share a vertical edge,
+    the right one GAP away; FIRST and SECOND are their heights."""
+    return [metal(0, 0, 1000, first, owner="pin PADP"), metal(0, 0, 20000, first, owner="route 1"),
+            metal(20000 + gap, 0, 40000, second, owner="route 2"), via(22000, 0, 38000, NEEDED, 360),
+            metal(20000, 0, 40000, 4000, "Metal3", "u_esd/PADP")]
+
+
+JOINS = pytest.mark.parametrize("pieces", [end_to_end, side_by_side])
+
+
+@JOINS
+def test_pieces_that_meet_are_one_path(pieces):
+    nodes = pieces(4000, 4000)
     assert check.on_paths(check.neighbours(nodes), [0], [4]) == [0, 1, 2, 3, 4]
     lines, failures = verdict(pad_net(nodes, [0], [4]))
     assert failures == []
@@ -153,14 +166,16 @@ def test_pieces_meeting_end_to_end_are_one_path():
     assert "PADP: Via3 360 cuts on every path, needs 342" in lines
 
 
-@pytest.mark.parametrize("upper, lower", [(4000, NEEDED - 5), (NEEDED - 5, 4000)])
-def test_the_narrower_of_two_pieces_end_to_end_is_judged(upper, lower):
-    _, failures = verdict(pad_net(end_to_end(upper, lower), [0], [4]))
+@JOINS
+@pytest.mark.parametrize("first, second", [(4000, NEEDED - 5), (NEEDED - 5, 4000)])
+def test_the_narrower_of_two_pieces_is_judged(pieces, first, second):
+    _, failures = verdict(pad_net(pieces(first, second), [0], [4]))
     assert failures == ["PADP: Metal4 least width 2.515 um, needs 2.520 um"]
 
 
-def test_pieces_one_grid_step_apart_end_to_end_are_no_path():
-    _, failures = verdict(pad_net(end_to_end(4000, 4000, gap=5), [0], [4]))
+@JOINS
+def test_pieces_one_grid_step_apart_are_no_path(pieces):
+    _, failures = verdict(pad_net(pieces(4000, 4000, gap=5), [0], [4]))
     assert failures == ["PADP: no path from pin PADP to u_esd/PADP"]
 
 

@@ -1,6 +1,7 @@
 """block/esd_rule.py: the strike rule per layer, its measurement on the kit's input pad cell, and the ESD cell against it."""
 import os
 import subprocess
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -219,3 +220,75 @@ def test_terminal_count_from_the_command_line(tmp_path, terminals):
     missing = subprocess.run([PYTHON, "block/esd_rule.py", "--cell", str(tmp_path / "none.gds")], cwd=ROOT,
                              capture_output=True, text=True)
     assert missing.returncode == 2
+
+
+# The bench esd_strike: the fewest cuts per terminal kind
+
+PEX = os.path.join(ROOT, "build", "pex", "bu_esdin_diff.spice")
+
+
+def terminal(net, kit, ours=0, device="diodevdd_2kv"):
+    return (net, device, 0.4, kit, ours)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fewest_cuts_per_kind_in_either_order(order):
+    rows = [terminal("PADP", 72), terminal("PADN", 71, 1), terminal("PADN", 70, 1), terminal("VDD", 144, 45),
+            terminal("VSS", 144, 44)][::order]
+    assert rule.least_by_kind(rows) == {"pad": 71, "supply": 188}
+
+
+@pytest.mark.parametrize("rows, says", [
+    ([], "no terminals"),
+    ([terminal("PADP", 72)], "no supply terminal"),
+    ([terminal("VSS", 144)], "no pad terminal"),
+    ([terminal("PADP", 72), terminal("VDD", 144), terminal("VBIAS", 144)], "net VBIAS, which is neither"),
+    ([terminal("PADP", 72), terminal("VDD", "144")], "garbled terminal row"),
+    ([terminal("PADP", 72), ("VDD", "diodevdd_2kv", 144)], "garbled terminal row"),
+])
+def test_missing_or_garbled_kinds_fail(rows, says):
+    with pytest.raises(rule.RuleError, match=says):
+        rule.least_by_kind(rows)
+
+
+def test_netlist_holds_what_the_gds_places(tmp_path, terminals):
+    rule.netlist_agrees(terminals, PEX, "bu_esdin_diff")
+    fewer = tmp_path / "fewer.spice"
+    fewer.write_text("".join(line for line in open(PEX).readlines() if not line.startswith("X$4 ")))
+    with pytest.raises(rule.RuleError, match="holds 1 diodevdd_2kv in bu_esdin_diff, the GDS places 2"):
+        rule.netlist_agrees(terminals, str(fewer), "bu_esdin_diff")
+    with pytest.raises(rule.RuleError, match="no subcircuit bu_esdin_diff"):
+        rule.netlist_agrees(terminals, os.path.join(ROOT, "cells", "bu_inv1.spice"), "bu_esdin_diff")
+
+
+def figures(*args):
+    return subprocess.run([PYTHON, "block/esd_rule.py", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_figures_from_the_command_line(terminals):
+    result = figures("--cell", GDS, "--figures", "--netlist", PEX)
+    assert result.returncode == 0, result.stderr
+    least = rule.least_by_kind(terminals)
+    assert result.stdout.splitlines() == [f"pad_via1_cuts = {least['pad']}", f"supply_via1_cuts = {least['supply']}"]
+
+
+@pytest.mark.parametrize("args", [["--figures"], ["--cell", GDS, "--netlist", PEX],
+                                  ["--cell", GDS, "--figures", "--measure", IO_GDS]])
+def test_figures_with_the_wrong_options_fail(args):
+    result = figures(*args)
+    assert result.returncode == 2 and "goes with" in result.stderr
+    assert "_via1_cuts" not in result.stdout
+
+
+def test_figures_of_a_missing_gds_fail(tmp_path):
+    result = figures("--cell", str(tmp_path / "none.gds"), "--figures")
+    assert result.returncode == 2 and "esd rule: " in result.stderr and result.stdout == ""
+
+
+def test_strike_rows_ask_the_rule():
+    with open(os.path.join(ROOT, "signoff", "bulkrow.toml"), "rb") as f:
+        specs = {spec["name"]: spec for spec in tomllib.load(f)["spec"]}
+    for kind in ("pad", "supply"):
+        row = specs[f"esd_strike_{kind}_via1"]
+        assert row["figure"] == f"esd_strike.{kind}_via1_cuts"
+        assert row["min"] == rule.least_cuts("Via1") and "max" not in row

@@ -84,10 +84,26 @@ PCell's and ours, that join each terminal's Metal2 to its Metal1:
 | PADP, PADN (each diode) | 72 | 18.5 mA |
 | VDD, VSS (each supply terminal) | 189 | 7.05 mA |
 
-The rule asks 342 cuts, or 3.90 mA per cut as in the kit's pad cell, so both stay listed misses
-(`tests/test_pad_rule.py::test_cell_terminal_via1_meets_the_rule` for the cell and
-`test_pcell_terminal_via1_meets_the_rule` for the bare PCells). Metal1 and the contacts belong
-to the diodes themselves and are not judged.
+The rule asks 342 cuts, or 3.90 mA per cut as in the kit's pad cell. The bench `esd_strike` of
+`signoff/bulkrow.toml` runs `block/esd_rule.py --figures` on the built cell and prints the fewest
+cuts per terminal kind, and the rows `esd_strike_pad_via1` and `esd_strike_supply_via1` hold them
+to 342, so signoff counts the miss with the other own limits. Both rows fail and stay open as
+`bulkrow:spec:esd_strike_*`. Metal1 and the contacts belong to the diodes themselves and are not
+judged.
+
+These attempts fell short:
+
+| attempt | Via1 under the pad terminal | Via1 under the supply terminal | run |
+|---------|-----------------------------|--------------------------------|-----|
+| the 2 kV PCells as placed | 72 | 144 | `tests/test_pad_rule.py`, bare PCells of `make` |
+| our cuts where the terminal's Metal2 lies over its Metal1 | 72, no room | 189 | `block/esd_rule.py --cell` |
+| our cuts over the whole anode stripe of diodevdd_2kv | at most 276 | | [esdin_diff.md](esdin_diff.md) |
+| diodevdd_4kv and diodevss_4kv as placed | 144 | 216 | the bare PCells of `layout/pcells.py`, counted as the test counts the 2 kV ones |
+
+No PCell at m=1 meets the rule, so it needs another device choice, and the rule is not changed.
+`tests/test_pad_rule.py` keeps the counts of both 2 kV kinds as listed misses
+(`test_cell_terminal_via1_meets_the_rule` for the cell and `test_pcell_terminal_via1_meets_the_rule`
+for the bare PCells).
 
 ## Pad routes
 
@@ -265,10 +281,12 @@ corners and a swapped distortion at both. Half the skew at typical, twice the di
 and half of it at both corners lie within the tolerances, and are listed misses in the test.
 
 On the running 5 GHz clock the lanes swing 98.0 % of VDD at typ_1p20V_27C but 0.02 % at
-slow_1p08V_125C, where the lane outputs hardly move. At ss 1.08 V an lv inverter takes 100 to 110
-ps at a fan-out of four against the 100 ps half period (design review R28), so no CMOS stage
-carries the clock there. OpenSTA times each edge alone and cannot see it. The fix is the CML lanes,
-which come after bu_cmlbuf, and the row stays open as `bulkrow:spec:lane_swing`.
+slow_1p08V_125C, where the lane outputs hardly move. More drive does not help. At ss 1.08 V an lv
+inverter takes 100 to 110 ps at a fan-out of four against the 100 ps half period, and in the third
+review's probe every sized CMOS tree of 4 to 10 stages, with inverters of up to 12 fingers, lost the
+clock at both slow corners (design review R28). OpenSTA times each edge alone and cannot see it. The
+fix is to keep the clock in CML from the pads to the lanes, which comes after bu_cmlbuf, and the row
+stays open as `bulkrow:spec:lane_swing`.
 
 ## Still open
 
