@@ -213,14 +213,20 @@ def terminal_cuts(gds, cell_name):
     return sorted(found, key=lambda row: (row[2], row[0]))
 
 
-def short_terminals(found, layer="Via1"):
-    """The rows of terminal_cuts whose cuts, the PCell's and ours, fall below the rule's count."""
+def checked_rows(found):
+    """The rows of terminal_cuts; RuleError for none or a garbled one."""
     if not found:
         raise RuleError("no terminals to judge")
-    short = []
     for row in found:
         if len(row) != 5 or not all(isinstance(count, int) and count >= 0 for count in row[3:]):
             raise RuleError(f"garbled terminal row {row!r}")
+    return found
+
+
+def short_terminals(found, layer="Via1"):
+    """The rows of terminal_cuts whose cuts, the PCell's and ours, fall below the rule's count."""
+    short = []
+    for row in checked_rows(found):
         if row[3] + row[4] < least_cuts(layer):
             short.append(row)
     return short
@@ -228,12 +234,8 @@ def short_terminals(found, layer="Via1"):
 
 def least_by_kind(found):
     """{'pad': n, 'supply': n}: the fewest Via1, the PCell's and ours, under a terminal of each kind."""
-    if not found:
-        raise RuleError("no terminals to judge")
     least = {}
-    for row in found:
-        if len(row) != 5 or not all(isinstance(count, int) and count >= 0 for count in row[3:]):
-            raise RuleError(f"garbled terminal row {row!r}")
+    for row in checked_rows(found):
         kind = TERMINAL_KINDS.get(row[0])
         if kind is None:
             raise RuleError(f"terminal on net {row[0]}, which is neither a pad nor a supply")

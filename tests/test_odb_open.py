@@ -1,4 +1,4 @@
-"""Every block script that opens a database: one that reads but holds no chip, and a file name that is not UTF-8."""
+"""Every block script that opens a database: databases that read but hold no usable block, and a file name that is not UTF-8."""
 import os
 import shutil
 import subprocess
