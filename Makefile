@@ -8,13 +8,14 @@ VPY := $(VENV)/bin/python
 PEX_VENV := build/pexvenv
 KPEX := $(PEX_VENV)/bin/kpex
 ROW := bu_tap bu_tiehi bu_tielo bu_fill1 bu_fill2 bu_fill4 bu_inv1 bu_buf2
-BLOCK := bu_esdin_diff
+BLOCK := bu_esdin_diff bu_clamp
 GDS := $(ROW:%=build/gds/%.gds) $(BLOCK:%=build/gds/%.gds)
-ESD_MODELS := diodevdd_2kv diodevss_2kv
+ESD_MODELS := diodevdd_2kv diodevss_2kv nmoscl_2
 PCELLS := $(ESD_MODELS:%=build/pcells/%.gds)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LEF := build/lef/bulkrow_site.lef $(ROW:%=build/lef/%.lef) $(BLOCK:%=build/lef/%.lef)
 GEN := template.py layout/rowcells.py
+BLOCK_GEN := layout/esdcells.py layout/clampcell.py block/esd_rule.py
 export PYTHONDONTWRITEBYTECODE := 1
 # The kit's ngspice .spiceinit loads its models from $PDK_ROOT/$PDK, and the
 # shell may name another kit there.
@@ -23,7 +24,7 @@ export PDK := ihp-sg13g2
 .PHONY: all test views reports block block-lvs signoff sweep release clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF) build/pex/bu_esdin_diff.spice build/reader.ok
+all: $(GDS) $(LEF) $(BLOCK:%=build/pex/%.spice) build/reader.ok
 	@$(VPY) layout/area_table.py
 
 $(VPY): $(VENV)/.installed
@@ -43,7 +44,7 @@ build/reader.ok: netlist/reader.py $(wildcard cells/*.spice) | $(VPY)
 	$(VPY) netlist/reader.py cells/*.spice
 	touch $@
 
-# ESD cells: Magic can't extract the kit's ESD devices, kpex (2.5D) can.
+# ESD cells and the clamp: Magic can't extract the kit's ESD devices, kpex (2.5D) can.
 # from_deck.py puts every ESD device in its model's terminal order.
 build/pex/%.spice: build/gds/%.gds cells/%.spice netlist/from_deck.py | $(KPEX) $(VPY)
 	rm -rf build/run/pex/$* && mkdir -p build/run/pex/$* build/pex
@@ -57,6 +58,7 @@ build/gds/%.gds: $(GEN) layout/magic_tcl.py layout/finish.py layout/run_magic.sh
 	PYTHON=$(CURDIR)/$(VPY) layout/run_magic.sh $*
 
 build/gds/bu_esdin_diff.gds: layout/esdcells.py $(PCELLS)
+build/gds/bu_clamp.gds: $(BLOCK_GEN) $(PCELLS)
 
 # The kit's ESD devices, drawn by its own PCell code
 $(PCELLS) &: layout/pcells.py
@@ -64,7 +66,7 @@ $(PCELLS) &: layout/pcells.py
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/pcells.py -rd out=build/pcells \
 	  -rd models="$(ESD_MODELS)"
 
-$(LEF) &: $(GEN) layout/esdcells.py $(PCELLS) lef/write_lef.py | $(VPY)
+$(LEF) &: $(GEN) $(BLOCK_GEN) $(PCELLS) lef/write_lef.py | $(VPY)
 	$(VPY) lef/write_lef.py build/lef $(ROW) $(BLOCK)
 
 views: $(LEF)
@@ -159,6 +161,7 @@ block-lvs: build/block/rx_input.gds | $(VPY)
 # Committed reports; a test compares each with a fresh run
 reports: all block
 	$(VPY) reports/esd.py
+	$(VPY) reports/clamp.py
 	$(VPY) reports/vs_kit.py
 	$(VPY) reports/kit_liberty.py
 	$(VPY) block/report.py

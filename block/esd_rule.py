@@ -145,10 +145,8 @@ def measure(gds, cell_name=KIT_CELL):
 
 # Via1 under the terminals of the kit's ESD PCells in a cell of ours
 
-def terminal_cuts(gds, cell_name):
-    """[(net, device, x, PCell cuts, our cuts)] for every Metal2 terminal of every ESD PCell placed
-    in the cell. A cut counts when it joins the terminal's Metal2 to the Metal1 that the PCell's
-    own cuts under the terminal land on. x is the device's left edge in um."""
+def open_cell(gds, cell_name):
+    """(layout, cell, index) of a GDS, where index(layer name, purpose=0) finds a layer or raises RuleError."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -162,6 +160,26 @@ def terminal_cuts(gds, cell_name):
         if found is None:
             raise RuleError(f"{cell_name}: no {name} ({GDS_LAYERS[name]}/{purpose})")
         return found
+
+    return layout, cell, index
+
+
+def placed_region(device, index, name, purpose=0):
+    """A device's shapes on one layer, copied, because count() on a Region over the cell counts every
+    placement of it."""
+    import klayout.db as db
+
+    region = db.Region()
+    region.insert(device.begin_shapes_rec(index(name, purpose)))
+    return region
+
+def terminal_cuts(gds, cell_name):
+    """[(net, device, x, PCell cuts, our cuts)] for every Metal2 terminal of every ESD PCell placed
+    in the cell. A cut counts when it joins the terminal's Metal2 to the Metal1 that the PCell's
+    own cuts under the terminal land on. x is the device's left edge in um."""
+    import klayout.db as db
+
+    layout, cell, index = open_cell(gds, cell_name)
 
     # Net names from the port labels on Metal3
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -184,10 +202,7 @@ def terminal_cuts(gds, cell_name):
             continue
 
         def own(name, purpose=0):
-            # a copy, because count() on a Region over the cell counts every placement of it
-            region = db.Region()
-            region.insert(device.begin_shapes_rec(index(name, purpose)))
-            return region
+            return placed_region(device, index, name, purpose)
 
         kit_via1 = own("Via1")
         metal2 = own("Metal2").merged()
@@ -211,6 +226,82 @@ def terminal_cuts(gds, cell_name):
     if not found:
         raise RuleError(f"{cell_name}: no {' or '.join(ESD_PCELLS)} placed")
     return sorted(found, key=lambda row: (row[2], row[0]))
+
+
+# The clamp's strike path in a cell of ours
+
+CLAMP_PCELLS = ("nmoscl_2", "nmoscl_4")
+
+
+def least_bar_width(region):
+    """Least width in dbu of a region made of rectangles; RuleError for any other shape."""
+    least = None
+    for polygon in region.merged().each():
+        if not polygon.is_box():
+            raise RuleError(f"bus {polygon.bbox()} is not a rectangle")
+        box = polygon.bbox()
+        least = min(box.width(), box.height()) if least is None else min(least, box.width(), box.height())
+    if least is None:
+        raise RuleError("no bus")
+    return least
+
+
+def clamp_path(gds, cell_name):
+    """[(net, device, x, bus um, Via2, Via1)] for every Metal3 terminal of every clamp PCell placed in
+    the cell: the least width of our own Metal3 over the terminal, the PCell's Via2 under the terminal
+    and its Via1 under the Metal2 that those Via2 land on. x is the device's left edge in um."""
+    import klayout.db as db
+
+    layout, cell, index = open_cell(gds, cell_name)
+
+    ours = db.Region(cell.shapes(index("Metal3"))).merged()
+    labels = [(s.text.string, s.text.trans.disp) for s in cell.shapes(index("Metal3", TEXT_PURPOSE)).each()
+              if s.is_text()]
+    found = []
+    for instance in cell.each_inst():
+        device = instance.cell
+        if device.name not in CLAMP_PCELLS:
+            continue
+
+        def own(name, purpose=0):
+            return placed_region(device, index, name, purpose)
+
+        metal3, metal2 = own("Metal3").merged(), own("Metal2").merged()
+        via2, via1 = own("Via2"), own("Via1")
+        pins = own("Metal3", PIN_PURPOSE)
+        if pins.count() != 2:
+            raise RuleError(f"{cell_name}: {device.name} has {pins.count()} Metal3 terminals, not two")
+        for pin in pins.each():
+            terminal = metal3.interacting(db.Region(pin))
+            under = via2.inside(terminal)
+            landing = metal2.interacting(under)
+            below = via1.inside(landing)
+            if under.is_empty() or below.is_empty():
+                raise RuleError(f"{cell_name}: no Via2 or no Via1 under a terminal of {device.name}")
+            bus = ours.interacting(terminal.transformed(instance.cplx_trans))
+            names = {text for text, at in labels if bus.interacting(db.Region(db.Box(at, at).enlarged(1))).count()}
+            if len(names) != 1:
+                raise RuleError(f"{cell_name}: a terminal of {device.name} lies under our Metal3 of "
+                                f"{len(names)} labelled nets, not one")
+            left = instance.bbox().left * layout.dbu
+            found.append((names.pop(), device.name, round(left, 3), round(least_bar_width(bus) * layout.dbu, 3),
+                          under.count(), below.count()))
+    if not found:
+        raise RuleError(f"{cell_name}: no {' or '.join(CLAMP_PCELLS)} placed")
+    return sorted(found, key=lambda row: (row[2], row[0]))
+
+
+def short_clamp_rows(found):
+    """The rows of clamp_path whose bus is narrower than the rule's Metal3 or whose cuts are fewer than its."""
+    short = []
+    for row in found:
+        if len(row) != 6 or not all(isinstance(count, int) and count >= 0 for count in row[4:]):
+            raise RuleError(f"garbled clamp row {row!r}")
+        _net, _device, _left, bus, via2, via1 = row
+        if (bus < least_width("Metal3") - GRID_UM / 2 or via2 < least_cuts("Via2")
+                or via1 < least_cuts("Via1")):
+            short.append(row)
+    return short
 
 
 def checked_rows(found):
@@ -272,10 +363,13 @@ def main(argv=None):
                     "if the figures that the rule takes from it differ. With --cell GDS, the Via1 cuts under "
                     "each terminal of the kit's ESD PCells in CELL, and exits 1 if one falls short. With "
                     "--figures as well, only the fewest per terminal kind as 'pad_via1_cuts = N' and "
-                    "'supply_via1_cuts = N' (the lines of signoff's bench esd_strike), exit 0 once counted.")
+                    "'supply_via1_cuts = N' (the lines of signoff's bench esd_strike), exit 0 once counted. With "
+                    "--clamp GDS, for each terminal of the kit's clamp PCells in CELL, the least width of our "
+                    "Metal3 bus over it and the PCell's Via2 and Via1 under it, and exits 1 if one falls short.")
     parser.add_argument("--measure", metavar="GDS", help="the kit's sg13g2_io.gds")
     parser.add_argument("--cell", metavar="GDS", help="a GDS that places diodevdd_2kv or diodevss_2kv")
     parser.add_argument("--name", default="bu_esdin_diff", help="its cell (default %(default)s)")
+    parser.add_argument("--clamp", metavar="GDS", help="a GDS that places nmoscl_2 or nmoscl_4 (--name bu_clamp)")
     parser.add_argument("--figures", action="store_true", help="with --cell: the fewest cuts per terminal kind")
     parser.add_argument("--netlist", metavar="SPICE",
                         help="with --figures: the cell's netlist, which must hold the ESD diodes the GDS places")
@@ -296,6 +390,21 @@ def main(argv=None):
         for kind in ("pad", "supply"):
             print(f"{kind}_via1_cuts = {least[kind]}")
         return 0
+    if args.clamp:
+        if args.cell or args.measure:
+            parser.error("--clamp goes alone")
+        try:
+            found = clamp_path(args.clamp, args.name)
+            short = short_clamp_rows(found)
+        except (RuleError, RuntimeError, OSError) as error:
+            print(f"esd rule: {error}", file=sys.stderr)
+            return 2
+        for row in found:
+            net, device, left, bus, via2, via1 = row
+            print(f"{args.name}: {device} at x = {left:g} um, {net} terminal: our Metal3 {bus:g} um "
+                  f"(rule {least_width('Metal3'):g}), Via2 {via2} and Via1 {via1} (rule {least_cuts('Via2')})"
+                  f"{' SHORT' if row in short else ''}")
+        return 1 if short else 0
     print(f"strike: {STRIKE_VOLTS} V / {HBM_OHMS} ohm = {CURRENT:.3f} A")
     for layer in STACK:
         if layer in THICKNESS_NM:

@@ -21,17 +21,34 @@ lassign [exec python3 -c {import template as t; print(*(round(v, 4) for v in (t.
   t.RAIL_W, t.M1_PITCH, t.M1_OFFSET, t.M2_PITCH, t.M2_OFFSET, t.TAP_INTERVAL)))}] \
   site_width row_height rail_width m1_pitch m1_offset m2_pitch m2_offset tap_interval
 
-# Floorplan in sites and rows. The rows on each side of the macro are a
+# Floorplan in sites and rows. The rows on each side of the ESD cell are a
 # column of 13 sites, wide enough for a VDD/VSS pair of TopMetal1 straps
-# (2 x 2.2 um and 1.84 um between them).
+# (2 x 2.2 um and 1.84 um between them). The clamp stands below the ESD
+# cell, centred in its column of sites, so that the pad routes from the top
+# edge stay off it and the strap pair over the ESD cell crosses it too. A
+# full row between the two macros keeps the clamp's VDD plates 1.64 um
+# (TM1.b) from the ESD cell's VSS plates.
 set column_sites 13
 set halo_sites 2
+set gap_rows 1
 set esd [$block findInst u_esd]
-set esd_sites [expr {round([ord::dbu_to_microns [[$esd getMaster] getWidth]] / $site_width)}]
-set esd_rows [expr {round([ord::dbu_to_microns [[$esd getMaster] getHeight]] / $row_height)}]
+set clamp [$block findInst u_clamp]
+proc sites_of {inst site_width} {
+  return [expr {round([ord::dbu_to_microns [[$inst getMaster] getWidth]] / $site_width)}]
+}
+proc rows_of {inst row_height} {
+  return [expr {round([ord::dbu_to_microns [[$inst getMaster] getHeight]] / $row_height)}]
+}
+set esd_sites [sites_of $esd $site_width]
+set esd_rows [rows_of $esd $row_height]
+set clamp_sites [sites_of $clamp $site_width]
+set clamp_rows [rows_of $clamp $row_height]
+if {$clamp_sites > $esd_sites} {
+  error "floorplan: u_clamp ($clamp_sites sites) is wider than u_esd ($esd_sites sites)"
+}
 set core_sites [expr {2 * ($column_sites + $halo_sites) + $esd_sites}]
 set core_width [expr {$core_sites * $site_width}]
-set core_height [expr {($esd_rows + 1) * $row_height}]
+set core_height [expr {($clamp_rows + $gap_rows + $esd_rows) * $row_height}]
 set margin_x [expr {4 * $site_width}]
 set margin_y $row_height
 set die_width [expr {$core_width + 2 * $margin_x}]
@@ -39,6 +56,12 @@ set die_height [expr {$core_height + 2 * $margin_y}]
 initialize_floorplan -site bu_site \
   -die_area [list 0 0 $die_width $die_height] \
   -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
+puts [format "floorplan: die %.2f x %.2f um" $die_width $die_height]
+
+# The clock pins keep to the rows from the full row up, beside the ESD
+# cell, so that the lanes do not stretch over the clamp's band
+set rows_y [expr {$margin_y + $clamp_rows * $row_height}]
+set rows_height [expr {($gap_rows + $esd_rows) * $row_height}]
 
 # Tracks as the row template states (Metal1, Metal2); Metal3 to Metal5 on
 # the same grid, TopMetal as the kit's tech LEF has them
@@ -48,12 +71,18 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 
-# ESD macro, fixed in rows 1 to 10
+# Macros, fixed: the clamp in the bottom rows, the ESD cell in the top rows
 set esd_x [expr {$margin_x + ($column_sites + $halo_sites) * $site_width}]
-set esd_y [expr {$margin_y + $row_height}]
-$esd setOrient R0
-$esd setLocation [ord::microns_to_dbu $esd_x] [ord::microns_to_dbu $esd_y]
-$esd setPlacementStatus FIRM
+set esd_y [expr {$rows_y + $gap_rows * $row_height}]
+set clamp_x [expr {$esd_x + (($esd_sites - $clamp_sites) / 2) * $site_width}]
+set clamp_y $margin_y
+foreach {inst x y} [list $esd $esd_x $esd_y $clamp $clamp_x $clamp_y] {
+  $inst setOrient R0
+  $inst setLocation [ord::microns_to_dbu $x] [ord::microns_to_dbu $y]
+  $inst setPlacementStatus FIRM
+  puts [format "macro: %s %s at (%.2f, %.2f) um, %.2f x %.2f um" [$inst getName] [[$inst getMaster] getName] \
+    $x $y [ord::dbu_to_microns [[$inst getMaster] getWidth]] [ord::dbu_to_microns [[$inst getMaster] getHeight]]]
+}
 
 # Taps and row ends. tapcell's distance is half the in-row pitch
 # (checkerboard), so half the template's interval gives a tap every 28.8 um
@@ -64,8 +93,9 @@ set halo [expr {$halo_sites * $site_width}]
 tapcell -distance [expr {$tap_interval / 2}] -tapcell_master bu_tap -endcap_master bu_fill1 \
   -halo_width_x $halo -halo_width_y 0
 
-# tapcell starts each row 14.4 or 28.8 um in, so it leaves the 6.24 um
-# segments beside the macro bare; each gets one tap in its middle.
+# tapcell starts each row 14.4 or 28.8 um in, so it leaves the segments
+# beside the macros bare (6.24 um beside the ESD cell, 9.60 um beside the
+# clamp); each gets one tap in its middle.
 set tap_master [[ord::get_db] findMaster bu_tap]
 set extra_taps 0
 foreach row [$block getRows] {
@@ -99,11 +129,11 @@ add_global_connection -net VBIAS -pin_pattern {^VBIAS$} -power
 global_connect
 
 # PDN: Metal1 followpins and TopMetal1 straps at the kit's width, a
-# VDD/VSS pair over each column and one over the macro. The kit's
+# VDD/VSS pair over each column and one over both macros. The kit's
 # 75.6 um pitch would leave the cut rows without a strap. TopMetal2 joins
-# the macro's pair to the others, because the rail under the macro's
-# lower edge gets no via (the macro obstructs Metal1 and Metal2).
-# pdngen measures the offset to a strap's centre. The macro's own buses
+# the macros' pair to the others, because the rails under the macros'
+# edges get no via (the macros obstruct Metal1 and Metal2).
+# pdngen measures the offset to a strap's centre. The macros' own buses
 # reach the grid through pads::draw_supplies below, not through a pdngen
 # macro grid, whose stacks of a few dozen cuts are too small for a strike.
 set strap_width 2.2
@@ -123,20 +153,21 @@ pdngen
 # VBIAS grid, before placement so that the router sees it
 vbias::draw
 
-# Pad routes with their pins, the pads on the top edge over the macro's pad
-# bars and the receiver's inputs on the bottom edge, then the macro's
-# supplies onto the grid. Both stay fixed through routing.
+# Pad routes with their pins, the pads on the top edge over the ESD cell's
+# pad bars and the receiver's inputs on the bottom edge, then the supplies
+# of both macros onto the grid. All stay fixed through routing.
 pads::draw_routes $block $esd {PADP RXP PADN RXN}
 pads::draw_supplies $block $esd
+pads::draw_supplies $block $clamp
 
 # Clock pins on the right side, the recovered clock beside the lanes it
 # feeds, so that it does not cross the macro inside the tree
 proc pin_at {name layer x y} {
   place_pin -pin_name $name -layer $layer -location [list $x $y] -force_to_die_boundary
 }
-pin_at CLK_RX Metal3 $die_width [expr {$margin_y + $core_height / 2}]
+pin_at CLK_RX Metal3 $die_width [expr {$rows_y + $rows_height / 2}]
 for {set lane 0} {$lane < 8} {incr lane} {
-  pin_at "CLK\[$lane\]" Metal3 $die_width [expr {$margin_y + ($lane + 1.5) * $core_height / 10}]
+  pin_at "CLK\[$lane\]" Metal3 $die_width [expr {$rows_y + ($lane + 1.5) * $rows_height / 10}]
 }
 
 # Placement

@@ -21,10 +21,12 @@ AGREE = 0.06
 # A lane's distortion (rise less fall delay) by hand must lie within this of
 # OpenSTA's, in s. The hand sum leaves out the wires, whose delay OpenSTA
 # makes 0.8 to 0.9 ps longer on a rising lane than on a falling one, and it
-# came 0.31 to 0.42 ps short on this block. A swapped edge turns the sign,
-# 2.2 ps away or more, and twice the hand delays put the greatest distortion
-# 0.75 ps away at slow_1p08V_125C. Lane skew is not compared, because the
-# wires make up a third to two thirds of OpenSTA's.
+# came 0.31 to 0.42 ps short on the block before the clamp, where a swapped
+# edge turned the sign 2.2 ps away or more. With the clamp the tree is placed
+# differently: the hand sum comes 0.35 to 0.68 ps short, and where the
+# distortion is below 1 ps a swapped edge moves it by as little as 0.22 ps.
+# Lane skew is not compared, because the wires make up a third to two thirds
+# of OpenSTA's.
 DISTORTION_AGREE = 0.6e-12
 
 

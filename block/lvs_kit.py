@@ -505,12 +505,14 @@ NWell net of its row pair, because in the layout only the taps' ntap1 devices
 tie each NWell to VDD. NMOS bodies and ptap1 wells go to VSS, because the deck
 takes the P+ Activ of bu_esdin_diff's diodes as a wire from the substrate to
 VSS. A macro (LEF class BLOCK), or a cell that stands in no row, keeps the
-body nodes of its own schematic. Pins that write_cdl leaves unconnected keep
+body nodes of its own schematic. Diodes and the clamp go out as the D lines
+of their schematics, so bu_clamp's nmoscl_2 keeps its nodes VDD VSS, which
+the deck reads as C A. Pins that write_cdl leaves unconnected keep
 its _unconnected_N nets.""",
         epilog="""prints, from the run folder under build/block_lvs/:
   written MODEL = N    devices of the netlist as written
   device MODEL = ...   device pairs of the report after the deck's simplify,
-                       which combines parallel devices (26 taps become 11 ntap1)
+                       which combines parallel devices (50 taps become 17 ntap1)
   nets = ..., pins = ...
   ports without devices = ...   ports that simplify drops on both sides
   match = yes|no

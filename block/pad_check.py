@@ -1,4 +1,4 @@
-"""Strike check of a block database: least width and cuts on every path from the pads and the ESD cell's supplies."""
+"""Strike check of a block database: least width and cuts on every path from the pads and from the supplies of the ESD cell and the clamp."""
 import argparse
 import math
 import os
@@ -10,10 +10,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import esd_rule  # noqa: E402
 import odb_shapes  # noqa: E402
 
-MACRO = "bu_esdin_diff"
+ESD = "bu_esdin_diff"
+CLAMP = "bu_clamp"
 PADS = ("PADP", "PADN")
 SUPPLIES = ("VDD", "VSS")
-# A supply's strike path is our BLOCKWIRE from the ESD cell's pins to the
+# Each macro and the nets of its pins that a strike runs through
+MACROS = ((ESD, PADS + SUPPLIES), (CLAMP, SUPPLIES))
+# A supply's strike path is our BLOCKWIRE from the macro's pins to the
 # net's STRIPE straps on GRID_LAYER. The rest of the grid is left out, so
 # that no path runs on through the rails and back to a strap.
 GRID_LAYER = "TopMetal1"
@@ -40,11 +43,11 @@ class Node:
 
 @dataclass
 class Net:
-    name: str
+    name: str             # the pad, or the macro's instance and pin (u_clamp/VDD)
     nodes: list
     source: list          # indices of the nodes where the strike enters
     sink: list            # indices of the nodes it must reach
-    judge_source: bool    # the source is our own metal (a block pin), not the ESD cell's
+    judge_source: bool    # the source is our own metal (a block pin), not a macro's
     problems: list = field(default_factory=list)
 
 
@@ -79,15 +82,23 @@ def neighbours(nodes):
 
 
 def on_paths(links, source, sink):
-    """Nodes on some simple path from source to sink. With an extra edge from source to sink,
-    these are the vertices of the biconnected block that holds that edge (Tarjan, iterative)."""
+    """Nodes on some simple path from source to sink, the sink nodes apart. The sink nodes count as
+    one node, so a path ends at the first of them that it reaches. With an extra edge from source
+    to sink, these are the vertices of the biconnected block that holds that edge (Tarjan,
+    iterative)."""
     count = len(links)
     start, end = count, count + 1
-    graph = [list(adjacent) for adjacent in links] + [list(source) + [end], list(sink) + [start]]
+    sinks = set(sink)
+
+    def merged(index):
+        return end if index in sinks else index
+
+    graph = [[] if index in sinks else sorted({merged(other) for other in adjacent})
+             for index, adjacent in enumerate(links)]
+    graph += [list(source) + [end], sorted({other for index in sinks for other in links[index]} - sinks) + [start]]
     for index in source:
-        graph[index].append(start)
-    for index in sink:
-        graph[index].append(end)
+        if index not in sinks:
+            graph[index].append(start)
     order = [0] * len(graph)
     low = [0] * len(graph)
     counter = 1
@@ -239,7 +250,7 @@ def judge(net, dbu):
     path = on_paths(links, net.source, net.sink)
     if not path:
         return lines, [f"{net.name}: no path from {net.nodes[net.source[0]].owner} to {net.nodes[net.sink[0]].owner}"]
-    judged = set(path) - set(net.sink) - (set() if net.judge_source else set(net.source))
+    judged = set(path) - (set() if net.judge_source else set(net.source))
     by_layer = defaultdict(list)
     for index in judged:
         for box in net.nodes[index].boxes:
@@ -265,7 +276,7 @@ def judge(net, dbu):
 
 
 def read_nets(path):
-    """The pad and supply nets of an OpenROAD database, as Net objects."""
+    """The strike nets of an OpenROAD database, each pad once and each macro's supplies, as Net objects."""
     import odb
 
     db, block = odb_shapes.open_block(path)
@@ -313,51 +324,58 @@ def read_nets(path):
     def placed(inst, box):
         return Box(*odb_shapes.placed(inst, box))
 
-    macros = [inst for inst in block.getInsts() if inst.getMaster().getName() == MACRO]
+    read = {}
     nets = []
-    for name in PADS + SUPPLIES:
-        net = block.findNet(name)
-        if net is None:
-            nets.append(Net(name, [], [], [], False, [f"{name}: the block has no net {name}"]))
-            continue
-        if len(macros) != 1 or not macros[0].isPlaced():
-            nets.append(Net(name, [], [], [], False, [f"{name}: {len(macros)} placed {MACRO}, not one"]))
-            continue
-        macro = macros[0]
-        nodes = wiring(net)
-        if name in SUPPLIES:
-            nodes = [node for node in nodes if node.owner in (f"{name} BLOCKWIRE", f"{name} BLOCKWIRE via")
-                     or node.owner == f"{name} STRIPE" and node.boxes[0].layer == GRID_LAYER]
-        term = macro.findITerm(name)
-        cell_pin = [] if term is None or term.getNet() is None or term.getNet().getName() != name else \
-            [placed(macro, box) for mpin in term.getMTerm().getMPins() for box in mpin.getGeometry()
-             if box.getTechLayer() is not None]
-        problems = [] if cell_pin else [f"{name}: {macro.getName()}/{name} is not on net {name}"]
-        pin_nodes = list(range(len(nodes), len(nodes) + len(cell_pin)))
-        nodes += [Node([box], f"{macro.getName()}/{name}") for box in cell_pin]
-        if name in PADS:
-            block_pin = [Box(*r) for r in odb_shapes.pin_rects(t for t in net.getBTerms() if t.getName() == name)]
-            others = [Box(*r) for r in odb_shapes.pin_rects(t for t in net.getBTerms() if t.getName() != name)]
-            if not block_pin:
-                problems.append(f"{name}: no block pin {name}")
-            source = list(range(len(nodes), len(nodes) + len(block_pin)))
-            nodes += [Node([box], f"pin {name}") for box in block_pin] + [Node([box], "other pin") for box in others]
-            nets.append(Net(name, nodes, source, pin_nodes, True, problems))
-        else:
-            grid = [index for index, node in enumerate(nodes) if node.owner == f"{name} STRIPE"]
-            if not grid:
-                problems.append(f"{name}: no {GRID_LAYER} strap")
-            nets.append(Net(name, nodes, pin_nodes, grid, False, problems))
+    for master, names in MACROS:
+        macros = [inst for inst in block.getInsts() if inst.getMaster().getName() == master]
+        here = [inst for inst in macros if inst.isPlaced()]
+        for name in names:
+            label = name if name in PADS else f"{macros[0].getName() if len(macros) == 1 else master}/{name}"
+            net = block.findNet(name)
+            if net is None:
+                nets.append(Net(label, [], [], [], False, [f"{label}: the block has no net {name}"]))
+                continue
+            if len(macros) != 1 or len(here) != 1:
+                nets.append(Net(label, [], [], [], False, [f"{label}: {len(here)} placed {master}, not one"]))
+                continue
+            macro = here[0]
+            if name not in read:
+                read[name] = wiring(net)
+            nodes = list(read[name])
+            if name in SUPPLIES:
+                nodes = [node for node in nodes if node.owner in (f"{name} BLOCKWIRE", f"{name} BLOCKWIRE via")
+                         or node.owner == f"{name} STRIPE" and node.boxes[0].layer == GRID_LAYER]
+            term = macro.findITerm(name)
+            cell_pin = [] if term is None or term.getNet() is None or term.getNet().getName() != name else \
+                [placed(macro, box) for mpin in term.getMTerm().getMPins() for box in mpin.getGeometry()
+                 if box.getTechLayer() is not None]
+            problems = [] if cell_pin else [f"{label}: {macro.getName()}/{name} is not on net {name}"]
+            pin_nodes = list(range(len(nodes), len(nodes) + len(cell_pin)))
+            nodes += [Node([box], f"{macro.getName()}/{name}") for box in cell_pin]
+            if name in PADS:
+                block_pin = [Box(*r) for r in odb_shapes.pin_rects(t for t in net.getBTerms() if t.getName() == name)]
+                others = [Box(*r) for r in odb_shapes.pin_rects(t for t in net.getBTerms() if t.getName() != name)]
+                if not block_pin:
+                    problems.append(f"{label}: no block pin {name}")
+                source = list(range(len(nodes), len(nodes) + len(block_pin)))
+                nodes += [Node([box], f"pin {name}") for box in block_pin] + \
+                    [Node([box], "other pin") for box in others]
+                nets.append(Net(label, nodes, source, pin_nodes, True, problems))
+            else:
+                grid = [index for index, node in enumerate(nodes) if node.owner == f"{name} STRIPE"]
+                if not grid:
+                    problems.append(f"{label}: no {GRID_LAYER} strap")
+                nets.append(Net(label, nodes, pin_nodes, grid, False, problems))
     return nets, block.getDbUnitsPerMicron()
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description=f"Checks the strike paths of a block database: from the block pins PADP and PADN to "
-                    f"the pins of {MACRO}, and from its VDD and VSS pins to the nets' {GRID_LAYER} straps. "
-                    f"On every such path each metal layer must be as wide, and each cut layer hold as many "
-                    f"cuts, as block/esd_rule.py asks. Exits 0 when all hold, 1 on any failure or missing "
-                    f"net, 2 when the database cannot be read.")
+                    f"the pins of {ESD}, and from the VDD and VSS pins of {ESD} and of {CLAMP} to the nets' "
+                    f"{GRID_LAYER} straps. On every such path each metal layer must be as wide, and each cut "
+                    f"layer hold as many cuts, as block/esd_rule.py asks. Exits 0 when all hold, 1 on any "
+                    f"failure or missing net or macro, 2 when the database cannot be read.")
     parser.add_argument("odb", help="the block's .odb")
     args = parser.parse_args(argv)
     try:
@@ -373,7 +391,7 @@ def main(argv=None):
         failures += failed
     for failure in failures:
         print(f"pad check: FAIL {failure}")
-    print(f"pad check: {len(nets)} nets, {len(failures)} failures")
+    print(f"pad check: {len(nets)} connections, {len(failures)} failures")
     if failures:
         print("pad check FAILED", file=sys.stderr)
         return 1

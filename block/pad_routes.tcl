@@ -1,4 +1,4 @@
-# Fixed ESD wiring of the block: PADP and PADN pad routes, bu_esdin_diff's supplies onto the grid
+# Fixed ESD wiring of the block: PADP and PADN pad routes, the supplies of bu_esdin_diff and bu_clamp onto the grid
 
 namespace eval pads {
   # The receiver's branch carries no strike current, so one track will do.
@@ -258,12 +258,12 @@ proc pads::draw_routes {block inst pairs} {
   }
 }
 
-# bu_esdin_diff's supplies onto the grid. The macro's horizontal Metal3
-# buses of VDD (top) and VSS (bottom) each get Metal4 and Metal5 over them
-# with full Via3 and Via4 arrays, and TopMetal1 plates with TopVia1 arrays
-# that join the net's TopMetal1 straps. Metal4 keeps clear of the pad routes,
-# and TopMetal1 of the other net's straps. pdngen's own via stacks must not
-# be there.
+# A macro's supplies onto the grid (bu_esdin_diff, bu_clamp). Its horizontal
+# Metal3 buses of VDD (top) and VSS (bottom) each get Metal4 and Metal5 over
+# them with full Via3 and Via4 arrays, and TopMetal1 plates with TopVia1
+# arrays that join the net's TopMetal1 straps. Metal4 keeps clear of the pad
+# routes and their branches, and TopMetal1 of the other net's straps and
+# plates. pdngen's own via stacks must not be there.
 proc pads::draw_supplies {block inst} {
   set shortest [pads::dbu $pads::shortest_bus]
   set clearance [pads::dbu $pads::clearance]
@@ -303,7 +303,7 @@ proc pads::draw_supplies {block inst} {
         dict incr counts TopVia1 [pads::cut_array $block $wire TopVia1 $bus $plate 1 BLOCKWIRE]
       }
     }
-    puts "macro supplies: $name [dict get $counts Via3] Via3, [dict get $counts Via4] Via4,\
+    puts "macro supplies: [$inst getName]/$name [dict get $counts Via3] Via3, [dict get $counts Via4] Via4,\
       [dict get $counts TopVia1] TopVia1 cuts"
   }
 }

@@ -16,6 +16,7 @@ STA = "`make block` (block/sta.tcl on build/block/rx_input.odb)"
 # Liberty of the CI corners is committed; the sweep's is built by make
 LIBERTY_DIRS = ("lib", os.path.join("build", "sweep", "lib"))
 DIE_STEP = os.path.join(os.path.dirname(os.path.abspath(__file__)), "die_area.py")
+MACROS = ("bu_esdin_diff", "bu_clamp")
 
 
 class Missing(ValueError):
@@ -75,9 +76,14 @@ def read_flow_log(text):
     log["pad_routes"] = re.findall(r"^pad routes: (\S+) ([\d.]+) um wide on (\S+), (\d+) (\S+) cuts onto the bar", text, re.M)
     if len(log["pad_routes"]) != 2:
         raise Missing("pad routes lines for PADP and PADN")
+    log["macros"] = [(name, master, float(x), float(y), float(width), float(height)) for name, master, x, y, width, height in
+                     re.findall(r"^macro: (\S+) (\S+) at \(([\d.]+), ([\d.]+)\) um, ([\d.]+) x ([\d.]+) um$", text, re.M)]
+    if sorted(master for _, master, *_ in log["macros"]) != sorted(MACROS):
+        raise Missing(f"macro lines for {' and '.join(MACROS)}")
     log["supplies"] = re.findall(r"^macro supplies: (\S+) (\d+) Via3, (\d+) Via4, (\d+) TopVia1 cuts$", text, re.M)
-    if len(log["supplies"]) != 2:
-        raise Missing("macro supplies lines for VDD and VSS")
+    wanted = sorted(f"{name}/{net}" for name, *_ in log["macros"] for net in ("VDD", "VSS"))
+    if sorted(name for name, *_ in log["supplies"]) != wanted:
+        raise Missing(f"macro supplies lines for {', '.join(wanted)}")
     runs = re.findall(r"((?:^pad check: .*\n)+)", text, re.M)
     if len(runs) != 2 or not runs[1].rstrip().endswith("0 failures"):
         raise Missing("two pad check results (before and after detailed routing), the second without failure")
@@ -208,17 +214,18 @@ def markdown(log, size, antenna_data, sta, checks, electrical, limits):
     lines = [
         "# rx_input block",
         "",
-        "rx_input is the receiver's input path on bulkrow's rows. bu_esdin_diff sits in the middle as a",
-        "fixed macro and cuts ten rows, so each of those rows has a segment on either side. A full row runs",
-        "under the macro. The left and right columns each carry a VDD/VSS pair of TopMetal1 straps, and a",
-        "third pair runs over the macro. TopMetal2 joins the pairs. The clock from CLK_RX fans out through",
-        "bu_buf2 and bu_inv1 stages to CLK[7:0], and six groups of spare gates, their inputs held by",
-        "bu_tiehi and bu_tielo, fill the rest of the rows. PADP and PADN come in on the top edge and run",
-        "as wide fixed routes onto the macro's pad bars, and a narrow branch of each goes on to RXP and",
-        "RXN on the bottom edge, which stand for the receiver's inputs.",
+        "rx_input is the receiver's input path on bulkrow's rows. The ESD cell bu_esdin_diff sits in the",
+        "middle as a fixed macro and cuts the top ten rows, so each of those rows has a segment on either side.",
+        "The rail clamp bu_clamp, a second fixed macro, cuts the bottom six rows in the same column of sites,",
+        "and a full row runs between the two. The left and right columns each carry a VDD/VSS pair of",
+        "TopMetal1 straps, and a third pair runs over both macros. TopMetal2 joins the pairs. The clock from",
+        "CLK_RX fans out through bu_buf2 and bu_inv1 stages to CLK[7:0], and six groups of spare gates, their",
+        "inputs held by bu_tiehi and bu_tielo, fill the rest of the rows. PADP and PADN come in on the top",
+        "edge and run as wide fixed routes onto the ESD cell's pad bars, and a narrow branch of each goes on",
+        "over the clamp to RXP and RXN on the bottom edge, which stand for the receiver's inputs.",
         "",
-        "The pad routes and the macro's supply connections are drawn by `block/pad_routes.tcl` before",
-        "placement, sized for a 2 kV strike as [doc/block.md](../doc/block.md) explains, and",
+        "The pad routes and the supply connections of both macros are drawn by `block/pad_routes.tcl`",
+        "before placement, sized for a 2 kV strike as [doc/block.md](../doc/block.md) explains, and",
         "`block/pad_check.py` checks them before detailed routing and again on the routed block.",
         "",
         "VBIAS is drawn by `block/vbias_grid.tcl` before placement. A Metal4 strap runs midway between",
@@ -238,9 +245,15 @@ def markdown(log, size, antenna_data, sta, checks, electrical, limits):
         f"| row cells other than fillers | {log['used_sites']} sites |",
         f"| utilisation of the rows | {log['utilisation']:.1f} % (taps included, fillers and endcaps not) |",
         "",
-        "| cell | count |",
-        "|------|-------|",
-        "| bu_esdin_diff | 1 |",
+        "| macro | cell | lower left corner | size |",
+        "|-------|------|-------------------|------|",
+    ]
+    lines += [f"| {name} | {master} | ({x:.2f}, {y:.2f}) um | {width:.2f} x {height:.2f} um |"
+              for name, master, x, y, width, height in log["macros"]]
+    lines += [
+        "",
+        "| row cell | count |",
+        "|----------|-------|",
     ]
     lines += [f"| {name} | {cells[name]} |" for name in sorted(cells)]
     fills = sum(count for name, count in cells.items() if name.startswith("bu_fill"))
@@ -250,8 +263,10 @@ def markdown(log, size, antenna_data, sta, checks, electrical, limits):
         f"{fills} are fillers.",
         f"{log['endcaps']} of the bu_fill1 are endcaps at the row ends, because a cell's P+ Activ lies",
         "0.18 um from its side and needs a neighbour's NWell for the 0.31 um of NW.c. tapcell starts a row",
-        f"14.4 or 28.8 um in and so leaves the 6.24 um segments bare, which is why {log['segment_taps']} taps are placed in",
-        f"their middles, and {log['grid']['landing_taps']} more land the VBIAS stacks of the full row.",
+        "14.4 or 28.8 um in and so leaves the segments beside the macros bare (6.24 um beside the ESD cell,",
+        f"9.60 um beside the clamp), which is why {log['segment_taps']} taps are placed in their middles. "
+        f"{log['grid']['landing_taps']} more land VBIAS",
+        "stacks where a strap crosses a segment with no tap under it.",
         "",
         "## Routing",
         "",
@@ -272,8 +287,8 @@ def markdown(log, size, antenna_data, sta, checks, electrical, limits):
         "",
         "## Strike paths",
         "",
-        "Each pad route is drawn on Metal4 and lands on its pad bar through one Via3 array. The macro's",
-        "VDD bus (top) and VSS bus (bottom) each get Metal4 and Metal5 over them, joined by Via3 and Via4",
+        "Each pad route is drawn on Metal4 and lands on its pad bar through one Via3 array. Each macro's",
+        "VDD bus (top) and VSS bus (bottom) get Metal4 and Metal5 over them, joined by Via3 and Via4",
         "arrays, and TopMetal1 plates with TopVia1 arrays onto the net's TopMetal1 straps.",
         "",
         "| route | width | cuts onto the bar |",
@@ -289,12 +304,12 @@ def markdown(log, size, antenna_data, sta, checks, electrical, limits):
     lines += [
         "",
         "The pad check on the routed block, per layer on every path from the block pin (pads) or the",
-        "macro's pin (supplies) to the macro's pin or the TopMetal1 straps:",
+        "macro's pin (supplies) to the ESD cell's pin or the TopMetal1 straps:",
         "",
-        "| net | layer | least width or cuts | needed |",
-        "|-----|-------|---------------------|--------|",
+        "| path | layer | least width or cuts | needed |",
+        "|------|-------|---------------------|--------|",
     ]
-    for net in ("PADP", "PADN", "VDD", "VSS"):
+    for net in dict.fromkeys(name for name, *_ in log["pad_check"] + log["pad_cuts"]):
         lines += [f"| {name} | {layer} | {value:.3f} um | {needed:.3f} um |" for name, layer, value, needed in log["pad_check"]
                   if name == net]
         lines += [f"| {name} | {layer} | {value} | {needed} |" for name, layer, value, needed in log["pad_cuts"] if name == net]
@@ -442,7 +457,7 @@ def picture(gds, out, layer_properties):
     view.load_layer_props(layer_properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(out, 720, 624, 0, 0, 0, db.DBox(), False)
+    view.save_image_with_options(out, 624, 786, 0, 0, 0, db.DBox(), False)
 
 
 def main(argv=None):

@@ -16,6 +16,9 @@ module rx_input (PADP, PADN, RXP, RXN, CLK_RX, CLK);
   assign RXN = PADN;
   bu_esdin_diff u_esd (.PADP(PADP), .PADN(PADN));
 
+  // rail clamp, on the supplies alone
+  bu_clamp u_clamp ();
+
   // clock fan-out to the lanes; each bu_buf2 of the middle level drives
   // four lane buffers, the heaviest load of the tree
   bu_inv1 u_ck_in (.A(CLK_RX), .Y(ck_in));

@@ -309,7 +309,11 @@ hiding a fault, and low where it is a stated cost.
      - The release gate stays. A row that no design with the kit's device can
        meet gets signoff's ``out_of_reach`` records, added by the
        specification's owner.
-     - Open: ``brief:cell:bu_clamp``, ``brief:sweep:ninety_percent``.
+     - bu_clamp is drawn (``doc/clamp.md``). At the CI corners it leaks at
+       most 28.2 uA (typ_1p20V_27C at 150 C, bench ``clamp``). The bare
+       nmoscl_2 deck of ``tests/cases/clamp/`` gives 75.2 uA at ff, 1.32 V
+       and 150 C, run by hand, which the sweep will judge. Open:
+       ``brief:sweep:make_target``, ``brief:sweep:ninety_percent``.
    * - R26
      - The hand check of the slowest lane picked the latest absolute arrival,
        which holds the falling edge's 100 ps offset, so it checked the fall

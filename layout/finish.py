@@ -7,13 +7,14 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import template as T  # noqa: E402
+import clampcell  # noqa: E402
 import esdcells  # noqa: E402
 
 PSD = (14, 0)
 NWELL = (31, 0)
 SUBSTRATE = (40, 0)
 TEXT = (63, 0)
-BLOCKS = {esdcells.CELL: ["diodevdd_2kv", "diodevss_2kv"]}
+BLOCKS = {esdcells.CELL: ["diodevdd_2kv", "diodevss_2kv"], clampcell.CELL: [clampcell.MODEL]}
 
 
 def finish(cell, src, dst):

@@ -1,9 +1,10 @@
-"""Magic Tcl script that draws one cell of layout/rowcells.py or layout/esdcells.py."""
+"""Magic Tcl script that draws one cell of layout/rowcells.py, layout/esdcells.py or layout/clampcell.py."""
 import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import clampcell  # noqa: E402
 import esdcells  # noqa: E402
 import rowcells as R  # noqa: E402
 
@@ -59,6 +60,10 @@ def main(argv):
         pcells = os.path.abspath(args.pcells)
         text = esdcells.script(esdcells.build(pcells), pcells)
         source = "layout/esdcells.py"
+    elif args.cell == clampcell.CELL:
+        pcells = os.path.abspath(args.pcells)
+        text = clampcell.script(clampcell.build(pcells), pcells)
+        source = "layout/clampcell.py"
     else:
         text = script(R.build(args.cell))
         source = "layout/rowcells.py"

@@ -124,8 +124,8 @@ def need_file(path, what):
         raise CheckError(f"{what} {path} is empty")
 
 
-def run_lvs(gds, schematic):
-    """Run the kit's deck; return the run folder and the seconds taken."""
+def run_lvs(gds, schematic, run_base=RUN_BASE):
+    """Run the kit's deck in a new folder under run_base; return the folder, the cell's stem and the seconds taken."""
     need_file(gds, "GDS")
     need_file(schematic, "schematic")
     pdk = os.environ.get("PDK_ROOT", "")
@@ -137,9 +137,9 @@ def run_lvs(gds, schematic):
     python = os.environ.get("PYTHON_EXE", "")
     if not python or not os.access(python, os.X_OK):
         raise CheckError(f"PYTHON_EXE ({python or 'not set'}) is not an executable")
-    os.makedirs(RUN_BASE, exist_ok=True)
+    os.makedirs(run_base, exist_ok=True)
     stem = os.path.basename(gds).split(".")[0]
-    run = tempfile.mkdtemp(prefix=stem + ".", dir=RUN_BASE)
+    run = tempfile.mkdtemp(prefix=stem + ".", dir=run_base)
     cmd = [python, script, f"--layout={os.path.abspath(gds)}",
            f"--netlist={os.path.abspath(schematic)}", f"--run_dir={run}", "--run_mode=deep"]
     out = os.path.join(run, "run_lvs.out")

@@ -25,7 +25,7 @@ def copy_sources(dst, folders):
 @pytest.fixture
 def repo_copy(tmp_path):
     """A copy of the sources a cell build needs, with its own build/."""
-    return copy_sources(tmp_path / "repo", ("layout", "lef", "cells", "measure"))
+    return copy_sources(tmp_path / "repo", ("layout", "lef", "cells", "measure", "block"))
 
 
 def apply_patch(repo, patch):

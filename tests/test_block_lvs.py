@@ -18,7 +18,7 @@ ODB = ROOT / "build" / "block" / "rx_input.odb"
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases" / "block_lvs"
 BLOCK_CELLS = ["bu_tap", "bu_tiehi", "bu_tielo", "bu_fill1", "bu_fill2", "bu_fill4", "bu_inv1", "bu_buf2",
-               "bu_esdin_diff"]
+               "bu_esdin_diff", "bu_clamp"]
 ENV = dict(os.environ, PDK="ihp-sg13g2")
 OUTPUTS = ("rx_input_extracted.cir", "rx_input.lvsdb", "rx_input.log")
 MATCH_LINE = "Congratulations! Netlists match."
@@ -82,6 +82,15 @@ def faulty(tmp_path_factory):
         result = check(repo, gds=GDS, odb=ODB)
         runs[fault] = (result, repo / value(result, "run_dir") if "run_dir = " in result.stdout else None)
 
+    # The clamp's schematic with its nodes the other way round (VSS VDD)
+    repo = copy_project(tmp_path_factory.mktemp("clamp_reversed") / "repo")
+    schematic = repo / "cells" / "bu_clamp.spice"
+    text = schematic.read_text()
+    assert "\nD1 VDD VSS nmoscl_2 m=1\n" in text
+    schematic.write_text(text.replace("\nD1 VDD VSS nmoscl_2 m=1\n", "\nD1 VSS VDD nmoscl_2 m=1\n"))
+    result = check(repo, gds=GDS, odb=ODB)
+    runs["clamp_reversed"] = (result, None)
+
     # The layout fault of signoff's block_lvs_rx_swapped needs the flow; here
     # the database's ports change nets instead, with the routed GDS as it is.
     odb, _ = edit_odb(tmp_path_factory.mktemp("rx_swapped"), "swap_receivers")
@@ -135,22 +144,23 @@ def test_routed_block_matches(routed):
     result, _ = routed
     assert result.returncode == 0, result.stdout + result.stderr
     assert value(result, "match") == "yes"
-    assert value(result, "wells") == "11"
-    for kind, count in [("diodevdd_2kv", 2), ("diodevss_2kv", 2), ("ntap1", 11), ("ptap1", 1),
+    assert value(result, "wells") == "17"
+    for kind, count in [("diodevdd_2kv", 2), ("diodevss_2kv", 2), ("nmoscl_2", 1), ("ntap1", 17), ("ptap1", 1),
                         ("sg13_lv_nmos", 70), ("sg13_lv_pmos", 70)]:
         assert value(result, f"device {kind}") == (f"{count} matched, 0 mismatched, 0 layout only, "
                                                     "0 schematic only")
-    assert value(result, "written ntap1") == "26"
+    assert value(result, "written nmoscl_2") == "1"
+    assert value(result, "written ntap1") == "50"
     assert value(result, "pins").startswith("13 matched, 0 mismatched,")
     assert value(result, "ports without devices") == "VBIAS"
-    assert value(result, "own wells") == "u_esd"
+    assert value(result, "own wells") == "u_clamp u_esd"
     assert value(result, "unconnected pins") == "24"
 
 
 def test_extra_antenna_diode_matches(antenna):
     result = antenna
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "t_antenna 1" in value(result, "instances") and "bu_fill4 14" in value(result, "instances")
+    assert "t_antenna 1" in value(result, "instances") and "bu_fill4 49" in value(result, "instances")
     assert value(result, "written dantenna") == "1"
     assert value(result, "device dantenna") == "1 matched, 0 mismatched, 0 layout only, 0 schematic only"
     assert value(result, "unconnected pins") == "25"
@@ -179,8 +189,16 @@ def test_esd_diode_dropped_fails(faulty):
 def test_tap_without_ntap_fails(faulty):
     result, _ = faulty["tap_no_ntap"]
     assert result.returncode == 1, result.stdout + result.stderr
-    assert value(result, "device ntap1") == "0 matched, 0 mismatched, 11 layout only, 0 schematic only"
-    assert "device ntap1: 11 not matched" in result.stderr
+    assert value(result, "device ntap1") == "0 matched, 0 mismatched, 17 layout only, 0 schematic only"
+    assert "device ntap1: 17 not matched" in result.stderr
+
+
+def test_clamp_reversed_fails(faulty):
+    result, _ = faulty["clamp_reversed"]
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert value(result, "written nmoscl_2") == "1"
+    assert value(result, "device nmoscl_2") == "0 matched, 1 mismatched, 0 layout only, 0 schematic only"
+    assert "device nmoscl_2: 1 not matched" in result.stderr
 
 
 # Inputs
@@ -585,14 +603,16 @@ def test_block_netlist_ties_wells_through_taps(written):
     ports = lines[1].split()[2:]
     assert "PADP,RXP" in ports and "PADN,RXN" in ports and "RXP" not in ports and "PADP" not in ports
     assert [line.split()[2] for line in lines if line.startswith("Du_esd/")] == ["PADP,RXP"] * 2 + ["PADN,RXN"] * 2
-    assert summary["masters"]["bu_fill1"] == 58 and sum(summary["masters"].values()) == 155
+    # the kit deck takes an nmoscl D line's nodes as C A, as in the cell's schematic
+    assert [line for line in lines if line.startswith("Du_clamp/")] == ["Du_clamp/D1 VDD VSS nmoscl_2 m=1"]
+    assert summary["masters"]["bu_fill1"] == 94 and sum(summary["masters"].values()) == 259
     assert not any(line.startswith("X") for line in lines)
     pmos = [line.split() for line in lines if line.endswith("sg13_lv_pmos") or " sg13_lv_pmos " in line]
     assert pmos and all(fields[4].startswith("nwell_") for fields in pmos)
     ntap = [line.split() for line in lines if " ntap1 " in line]
-    assert len(ntap) == 26 and all(fields[1] == "VDD" and fields[2].startswith("nwell_") for fields in ntap)
+    assert len(ntap) == 50 and all(fields[1] == "VDD" and fields[2].startswith("nwell_") for fields in ntap)
     ptap = [line.split() for line in lines if " ptap1 " in line]
-    assert len(ptap) == 26 and all(fields[1:3] == ["VSS", "VSS"] for fields in ptap)
+    assert len(ptap) == 50 and all(fields[1:3] == ["VSS", "VSS"] for fields in ptap)
     assert summary["ports_without_devices"] == ["VBIAS"]
 
 

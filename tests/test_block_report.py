@@ -69,3 +69,47 @@ def test_pad_row_without_a_setup_path_fails():
     found = [path for path in paths(4.0, 3.0) if path[0] == "hold"]
     with pytest.raises(Missing, match="setup path from PADP"):
         report.pad_arrival(found, "PADP")
+
+
+# the macros and their supplies in the flow log
+
+FLOW_LOG = os.path.join(ROOT, "build", "block", "flow.log")
+
+
+@pytest.fixture(scope="module")
+def flow_log():
+    assert os.path.isfile(FLOW_LOG), "the block's flow log is missing: run make block first"
+    with open(FLOW_LOG) as handle:
+        return handle.read()
+
+
+def test_flow_log_gives_both_macros_and_their_supplies(flow_log):
+    log = report.read_flow_log(flow_log)
+    assert [(name, master) for name, master, *_ in log["macros"]] == [("u_esd", "bu_esdin_diff"),
+                                                                      ("u_clamp", "bu_clamp")]
+    assert [name for name, *_ in log["supplies"]] == ["u_esd/VDD", "u_esd/VSS", "u_clamp/VDD", "u_clamp/VSS"]
+    assert [name for name in dict.fromkeys(name for name, *_ in log["pad_cuts"])] == [
+        "PADP", "PADN", "u_esd/VDD", "u_esd/VSS", "u_clamp/VDD", "u_clamp/VSS"]
+
+
+def without_line(text, start):
+    lines = text.splitlines(keepends=True)
+    assert sum(line.startswith(start) for line in lines) == 1, start
+    return "".join(line for line in lines if not line.startswith(start))
+
+
+@pytest.mark.parametrize("start, says", [
+    ("macro: u_clamp ", "macro lines for bu_esdin_diff and bu_clamp"),
+    ("macro: u_esd ", "macro lines for bu_esdin_diff and bu_clamp"),
+    ("macro supplies: u_clamp/VSS ", "macro supplies lines for u_clamp/VDD, u_clamp/VSS, u_esd/VDD, u_esd/VSS"),
+    ("macro supplies: u_esd/VDD ", "macro supplies lines for u_clamp/VDD, u_clamp/VSS, u_esd/VDD, u_esd/VSS"),
+])
+def test_flow_log_without_a_macro_line_fails(flow_log, start, says):
+    with pytest.raises(Missing, match=says):
+        report.read_flow_log(without_line(flow_log, start))
+
+
+def test_flow_log_with_a_garbled_macro_line_fails(flow_log):
+    line = next(line for line in flow_log.splitlines() if line.startswith("macro: u_clamp "))
+    with pytest.raises(Missing, match="macro lines"):
+        report.read_flow_log(flow_log.replace(line, line.replace(" um, ", " um; ")))

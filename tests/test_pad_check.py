@@ -1,10 +1,11 @@
 """block/pad_check.py: widths, cuts and paths on hand-made shapes, and on small databases built in OpenROAD."""
 import os
+import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT, load_module
+from conftest import ROOT, apply_patch, load_module
 
 check = load_module(os.path.join("block", "pad_check.py"))
 Box, Node, Net = check.Box, check.Node, check.Net
@@ -124,7 +125,7 @@ def test_a_thin_branch_off_the_path_is_not_judged():
                           metal(1850, 0, 2150, 1000, owner="other pin")]
     lines, failures = verdict(pad_net(nodes, [0], [3]))
     assert failures == []
-    assert check.on_paths(check.neighbours(nodes), [0], [3]) == [0, 1, 2, 3]
+    assert check.on_paths(check.neighbours(nodes), [0], [3]) == [0, 1, 2]
 
 
 def test_a_thin_wire_beside_the_route_is_judged():
@@ -159,7 +160,7 @@ JOINS = pytest.mark.parametrize("pieces", [end_to_end, side_by_side])
 @JOINS
 def test_pieces_that_meet_are_one_path(pieces):
     nodes = pieces(4000, 4000)
-    assert check.on_paths(check.neighbours(nodes), [0], [4]) == [0, 1, 2, 3, 4]
+    assert check.on_paths(check.neighbours(nodes), [0], [4]) == [0, 1, 2, 3]
     lines, failures = verdict(pad_net(nodes, [0], [4]))
     assert failures == []
     assert "PADP: Metal4 least width 4.000 um, needs 2.520 um" in lines
@@ -188,6 +189,79 @@ def test_the_source_is_judged_for_a_pad_but_not_for_the_cell():
     assert failures == []
 
 
+# supplies: a macro's bus up to the TopMetal1 straps
+
+def supply(owner, x, neck=4000, ground=0):
+    """A macro's VSS bus at x (Metal3, 20 um long and 4 um high), a Metal4 piece NECK high over it with Via3 and
+    Via4 arrays, Metal5, and a TopMetal1 plate with a TopVia1 array that lands on a strap from x + 4 to x + 6 um."""
+    y = ground
+    return [metal(x, y, x + 20000, y + 4000, "Metal3", f"{owner}/VSS"),
+            Node([Box("Metal3", x, y, x + 20000, y + neck), Box("Metal4", x, y, x + 20000, y + neck)],
+                 f"{owner} via3", "Via3", 400),
+            metal(x, y, x + 20000, y + neck, "Metal4", f"{owner} BLOCKWIRE"),
+            Node([Box("Metal4", x, y, x + 20000, y + neck), Box("Metal5", x, y, x + 20000, y + neck)],
+                 f"{owner} via4", "Via4", 400),
+            metal(x, y, x + 20000, y + 4000, "Metal5", f"{owner} BLOCKWIRE"),
+            Node([Box("Metal5", x, y, x + 20000, y + 4000), Box("TopMetal1", x, y, x + 20000, y + 4000)],
+                 f"{owner} topvia1", "TopVia1", 100),
+            metal(x, y - 320, x + 20000, y + 4320, "TopMetal1", f"{owner} BLOCKWIRE")]
+
+
+def strap(x):
+    return metal(x, -40000, x + 2200, 40000, "TopMetal1", "VSS STRIPE")
+
+
+def clamp_net(neck):
+    nodes = supply("u_clamp", 0, neck) + [strap(4000)]
+    return Net("u_clamp/VSS", nodes, [0], [7], False)
+
+
+def test_clamp_piece_at_the_rule_passes():
+    lines, failures = verdict(clamp_net(NEEDED))
+    assert failures == []
+    assert "u_clamp/VSS: Metal4 least width 2.520 um, needs 2.520 um" in lines
+    assert "u_clamp/VSS: Via4 400 cuts on every path, needs 342" in lines
+    assert "u_clamp/VSS: TopVia1 100 cuts on every path, needs 98" in lines
+
+
+def test_clamp_piece_one_grid_step_under_the_rule_fails():
+    _, failures = verdict(clamp_net(NEEDED - 5))
+    assert "u_clamp/VSS: Metal4 least width 2.515 um, needs 2.520 um" in failures
+
+
+def two_macros(clamp_neck, esd_neck, clamp_first):
+    """The ESD cell's and the clamp's wiring on the same two straps, 30 um apart along them. Each plate lands
+    on both straps, so the other macro's wiring lies on a path from one strap to the other."""
+    esd = supply("u_esd", 0, esd_neck, ground=30000)
+    clamp = supply("u_clamp", 0, clamp_neck)
+    straps = [strap(4000), strap(14000)]
+    nodes = clamp + esd + straps if clamp_first else esd + clamp + straps
+    first, second = (0, 7) if clamp_first else (7, 0)
+    sinks = [14, 15]
+    return (Net("u_clamp/VSS", nodes, [first], sinks, False), Net("u_esd/VSS", nodes, [second], sinks, False))
+
+
+@pytest.mark.parametrize("clamp_first", [True, False])
+def test_a_path_ends_at_the_first_strap_it_reaches(clamp_first):
+    clamp, esd = two_macros(4000, 4000, clamp_first)
+    links = check.neighbours(clamp.nodes)
+    path = check.on_paths(links, clamp.source, clamp.sink)
+    assert {clamp.nodes[index].owner.split()[0].split("/")[0] for index in path} == {"u_clamp"}
+    path = check.on_paths(links, esd.source, esd.sink)
+    assert {esd.nodes[index].owner.split()[0].split("/")[0] for index in path} == {"u_esd"}
+
+
+@pytest.mark.parametrize("clamp_first", [True, False])
+@pytest.mark.parametrize("clamp_neck, esd_neck", [(NEEDED - 5, 4000), (4000, NEEDED - 5)])
+def test_a_narrow_piece_fails_only_its_own_macro(clamp_first, clamp_neck, esd_neck):
+    clamp, esd = two_macros(clamp_neck, esd_neck, clamp_first)
+    narrow, wide = (clamp, esd) if clamp_neck < esd_neck else (esd, clamp)
+    # the Via3 array's Metal3 is as narrow as its Metal4
+    assert verdict(narrow)[1] == [f"{narrow.name}: {layer} least width 2.515 um, needs 2.520 um"
+                                  for layer in ("Metal3", "Metal4")]
+    assert verdict(wide)[1] == []
+
+
 def test_a_net_with_a_problem_fails_unjudged():
     _, failures = verdict(Net("PADN", [], [], [], True, ["PADN: the block has no net PADN"]))
     assert failures == ["PADN: the block has no net PADN"]
@@ -195,11 +269,12 @@ def test_a_net_with_a_problem_fails_unjudged():
 
 # databases
 
-def build_case(tmp_path, width="4.0", cuts="360", straps="1", drop="", wire="special", split=""):
+def build_case(tmp_path, width="4.0", cuts="360", straps="1", drop="", wire="special", split="", clamp="1",
+               root=ROOT):
     out = tmp_path / "case.odb"
     env = dict(ENV, PAD_WIDTH=width, PAD_CUTS=cuts, PAD_STRAPS=straps, PAD_DROP=drop, PAD_WIRE=wire,
-               PAD_SPLIT=split, PAD_OUT=str(out))
-    result = subprocess.run(["openroad", "-no_init", "-exit", "tests/cases/block/pad_case.tcl"], cwd=ROOT, env=env,
+               PAD_SPLIT=split, PAD_CLAMP=clamp, PAD_OUT=str(out))
+    result = subprocess.run(["openroad", "-no_init", "-exit", "tests/cases/block/pad_case.tcl"], cwd=root, env=env,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return out
@@ -213,8 +288,10 @@ def run_check(path):
 def test_database_at_the_limits_passes(tmp_path):
     result = run_check(build_case(tmp_path, width="2.52", cuts="342"))
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "pad check: 4 nets, 0 failures" in result.stdout
-    assert "pad check: VDD: TopVia1 176 cuts on every path, needs 98" in result.stdout
+    assert "pad check: 6 connections, 0 failures" in result.stdout
+    assert "pad check: u_esd/VDD: TopVia1 176 cuts on every path, needs 98" in result.stdout
+    assert "pad check: u_clamp/VDD: TopVia1 180 cuts on every path, needs 98" in result.stdout
+    assert "pad check: u_clamp/VSS: Metal4 least width 4.000 um, needs 2.520 um" in result.stdout
 
 
 def test_database_route_one_grid_step_narrow_fails(tmp_path):
@@ -235,7 +312,7 @@ def test_database_route_in_two_pieces_end_to_end_passes(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "pad check: PADP: Metal4 least width 2.520 um, needs 2.520 um" in result.stdout
     assert "pad check: PADN: Via3 342 cuts on every path, needs 342" in result.stdout
-    assert "pad check: 4 nets, 0 failures" in result.stdout
+    assert "pad check: 6 connections, 0 failures" in result.stdout
 
 
 def test_database_with_router_wiring_on_the_pads_fails(tmp_path):
@@ -254,7 +331,28 @@ def test_database_without_a_pad_net_fails(tmp_path):
 def test_database_without_supply_straps_fails(tmp_path):
     result = run_check(build_case(tmp_path, straps="0"))
     assert result.returncode == 1
-    assert "FAIL VDD: no TopMetal1 strap" in result.stdout and "FAIL VSS: no TopMetal1 strap" in result.stdout
+    for name in ("u_esd/VDD", "u_esd/VSS", "u_clamp/VDD", "u_clamp/VSS"):
+        assert f"FAIL {name}: no TopMetal1 strap" in result.stdout
+
+
+def test_database_without_the_clamp_fails(tmp_path):
+    result = run_check(build_case(tmp_path, clamp="0"))
+    assert result.returncode == 1
+    assert "FAIL bu_clamp/VDD: 0 placed bu_clamp, not one" in result.stdout
+    assert "FAIL bu_clamp/VSS: 0 placed bu_clamp, not one" in result.stdout
+    assert "pad check: 6 connections, 2 failures" in result.stdout
+
+
+def test_database_with_the_planted_narrow_clamp_piece_fails(tmp_path):
+    # the planted fault of signoff, on the case's database instead of the block
+    repo = tmp_path / "repo"
+    for folder in ("block", "lef", os.path.join("tests", "cases", "block")):
+        shutil.copytree(os.path.join(ROOT, folder), repo / folder)
+    apply_patch(repo, "tests/cases/faults/clamp_route_narrow.patch")
+    result = run_check(build_case(tmp_path, root=repo))
+    assert result.returncode == 1
+    assert "FAIL u_clamp/VSS: Metal4 least width 2.515 um, needs 2.520 um" in result.stdout
+    assert "FAIL u_clamp/VDD" not in result.stdout and "FAIL u_esd/" not in result.stdout
 
 
 def refused(result, says):

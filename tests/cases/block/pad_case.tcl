@@ -1,16 +1,20 @@
-# Pad check cases: pad routes PAD_WIDTH um wide with PAD_CUTS Via3 cuts (or routed, PAD_WIRE), supplies by pads::draw_supplies
+# Pad check cases: pad routes PAD_WIDTH um wide with PAD_CUTS Via3 cuts (or routed, PAD_WIRE), supplies of both macros by pads::draw_supplies
 source block/pad_routes.tcl
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/bulkrow_site.lef
 read_lef lef/bu_esdin_diff.lef
+read_lef lef/bu_clamp.lef
 read_verilog tests/cases/block/pad_case.v
 link_design pad_case
 set block [ord::get_db_block]
 set tech [[ord::get_db] getTech]
-initialize_floorplan -site bu_site -die_area {0 0 63.36 54.60} -core_area {1.92 4.20 61.44 50.40}
+initialize_floorplan -site bu_site -die_area {0 0 63.36 79.80} -core_area {1.92 4.20 61.44 75.60}
 set esd [$block findInst u_esd]
-$esd setLocation [ord::microns_to_dbu 9.12] [ord::microns_to_dbu 8.40]
-$esd setPlacementStatus FIRM
+set clamp [$block findInst u_clamp]
+foreach {inst x y} [list $esd 9.12 33.60 $clamp 12.48 4.20] {
+  $inst setLocation [ord::microns_to_dbu $x] [ord::microns_to_dbu $y]
+  $inst setPlacementStatus FIRM
+}
 set die [$block getDieArea]
 
 # Three VDD/VSS pairs of TopMetal1 straps where pdngen draws them in the
@@ -20,13 +24,14 @@ foreach name {VDD VSS} {
   $net setSpecial
   $net setSigType [expr {$name eq "VDD" ? "POWER" : "GROUND"}]
   [$esd findITerm $name] connect $net
+  [$clamp findITerm $name] connect $net
 }
 if {$::env(PAD_STRAPS)} {
   foreach name {VDD VSS} xs {{5.96 32.60 59.24} {1.92 28.56 55.20}} {
     set wire [odb::dbSWire_create [$block findNet $name] ROUTED]
     foreach x $xs {
       odb::dbSBox_create $wire [$tech findLayer TopMetal1] [ord::microns_to_dbu $x] [ord::microns_to_dbu 3.98] \
-        [ord::microns_to_dbu [expr {$x + 2.2}]] [ord::microns_to_dbu 51.5] STRIPE
+        [ord::microns_to_dbu [expr {$x + 2.2}]] [ord::microns_to_dbu 76.7] STRIPE
     }
   }
 }
@@ -72,6 +77,7 @@ foreach pad {PADP PADN} {
   pads::pin $block $pad Metal4 [list $left [expr {[$die yMax] - 1000}] [expr {$left + $width}] [$die yMax]]
 }
 pads::draw_supplies $block $esd
+pads::draw_supplies $block $clamp
 
 # With PAD_WIRE routed, each pad net is regular wiring as a router leaves
 # it: one Metal4 wire of the default width from the pin onto the bar, and one
@@ -101,8 +107,11 @@ if {$::env(PAD_WIRE) eq "routed"} {
   }
 }
 
-# A net left out
+# A net left out, and the clamp left out with PAD_CLAMP 0
 if {$::env(PAD_DROP) ne ""} {
   odb::dbNet_destroy [$block findNet $::env(PAD_DROP)]
+}
+if {!$::env(PAD_CLAMP)} {
+  odb::dbInst_destroy $clamp
 }
 write_db $::env(PAD_OUT)

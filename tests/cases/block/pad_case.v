@@ -1,4 +1,4 @@
-// ESD macro alone, for the pad check cases
+// ESD macro and clamp, for the pad check cases
 module pad_case (PADP, PADN, RXP, RXN);
   inout PADP;
   inout PADN;
@@ -7,4 +7,5 @@ module pad_case (PADP, PADN, RXP, RXN);
   assign RXP = PADP;
   assign RXN = PADN;
   bu_esdin_diff u_esd (.PADP(PADP), .PADN(PADN));
+  bu_clamp u_clamp ();
 endmodule

@@ -1,15 +1,17 @@
 # rx_input block
 
 rx_input is the receiver's input path: the two pads, the ESD cell bu_esdin_diff between them and
-the supplies, the ports RXP and RXN that stand for the receiver's inputs, and the clock fan-out
-from CLK_RX to the eight lanes. `make block` places and routes it with OpenROAD
-(`block/flow.tcl`), and `reports/block.md` holds the figures of the last run. This document
-explains the parts that carry a strike and how the pad path is timed.
+the supplies, the rail clamp bu_clamp between VDD and VSS, the ports RXP and RXN that stand for
+the receiver's inputs, and the clock fan-out from CLK_RX to the eight lanes. `make block` places
+and routes it with OpenROAD (`block/flow.tcl`), and `reports/block.md` holds the figures of the
+last run. This document explains the parts that carry a strike and how the pad path is timed.
 
 A 2 kV human-body strike drives 2000 V / 1500 ohm = 1.33 A into a pad. It flows through the
-pad route into one of the pad's two diodes and from there into VDD or VSS. Router wiring of
-0.2 um would open before the diodes clamp (design review, case 1), so the pad nets and the ESD
-cell's supply connections are drawn by us, before placement, in `block/pad_routes.tcl`.
+pad route into one of the pad's two diodes and from there into VDD or VSS. A strike that must
+cross from one rail to the other, for example from a pad's VDD diode to a grounded VSS, goes
+through the clamp. Router wiring of 0.2 um would open before the diodes clamp (design review,
+case 1), so the pad nets and the supply connections of both macros are drawn by us, before
+placement, in `block/pad_routes.tcl`.
 
 ## The rule
 
@@ -122,40 +124,84 @@ metal with the array. The nets are special, so the router leaves them alone.
 
 In the flow of commit 7274450, pdngen's macro grid joined the VDD bus to its strap through one
 stack of 28 Via3, 28 Via4 and 6 TopVia1 cuts, and VSS through 276, 276 and 40, all short of the
-rule, so the flow no longer asks pdngen for it. `pads::draw_supplies` covers the macro's VDD bus
-(top) and VSS bus (bottom) with Metal4 and Metal5 and full Via3 and Via4 arrays between them,
-and with TopMetal1 plates whose TopVia1 arrays join the net's straps. Metal4 keeps 0.6 um from
-the pad routes and their branches, and each TopMetal1 plate keeps 1.64 um (TM1.b) from the other
-net's straps. A plate that does not reach a strap of its own net is stretched along its bus
-onto the nearest one. Every cut array keeps half its spacing from the edges of its region, so
-that arrays in abutting regions stay 0.29 um (Vn.b1) or 0.42 um (TV1.b) apart.
+rule, so the flow no longer asks pdngen for it. `pads::draw_supplies` covers a macro's VDD bus
+(top) and VSS bus (bottom) with Metal4 and Metal5 and full Via3 and Via4 arrays between them, and
+with TopMetal1 plates whose TopVia1 arrays join the net's straps. The flow calls it for the ESD
+cell and for the clamp, whose buses are drawn the same way. Metal4 keeps 0.6 um from the pad
+routes and their branches, and each TopMetal1 plate keeps 1.64 um (TM1.b) from the other net's
+straps and plates. A plate that does not reach a strap of its own net is stretched along its bus
+onto the nearest one. Every cut array keeps half its spacing from the edges of its region, so that
+arrays in abutting regions stay 0.29 um (Vn.b1) or 0.42 um (TV1.b) apart.
 
 The counts of the last run are in `reports/block.md`. Each is well above the rule (483 and 595
-Via3 against 342, 176 TopVia1 against 98), and the straps are 2.2 um of TopMetal1 against 0.62 um.
+Via3 against 342 for the ESD cell, 639 and 568 for the clamp, and at least 144 TopVia1 against
+98), and the straps are 2.2 um of TopMetal1 against 0.62 um.
+
+## The clamp in the block
+
+bu_clamp (38.40 x 25.20 um, 80 sites by 6 rows) is a fixed macro at (12.48, 4.20) um, in the six
+bottom rows of the core, in the ESD cell's column of sites and centred under it, 7 sites in from
+either side. The ESD cell takes the top ten rows, and one full row of standard cells runs between
+the two. That row keeps the clamp's VDD plates 1.64 um (TM1.b) from the ESD cell's VSS plates,
+since each plate reaches 0.32 um past its bus. The strap pair that runs over the ESD cell crosses
+the clamp too, so both macros reach the grid on the same VDD and VSS straps.
+
+The clamp sits below the ESD cell because the pad routes come down from the top edge onto the
+ESD cell's pad bars, so they never reach it. The 0.3 um branches to RXP and RXN on the bottom
+edge do cross the clamp's buses on Metal4. The Metal4 over each bus is therefore cut into three
+pieces, 0.6 um clear of each branch, and the Via3 and Via4 arrays sit on those pieces. The
+Metal5 and the TopMetal1 plates run over the whole bus.
+
+A strike from VDD to VSS runs from a VDD strap through TopVia1, the plate, Metal5, Via4, Metal4
+and Via3 into the clamp's VDD bus, through the nmoscl_2, and out of its VSS bus the same way
+onto a VSS strap. The rule of "What it asks" applies to our wiring on that path as it does to the
+ESD cell's supplies. The PCell's own metal inside the clamp is not judged here. `make block`
+(`reports/block.md`) gives:
+
+| bus | Via3 | Via4 | TopVia1 | least Metal4 and Metal5 | least TopMetal1 |
+|-----|------|------|---------|-------------------------|-----------------|
+| VDD (4.51 um of Metal3) | 639 | 639 | 180 | 4.51 um | 5.15 um |
+| VSS (4.00 um of Metal3) | 568 | 568 | 144 | 4.00 um | 4.64 um |
+
+The rows beside the clamp are 20 sites wide on either side and hold taps, fillers and the spare
+gates that the placer moves there. They cost row use, which fell from 65.6 % to 48.1 %, below the
+60 % that `tests/test_block.py` asks, where it is kept as a listed miss. We tried to leave them
+out. A run with the rows of the clamp's band removed before `tapcell` stopped at `check_placement`
+with a failed padding check on u_clamp (DPL-0011), and so did a run with the clamp below the core
+and the TopMetal1 straps extended to the die edge over it.
 
 ## The pad check
 
 `block/pad_check.py` runs in `openroad -python` on the filled block before detailed routing,
-where a failure stops the flow, and again on the routed one. It judges four nets:
+where a failure stops the flow, and again on the routed one. It judges six connections and prints
+each under its own name:
 
-| net | from | to | shapes it takes |
-|-----|------|----|-----------------|
-| PADP, PADN | the block pin of the same name | the macro's pin | every shape of the net |
-| VDD, VSS | the macro's pin | the net's TopMetal1 straps | our wiring (shape BLOCKWIRE) and the straps |
+| name | from | to | shapes it takes |
+|------|------|----|-----------------|
+| PADP, PADN | the block pin of the same name | the ESD cell's pin | every shape of the net |
+| u_esd/VDD, u_esd/VSS | the ESD cell's pin | the net's TopMetal1 straps | our wiring (shape BLOCKWIRE) and the straps |
+| u_clamp/VDD, u_clamp/VSS | the clamp's pin | the net's TopMetal1 straps | the same |
 
-The shapes that touch form a graph, with every via as one node that knows its cut count. A
-shape lies on a strike path if some path from source to sink without a repeated node passes
-through it. With an added edge from source to sink, these are the nodes of the biconnected block
-that holds that edge, so a branch such as the one to RXP is left out. On those shapes, per metal
-layer, the least width is measured as a DRC width check does, from edge to facing edge and from
-corner to corner. Per cut layer, the cuts that every path must cross are counted as a minimum
-cut, so two arrays side by side add up and two in a row count as the smaller. The source is
-judged only where it is our metal (the block pins), never the macro's. A missing net, macro or
-strap fails, and a database that cannot be read exits 2.
+The shapes that touch form a graph, with every via as one node that knows its cut count. A shape
+lies on a strike path if some path from source to sink without a repeated node passes through it.
+With an added edge from source to sink, these are the nodes of the biconnected block that holds
+that edge, so a branch such as the one to RXP is left out. All the straps together count as one
+sink node, so a path ends at the first strap it reaches. Without that, the clamp's plates, which
+join two VDD straps, would lie on a path from the ESD cell's pins through one strap to the other,
+and each macro's wiring would be judged on the other's path. On those shapes, per metal layer, the
+least width is measured as a DRC width check does, from edge to facing edge and from corner to
+corner. Per cut layer, the cuts that every path must cross are counted as a minimum cut, so two
+arrays side by side add up and two in a row count as the smaller. The source is judged only where
+it is our metal (the block pins), never a macro's. A missing net, macro or strap fails, and a
+database that cannot be read exits 2.
 
 On the routed block every layer passes, with the figures of `reports/block.md`. The planted
 fault `tests/cases/faults/pad_route_narrow.patch` narrows the routes to 2.515 um and stops the
-flow with `FAIL PADP: Metal4 least width 2.515 um, needs 2.520 um`.
+flow with `FAIL PADP: Metal4 least width 2.515 um, needs 2.520 um`. The planted fault
+`tests/cases/faults/clamp_route_narrow.patch` draws the first Metal4 piece over the clamp's VSS
+bus 2.515 um high, and its arrays with it, and stops the flow with
+`FAIL u_clamp/VSS: Metal4 least width 2.515 um, needs 2.520 um` (the arrays' Metal3 fails too, at
+2.210 um).
 
 ## Timing
 
@@ -188,11 +234,14 @@ so the budget is the stricter for holding the wiring's share as well. The hold c
 so its slack is the path's own delay and it cannot fail. `reports/block.md` lists every timing
 check of the block with whether it can fail.
 
-The last run (`make block`, `reports/block.md`) gives the pad path 4.13 ps at typ_1p20V_27C,
-4.30 ps at slow_1p08V_125C, 3.98 ps at fast_1p32V_m40C and 4.32 ps at slow_1p08V_150C, so the
-least setup slack is 0.68 ps. The bench esd_rx gives the ESD
+The last run (`make block`, `reports/block.md`) gives the pad path 4.27 ps at typ_1p20V_27C,
+4.44 ps at slow_1p08V_125C, 4.11 ps at fast_1p32V_m40C and 4.45 ps at slow_1p08V_150C, so the
+least setup slack is 0.55 ps. The bench esd_rx gives the ESD
 cell alone 3.79 ps at 27 C and 4.06 ps at 125 C on its fixture (`reports/esd.md`). The 50 ohm
-drive times the ESD pin and the 4.5 fF of wiring gives 4.08 and 4.25 ps by hand.
+drive times the ESD pin and the 6.8 fF of wiring gives 4.19 and 4.36 ps by hand. Before the
+clamp came in, the wiring was 4.5 fF and the pad path 4.13 ps at typ_1p20V_27C. The branches to
+RXP and RXN now run 25.2 um further, across the clamp's band and under its Metal5, which adds the
+2.3 fF.
 
 `block/hand_sum.py` checks the lanes by hand. It takes each cell's Liberty delay at its load (the
 SPEF wire plus the pins on the net, and four bu_inv1 inputs on a lane port), with each slew from
@@ -219,10 +268,16 @@ routed block of commit ec67147 gave these, in ps:
 | slow_1p08V_125C | hand | 2.09 | 1.78 | 0.82 | 1.13 |
 | slow_1p08V_125C | OpenSTA | 2.60 | 2.40 | 1.20 | 1.50 |
 
-The hand distortion must lie within 0.6 ps of OpenSTA's. It comes 0.31 to 0.42 ps short, mostly
+The hand distortion must lie within 0.6 ps of OpenSTA's. It came 0.31 to 0.42 ps short, mostly
 because OpenSTA's wires are 0.8 to 0.9 ps slower on a rising lane than on a falling one. A swapped
-edge turns OpenSTA's distortion negative, 2.2 ps away or more. Doubling the hand delays moves the
-greatest distortion 0.75 ps away at slow_1p08V_125C, and halving them 0.94 ps. The skew is not
+edge turned OpenSTA's distortion negative, 2.2 ps away or more. Doubling the hand delays moved the
+greatest distortion 0.75 ps away at slow_1p08V_125C, and halving them 0.94 ps.
+
+The clamp changed the placement of the tree. On the block of `make block` with the clamp in it,
+the hand distortion comes 0.35 to 0.68 ps short, so it misses the 0.6 ps at typ_1p20V_27C. OpenSTA's
+distortion is 0.4 to 1.1 ps at the slow and fast corners, where a swapped edge moves the hand
+figure by as little as 0.22 ps (slow_1p08V_150C) and a factor of two by 0.19 to 0.42 ps.
+`tests/test_block.py` keeps each of these as a listed miss with its figure. The skew is not
 compared, because the wires make up a third to two thirds of OpenSTA's and a swapped edge
 changes it by 0.3 ps at most. Note that OpenSTA's report gives arrivals to four digits, which is
 0.1 ps on a lane.
@@ -254,33 +309,37 @@ rising edge and, 620 ps later, a lone falling edge, which gives the delays that 
 from the Liberty. The other runs the 5 GHz clock, and row lane_swing asks that every lane swing
 over at least 90 % of VDD on it.
 
-`make` and `signoff sim signoff/bulkrow.toml lanes` on the commit that rebalanced the tree
-(doc/characterisation.md) gave these, in ps: OpenSTA's from `make block` (`reports/block.md`) and
-the bench's.
+`make` and `signoff run signoff/bulkrow.toml --only spec` with the clamp in the block gave these,
+in ps: OpenSTA's from `make block` (`reports/block.md`) and the bench's.
 
 | corner | source | latency | rise skew | fall skew | least distortion | greatest distortion |
 |--------|--------|---------|-----------|-----------|------------------|---------------------|
-| typ_1p20V_27C | OpenSTA | 228.7 | 1.6 | 1.5 | 2.5 | 2.6 |
-| typ_1p20V_27C | bench | 217.2 | 1.79 | 1.63 | 1.76 | 1.92 |
-| slow_1p08V_125C | OpenSTA | 364.9 | 1.9 | 1.9 | 1.7 | 1.8 |
-| slow_1p08V_125C | bench | 345.2 | 2.28 | 2.14 | 2.08 | 2.24 |
-| fast_1p32V_m40C | OpenSTA | 151.3 | 1.3 | 1.2 | 1.3 | 1.4 |
-| slow_1p08V_150C | OpenSTA | 362.3 | 1.9 | 1.9 | 1.2 | 1.3 |
+| typ_1p20V_27C | OpenSTA | 225.7 | 1.9 | 1.8 | 1.8 | 2.0 |
+| typ_1p20V_27C | bench | 213.4 | 2.00 | 1.84 | 1.10 | 1.28 |
+| slow_1p08V_125C | OpenSTA | 359.6 | 2.3 | 2.2 | 0.7 | 0.9 |
+| slow_1p08V_125C | bench | 339.0 | 2.30 | 2.17 | 1.30 | 1.44 |
+| fast_1p32V_m40C | OpenSTA | 149.6 | 1.7 | 1.7 | 1.0 | 1.1 |
+| slow_1p08V_150C | OpenSTA | 357.1 | 2.3 | 2.2 | 0.4 | 0.5 |
+
+The clamp moved the placement of the tree. Before it, on the commit that rebalanced the tree
+(doc/characterisation.md), the bench gave a rise skew of 1.79 ps and a greatest distortion of
+1.92 ps at typ_1p20V_27C, and 2.28 and 2.24 ps at slow_1p08V_125C.
 
 Every figure is within its limit. The bench is the sign-off figure and OpenSTA the second
 simulation. `tests/test_lanes.py` holds them together: the skew within 1 ps and the distortion
 within 2.5 ps, and the latency within 1 %, which it no longer meets. Since the Liberty's input
-edge became a real gate's (doc/characterisation.md), OpenSTA's latency lies 5.3 % (typ) and 5.7 %
+edge became a real gate's (doc/characterisation.md), OpenSTA's latency lies 5.8 % (typ) and 6.1 %
 (slow) above the bench's, because a Liberty pin capacitance loads its driver with charge that a
 gate input draws only after its input is halfway. The test keeps the 1 % as a listed miss and asks
 that OpenSTA's latency lie between the bench's and 10 % above it, so OpenSTA may be pessimistic
 but never optimistic. The distortion agrees worst, because it is the difference of two delays of
 some 300 ps. signoff's arcs check holds each Liberty delay within 0.6 % of ngspice, which lets four
 stages move the distortion by 2 ps. The comparison catches twice or half the latency at both
-corners and a swapped distortion at both. Half the skew at typical, twice the distortion at slow
-and half of it at both corners lie within the tolerances, and are listed misses in the test.
+corners. With the distortion of the last run, which is smaller than before, some faults lie within
+the tolerances: half the fall skew at typical, twice the least distortion at typical and both at
+slow, half the distortion at both corners, and a swapped distortion at slow.
 
-On the running 5 GHz clock the lanes swing 98.0 % of VDD at typ_1p20V_27C but 0.02 % at
+On the running 5 GHz clock the lanes swing 97.6 % of VDD at typ_1p20V_27C but 0.02 % at
 slow_1p08V_125C, where the lane outputs hardly move. More drive does not help. At ss 1.08 V an lv
 inverter takes 100 to 110 ps at a fan-out of four against the 100 ps half period, and in the third
 review's probe every sized CMOS tree of 4 to 10 stages, with inverters of up to 12 fingers, lost the
@@ -290,7 +349,7 @@ stays open as `bulkrow:spec:lane_swing`.
 
 ## Still open
 
-- bu_clamp, the decaps, bu_ant and bu_cmlbuf are not drawn, so the block holds none of them.
-  The strike current reaches the grid but no clamp yet, and the pad path sees no receiver load.
+- The decaps, bu_ant and bu_cmlbuf are not drawn, so the block holds none of them, and the pad
+  path sees no receiver load. The rows beside the clamp could take decaps once they exist.
 - The Via1 under the ESD cell's terminals fall short of the rule even with ours, as above.
 - The lanes do not carry the 5 GHz clock (Clock lanes, above).

@@ -1,16 +1,17 @@
 # rx_input block
 
-rx_input is the receiver's input path on bulkrow's rows. bu_esdin_diff sits in the middle as a
-fixed macro and cuts ten rows, so each of those rows has a segment on either side. A full row runs
-under the macro. The left and right columns each carry a VDD/VSS pair of TopMetal1 straps, and a
-third pair runs over the macro. TopMetal2 joins the pairs. The clock from CLK_RX fans out through
-bu_buf2 and bu_inv1 stages to CLK[7:0], and six groups of spare gates, their inputs held by
-bu_tiehi and bu_tielo, fill the rest of the rows. PADP and PADN come in on the top edge and run
-as wide fixed routes onto the macro's pad bars, and a narrow branch of each goes on to RXP and
-RXN on the bottom edge, which stand for the receiver's inputs.
+rx_input is the receiver's input path on bulkrow's rows. The ESD cell bu_esdin_diff sits in the
+middle as a fixed macro and cuts the top ten rows, so each of those rows has a segment on either side.
+The rail clamp bu_clamp, a second fixed macro, cuts the bottom six rows in the same column of sites,
+and a full row runs between the two. The left and right columns each carry a VDD/VSS pair of
+TopMetal1 straps, and a third pair runs over both macros. TopMetal2 joins the pairs. The clock from
+CLK_RX fans out through bu_buf2 and bu_inv1 stages to CLK[7:0], and six groups of spare gates, their
+inputs held by bu_tiehi and bu_tielo, fill the rest of the rows. PADP and PADN come in on the top
+edge and run as wide fixed routes onto the ESD cell's pad bars, and a narrow branch of each goes on
+over the clamp to RXP and RXN on the bottom edge, which stand for the receiver's inputs.
 
-The pad routes and the macro's supply connections are drawn by `block/pad_routes.tcl` before
-placement, sized for a 2 kV strike as [doc/block.md](../doc/block.md) explains, and
+The pad routes and the supply connections of both macros are drawn by `block/pad_routes.tcl`
+before placement, sized for a 2 kV strike as [doc/block.md](../doc/block.md) explains, and
 `block/pad_check.py` checks them before detailed routing and again on the routed block.
 
 VBIAS is drawn by `block/vbias_grid.tcl` before placement. A Metal4 strap runs midway between
@@ -25,28 +26,33 @@ Every figure below comes from `make block` (block/flow.tcl, log build/block/flow
 
 | item | value |
 |------|-------|
-| die | 63.36 x 54.60 um |
-| rows | 384 sites in 21 row segments |
-| row cells other than fillers | 252 sites |
-| utilisation of the rows | 65.6 % (taps included, fillers and endcaps not) |
+| die | 63.36 x 79.80 um |
+| rows | 624 sites in 33 row segments |
+| row cells other than fillers | 300 sites |
+| utilisation of the rows | 48.1 % (taps included, fillers and endcaps not) |
 
-| cell | count |
-|------|-------|
-| bu_esdin_diff | 1 |
+| macro | cell | lower left corner | size |
+|-------|------|-------------------|------|
+| u_esd | bu_esdin_diff | (9.12, 33.60) um | 45.12 x 42.00 um |
+| u_clamp | bu_clamp | (12.48, 4.20) um | 38.40 x 25.20 um |
+
+| row cell | count |
+|----------|-------|
 | bu_buf2 | 22 |
-| bu_fill1 | 58 |
-| bu_fill2 | 7 |
-| bu_fill4 | 15 |
+| bu_fill1 | 94 |
+| bu_fill2 | 15 |
+| bu_fill4 | 50 |
 | bu_inv1 | 14 |
-| bu_tap | 26 |
+| bu_tap | 50 |
 | bu_tiehi | 6 |
 | bu_tielo | 6 |
 
-Of the 154 row cells, 48 are logic and tie cells, 26 are taps and 80 are fillers.
-42 of the bu_fill1 are endcaps at the row ends, because a cell's P+ Activ lies
+Of the 257 row cells, 48 are logic and tie cells, 50 are taps and 159 are fillers.
+66 of the bu_fill1 are endcaps at the row ends, because a cell's P+ Activ lies
 0.18 um from its side and needs a neighbour's NWell for the 0.31 um of NW.c. tapcell starts a row
-14.4 or 28.8 um in and so leaves the 6.24 um segments bare, which is why 20 taps are placed in
-their middles, and 2 more land the VBIAS stacks of the full row.
+14.4 or 28.8 um in and so leaves the segments beside the macros bare (6.24 um beside the ESD cell,
+9.60 um beside the clamp), which is why 32 taps are placed in their middles. 14 more land VBIAS
+stacks where a strap crosses a segment with no tap under it.
 
 ## Routing
 
@@ -55,20 +61,20 @@ Global route, final congestion report:
 | layer | resource | demand | usage | overflow |
 |-------|----------|--------|-------|----------|
 | Metal1 | 0 | 0 | 0.00 % | 0 |
-| Metal2 | 117 | 12 | 10.26 % | 0 |
-| Metal3 | 437 | 6 | 1.37 % | 0 |
-| Metal4 | 626 | 0 | 0.00 % | 0 |
-| Metal5 | 768 | 0 | 0.00 % | 0 |
+| Metal2 | 210 | 18 | 8.57 % | 0 |
+| Metal3 | 474 | 7 | 1.48 % | 0 |
+| Metal4 | 882 | 0 | 0.00 % | 0 |
+| Metal5 | 1041 | 0 | 0.00 % | 0 |
 
-Metal2 offers 117 resources against several hundred on the layers above, because the VBIAS
+Metal2 offers 210 resources against several hundred on the layers above, because the VBIAS
 rail takes most of it (design review R12). Detailed routing took
-4 iterations, with these violation counts after each: 8, 3, 1, 0.
+4 iterations, with these violation counts after each: 13, 7, 10, 0.
 It ended with 0 violations.
 
 ## Strike paths
 
-Each pad route is drawn on Metal4 and lands on its pad bar through one Via3 array. The macro's
-VDD bus (top) and VSS bus (bottom) each get Metal4 and Metal5 over them, joined by Via3 and Via4
+Each pad route is drawn on Metal4 and lands on its pad bar through one Via3 array. Each macro's
+VDD bus (top) and VSS bus (bottom) get Metal4 and Metal5 over them, joined by Via3 and Via4
 arrays, and TopMetal1 plates with TopVia1 arrays onto the net's TopMetal1 straps.
 
 | route | width | cuts onto the bar |
@@ -78,47 +84,63 @@ arrays, and TopMetal1 plates with TopVia1 arrays onto the net's TopMetal1 straps
 
 | supply | Via3 | Via4 | TopVia1 |
 |--------|------|------|---------|
-| VDD | 483 | 483 | 176 |
-| VSS | 595 | 595 | 176 |
+| u_esd/VDD | 483 | 483 | 176 |
+| u_esd/VSS | 595 | 595 | 176 |
+| u_clamp/VDD | 639 | 639 | 180 |
+| u_clamp/VSS | 568 | 568 | 144 |
 
 The pad check on the routed block, per layer on every path from the block pin (pads) or the
-macro's pin (supplies) to the macro's pin or the TopMetal1 straps:
+macro's pin (supplies) to the ESD cell's pin or the TopMetal1 straps:
 
-| net | layer | least width or cuts | needed |
-|-----|-------|---------------------|--------|
+| path | layer | least width or cuts | needed |
+|------|-------|---------------------|--------|
 | PADP | Metal3 | 3.650 um | 2.520 um |
 | PADP | Metal4 | 4.000 um | 2.520 um |
 | PADP | Via3 | 360 | 342 |
 | PADN | Metal3 | 3.650 um | 2.520 um |
 | PADN | Metal4 | 4.000 um | 2.520 um |
 | PADN | Via3 | 360 | 342 |
-| VDD | Metal3 | 3.170 um | 2.520 um |
-| VDD | Metal4 | 3.600 um | 2.520 um |
-| VDD | Metal5 | 3.600 um | 2.520 um |
-| VDD | TopMetal1 | 4.240 um | 0.620 um |
-| VDD | TopVia1 | 176 | 98 |
-| VDD | Via3 | 483 | 342 |
-| VDD | Via4 | 483 | 342 |
-| VSS | Metal3 | 3.170 um | 2.520 um |
-| VSS | Metal4 | 3.600 um | 2.520 um |
-| VSS | Metal5 | 3.600 um | 2.520 um |
-| VSS | TopMetal1 | 4.240 um | 0.620 um |
-| VSS | TopVia1 | 176 | 98 |
-| VSS | Via3 | 595 | 342 |
-| VSS | Via4 | 595 | 342 |
+| u_esd/VDD | Metal3 | 3.170 um | 2.520 um |
+| u_esd/VDD | Metal4 | 3.600 um | 2.520 um |
+| u_esd/VDD | Metal5 | 3.600 um | 2.520 um |
+| u_esd/VDD | TopMetal1 | 4.240 um | 0.620 um |
+| u_esd/VDD | TopVia1 | 176 | 98 |
+| u_esd/VDD | Via3 | 483 | 342 |
+| u_esd/VDD | Via4 | 483 | 342 |
+| u_esd/VSS | Metal3 | 3.170 um | 2.520 um |
+| u_esd/VSS | Metal4 | 3.600 um | 2.520 um |
+| u_esd/VSS | Metal5 | 3.600 um | 2.520 um |
+| u_esd/VSS | TopMetal1 | 4.240 um | 0.620 um |
+| u_esd/VSS | TopVia1 | 176 | 98 |
+| u_esd/VSS | Via3 | 595 | 342 |
+| u_esd/VSS | Via4 | 595 | 342 |
+| u_clamp/VDD | Metal3 | 4.130 um | 2.520 um |
+| u_clamp/VDD | Metal4 | 4.510 um | 2.520 um |
+| u_clamp/VDD | Metal5 | 4.510 um | 2.520 um |
+| u_clamp/VDD | TopMetal1 | 5.150 um | 0.620 um |
+| u_clamp/VDD | TopVia1 | 180 | 98 |
+| u_clamp/VDD | Via3 | 639 | 342 |
+| u_clamp/VDD | Via4 | 639 | 342 |
+| u_clamp/VSS | Metal3 | 3.650 um | 2.520 um |
+| u_clamp/VSS | Metal4 | 4.000 um | 2.520 um |
+| u_clamp/VSS | Metal5 | 4.000 um | 2.520 um |
+| u_clamp/VSS | TopMetal1 | 4.640 um | 0.620 um |
+| u_clamp/VSS | TopVia1 | 144 | 98 |
+| u_clamp/VSS | Via3 | 568 | 342 |
+| u_clamp/VSS | Via4 | 568 | 342 |
 
 ## VBIAS
 
 | item | value |
 |------|-------|
 | Metal4 straps | 2 (2 midway between TopMetal1 straps, 0 added) |
-| stacks | 22 |
-| landing taps | 2 |
+| stacks | 34 |
+| landing taps | 14 |
 
 | check | instance pins | wire shapes | block pin shapes | other shapes | opens | shorts |
 |-------|---------------|-------------|------------------|--------------|-------|--------|
-| before detailed routing | 154 | 135 | 1 | 5045 | 0 | 0 |
-| routed | 154 | 135 | 1 | 5045 | 0 | 0 |
+| before detailed routing | 257 | 207 | 1 | 8462 | 0 | 0 |
+| routed | 257 | 207 | 1 | 8462 | 0 | 0 |
 
 `check_power_grid` reports every shape connected on VBIAS, VDD, VSS.
 
@@ -151,61 +173,61 @@ The pad paths are driven by 50 ohm. With two nets and two edges there are four p
 
 | corner | worst setup slack | worst hold slack |
 |--------|-------------------|------------------|
-| fast_1p32V_m40C | 1.02 ps | 3.98 ps |
-| slow_1p08V_125C | 0.70 ps | 4.30 ps |
-| slow_1p08V_150C | 0.69 ps | 4.31 ps |
-| typ_1p20V_27C | 0.87 ps | 4.13 ps |
+| fast_1p32V_m40C | 0.89 ps | 4.11 ps |
+| slow_1p08V_125C | 0.56 ps | 4.44 ps |
+| slow_1p08V_150C | 0.55 ps | 4.45 ps |
+| typ_1p20V_27C | 0.73 ps | 4.27 ps |
 
 The worst paths of each corner, by slack:
 
 | corner | check | path | edge | arrival | required | slack |
 |--------|-------|------|------|---------|----------|-------|
-| fast_1p32V_m40C | setup | PADN to RXN | fall | 3.98 ps | 5.00 ps | 1.02 ps |
-| fast_1p32V_m40C | setup | PADN to RXN | rise | 3.98 ps | 5.00 ps | 1.02 ps |
-| fast_1p32V_m40C | setup | PADP to RXP | fall | 3.98 ps | 5.00 ps | 1.02 ps |
-| fast_1p32V_m40C | setup | PADP to RXP | rise | 3.98 ps | 5.00 ps | 1.02 ps |
-| fast_1p32V_m40C | hold | PADN to RXN | fall | 3.98 ps | 0.00 ps | 3.98 ps |
-| fast_1p32V_m40C | hold | PADN to RXN | rise | 3.98 ps | 0.00 ps | 3.98 ps |
-| fast_1p32V_m40C | hold | PADP to RXP | fall | 3.98 ps | 0.00 ps | 3.98 ps |
-| fast_1p32V_m40C | hold | PADP to RXP | rise | 3.98 ps | 0.00 ps | 3.98 ps |
-| slow_1p08V_125C | setup | PADN to RXN | fall | 4.30 ps | 5.00 ps | 0.70 ps |
-| slow_1p08V_125C | setup | PADN to RXN | rise | 4.30 ps | 5.00 ps | 0.70 ps |
-| slow_1p08V_125C | setup | PADP to RXP | fall | 4.30 ps | 5.00 ps | 0.70 ps |
-| slow_1p08V_125C | setup | PADP to RXP | rise | 4.30 ps | 5.00 ps | 0.70 ps |
-| slow_1p08V_125C | hold | PADN to RXN | fall | 4.30 ps | 0.00 ps | 4.30 ps |
-| slow_1p08V_125C | hold | PADN to RXN | rise | 4.30 ps | 0.00 ps | 4.30 ps |
-| slow_1p08V_125C | hold | PADP to RXP | fall | 4.30 ps | 0.00 ps | 4.30 ps |
-| slow_1p08V_125C | hold | PADP to RXP | rise | 4.30 ps | 0.00 ps | 4.30 ps |
-| slow_1p08V_150C | setup | PADN to RXN | fall | 4.31 ps | 5.00 ps | 0.69 ps |
-| slow_1p08V_150C | setup | PADN to RXN | rise | 4.31 ps | 5.00 ps | 0.69 ps |
-| slow_1p08V_150C | setup | PADP to RXP | fall | 4.31 ps | 5.00 ps | 0.69 ps |
-| slow_1p08V_150C | setup | PADP to RXP | rise | 4.31 ps | 5.00 ps | 0.69 ps |
-| slow_1p08V_150C | hold | PADN to RXN | fall | 4.31 ps | 0.00 ps | 4.31 ps |
-| slow_1p08V_150C | hold | PADN to RXN | rise | 4.31 ps | 0.00 ps | 4.31 ps |
-| slow_1p08V_150C | hold | PADP to RXP | fall | 4.31 ps | 0.00 ps | 4.31 ps |
-| slow_1p08V_150C | hold | PADP to RXP | rise | 4.31 ps | 0.00 ps | 4.31 ps |
-| typ_1p20V_27C | setup | PADN to RXN | fall | 4.13 ps | 5.00 ps | 0.87 ps |
-| typ_1p20V_27C | setup | PADN to RXN | rise | 4.13 ps | 5.00 ps | 0.87 ps |
-| typ_1p20V_27C | setup | PADP to RXP | fall | 4.13 ps | 5.00 ps | 0.87 ps |
-| typ_1p20V_27C | setup | PADP to RXP | rise | 4.13 ps | 5.00 ps | 0.87 ps |
-| typ_1p20V_27C | hold | PADN to RXN | fall | 4.13 ps | 0.00 ps | 4.13 ps |
-| typ_1p20V_27C | hold | PADN to RXN | rise | 4.13 ps | 0.00 ps | 4.13 ps |
-| typ_1p20V_27C | hold | PADP to RXP | fall | 4.13 ps | 0.00 ps | 4.13 ps |
-| typ_1p20V_27C | hold | PADP to RXP | rise | 4.13 ps | 0.00 ps | 4.13 ps |
+| fast_1p32V_m40C | setup | PADP to RXP | fall | 4.11 ps | 5.00 ps | 0.89 ps |
+| fast_1p32V_m40C | setup | PADP to RXP | rise | 4.11 ps | 5.00 ps | 0.89 ps |
+| fast_1p32V_m40C | setup | PADN to RXN | fall | 4.11 ps | 5.00 ps | 0.89 ps |
+| fast_1p32V_m40C | setup | PADN to RXN | rise | 4.11 ps | 5.00 ps | 0.89 ps |
+| fast_1p32V_m40C | hold | PADN to RXN | fall | 4.11 ps | 0.00 ps | 4.11 ps |
+| fast_1p32V_m40C | hold | PADN to RXN | rise | 4.11 ps | 0.00 ps | 4.11 ps |
+| fast_1p32V_m40C | hold | PADP to RXP | fall | 4.11 ps | 0.00 ps | 4.11 ps |
+| fast_1p32V_m40C | hold | PADP to RXP | rise | 4.11 ps | 0.00 ps | 4.11 ps |
+| slow_1p08V_125C | setup | PADP to RXP | fall | 4.44 ps | 5.00 ps | 0.56 ps |
+| slow_1p08V_125C | setup | PADP to RXP | rise | 4.44 ps | 5.00 ps | 0.56 ps |
+| slow_1p08V_125C | setup | PADN to RXN | fall | 4.44 ps | 5.00 ps | 0.56 ps |
+| slow_1p08V_125C | setup | PADN to RXN | rise | 4.44 ps | 5.00 ps | 0.56 ps |
+| slow_1p08V_125C | hold | PADN to RXN | fall | 4.44 ps | 0.00 ps | 4.44 ps |
+| slow_1p08V_125C | hold | PADN to RXN | rise | 4.44 ps | 0.00 ps | 4.44 ps |
+| slow_1p08V_125C | hold | PADP to RXP | fall | 4.44 ps | 0.00 ps | 4.44 ps |
+| slow_1p08V_125C | hold | PADP to RXP | rise | 4.44 ps | 0.00 ps | 4.44 ps |
+| slow_1p08V_150C | setup | PADP to RXP | fall | 4.45 ps | 5.00 ps | 0.55 ps |
+| slow_1p08V_150C | setup | PADP to RXP | rise | 4.45 ps | 5.00 ps | 0.55 ps |
+| slow_1p08V_150C | setup | PADN to RXN | fall | 4.45 ps | 5.00 ps | 0.55 ps |
+| slow_1p08V_150C | setup | PADN to RXN | rise | 4.45 ps | 5.00 ps | 0.55 ps |
+| slow_1p08V_150C | hold | PADN to RXN | fall | 4.45 ps | 0.00 ps | 4.45 ps |
+| slow_1p08V_150C | hold | PADN to RXN | rise | 4.45 ps | 0.00 ps | 4.45 ps |
+| slow_1p08V_150C | hold | PADP to RXP | fall | 4.45 ps | 0.00 ps | 4.45 ps |
+| slow_1p08V_150C | hold | PADP to RXP | rise | 4.45 ps | 0.00 ps | 4.45 ps |
+| typ_1p20V_27C | setup | PADP to RXP | fall | 4.27 ps | 5.00 ps | 0.73 ps |
+| typ_1p20V_27C | setup | PADP to RXP | rise | 4.27 ps | 5.00 ps | 0.73 ps |
+| typ_1p20V_27C | setup | PADN to RXN | fall | 4.27 ps | 5.00 ps | 0.73 ps |
+| typ_1p20V_27C | setup | PADN to RXN | rise | 4.27 ps | 5.00 ps | 0.73 ps |
+| typ_1p20V_27C | hold | PADN to RXN | fall | 4.27 ps | 0.00 ps | 4.27 ps |
+| typ_1p20V_27C | hold | PADN to RXN | rise | 4.27 ps | 0.00 ps | 4.27 ps |
+| typ_1p20V_27C | hold | PADP to RXP | fall | 4.27 ps | 0.00 ps | 4.27 ps |
+| typ_1p20V_27C | hold | PADP to RXP | rise | 4.27 ps | 0.00 ps | 4.27 ps |
 
 A pad path's delay is the 50 ohm drive times the capacitance it charges, the ESD cell's pin
 (Liberty, from the extracted netlist) and the wiring (SPEF). The hand value takes the product:
 
 | corner | pad | ESD pin | wiring | R times C | OpenSTA |
 |--------|-----|---------|--------|-----------|---------|
-| fast_1p32V_m40C | PADP | 74.1 fF | 4.5 fF | 3.93 ps | 3.98 ps |
-| fast_1p32V_m40C | PADN | 74.1 fF | 4.5 fF | 3.93 ps | 3.98 ps |
-| slow_1p08V_125C | PADP | 80.5 fF | 4.5 fF | 4.25 ps | 4.30 ps |
-| slow_1p08V_125C | PADN | 80.5 fF | 4.5 fF | 4.25 ps | 4.30 ps |
-| slow_1p08V_150C | PADP | 80.7 fF | 4.5 fF | 4.26 ps | 4.31 ps |
-| slow_1p08V_150C | PADN | 80.7 fF | 4.5 fF | 4.26 ps | 4.31 ps |
-| typ_1p20V_27C | PADP | 77.1 fF | 4.5 fF | 4.08 ps | 4.13 ps |
-| typ_1p20V_27C | PADN | 77.1 fF | 4.5 fF | 4.08 ps | 4.13 ps |
+| fast_1p32V_m40C | PADP | 74.1 fF | 6.8 fF | 4.04 ps | 4.11 ps |
+| fast_1p32V_m40C | PADN | 74.1 fF | 6.7 fF | 4.04 ps | 4.11 ps |
+| slow_1p08V_125C | PADP | 80.5 fF | 6.8 fF | 4.36 ps | 4.44 ps |
+| slow_1p08V_125C | PADN | 80.5 fF | 6.7 fF | 4.36 ps | 4.44 ps |
+| slow_1p08V_150C | PADP | 80.7 fF | 6.8 fF | 4.37 ps | 4.45 ps |
+| slow_1p08V_150C | PADN | 80.7 fF | 6.7 fF | 4.37 ps | 4.45 ps |
+| typ_1p20V_27C | PADP | 77.1 fF | 6.8 fF | 4.19 ps | 4.27 ps |
+| typ_1p20V_27C | PADN | 77.1 fF | 6.7 fF | 4.19 ps | 4.27 ps |
 
 The lanes, by `block/lanes.py` on OpenSTA's max paths from CLK_RX to each CLK[i], one report per
 output edge. Each delay is taken from the path's own launch edge. Skew is the greatest less the
@@ -213,10 +235,10 @@ least lane delay of one edge, and distortion the rise less the fall delay of one
 
 | corner | latency | slack | rise skew | fall skew | least distortion | greatest distortion |
 |--------|---------|-------|-----------|-----------|------------------|---------------------|
-| fast_1p32V_m40C | 151.3 ps | 248.7 ps | 1.3 ps | 1.2 ps | 1.3 ps | 1.4 ps |
-| slow_1p08V_125C | 364.9 ps | 35.1 ps | 1.9 ps | 1.9 ps | 1.7 ps | 1.8 ps |
-| slow_1p08V_150C | 362.3 ps | 37.7 ps | 1.9 ps | 1.9 ps | 1.2 ps | 1.3 ps |
-| typ_1p20V_27C | 228.7 ps | 171.3 ps | 1.6 ps | 1.5 ps | 2.5 ps | 2.6 ps |
+| fast_1p32V_m40C | 149.6 ps | 250.4 ps | 1.7 ps | 1.7 ps | 1.0 ps | 1.1 ps |
+| slow_1p08V_125C | 359.6 ps | 40.4 ps | 2.3 ps | 2.2 ps | 0.7 ps | 0.9 ps |
+| slow_1p08V_150C | 357.1 ps | 42.9 ps | 2.3 ps | 2.2 ps | 0.4 ps | 0.5 ps |
+| typ_1p20V_27C | 225.7 ps | 174.3 ps | 1.9 ps | 1.8 ps | 1.8 ps | 2.0 ps |
 
 Every lane figure is within its limit at every corner.
 
@@ -227,27 +249,27 @@ an effective capacitance.
 
 | corner | path | cell | edge | load | hand | OpenSTA |
 |--------|------|------|------|------|------|---------|
-| fast_1p32V_m40C | CLK_RX to CLK[0] | u_ck_in (bu_inv1) | Y fall | 3.96 fF | 17.9 ps | 17.9 ps |
-| fast_1p32V_m40C | CLK_RX to CLK[0] | u_ck_n (bu_inv1) | Y rise | 8.04 fF | 27.1 ps | 26.8 ps |
-| fast_1p32V_m40C | CLK_RX to CLK[0] | u_ck_p0 (bu_buf2) | X rise | 16.40 fF | 51.6 ps | 50.8 ps |
-| fast_1p32V_m40C | CLK_RX to CLK[0] | u_ck_out0 (bu_buf2) | X rise | 13.94 fF | 49.7 ps | 49.2 ps |
-| slow_1p08V_125C | CLK_RX to CLK[0] | u_ck_in (bu_inv1) | Y fall | 3.71 fF | 41.4 ps | 41.4 ps |
-| slow_1p08V_125C | CLK_RX to CLK[0] | u_ck_n (bu_inv1) | Y rise | 7.55 fF | 63.6 ps | 63.0 ps |
-| slow_1p08V_125C | CLK_RX to CLK[0] | u_ck_p0 (bu_buf2) | X rise | 15.42 fF | 128.0 ps | 126.4 ps |
-| slow_1p08V_125C | CLK_RX to CLK[0] | u_ck_out0 (bu_buf2) | X rise | 12.97 fF | 123.7 ps | 122.2 ps |
-| slow_1p08V_150C | CLK_RX to CLK[0] | u_ck_in (bu_inv1) | Y fall | 3.72 fF | 41.5 ps | 41.4 ps |
-| slow_1p08V_150C | CLK_RX to CLK[0] | u_ck_n (bu_inv1) | Y rise | 7.55 fF | 63.0 ps | 62.4 ps |
-| slow_1p08V_150C | CLK_RX to CLK[0] | u_ck_p0 (bu_buf2) | X rise | 15.42 fF | 126.9 ps | 125.4 ps |
-| slow_1p08V_150C | CLK_RX to CLK[0] | u_ck_out0 (bu_buf2) | X rise | 12.97 fF | 122.7 ps | 121.2 ps |
-| typ_1p20V_27C | CLK_RX to CLK[0] | u_ck_in (bu_inv1) | Y fall | 3.83 fF | 25.9 ps | 25.9 ps |
-| typ_1p20V_27C | CLK_RX to CLK[0] | u_ck_n (bu_inv1) | Y rise | 7.79 fF | 40.8 ps | 40.4 ps |
-| typ_1p20V_27C | CLK_RX to CLK[0] | u_ck_p0 (bu_buf2) | X rise | 15.89 fF | 79.2 ps | 78.3 ps |
-| typ_1p20V_27C | CLK_RX to CLK[0] | u_ck_out0 (bu_buf2) | X rise | 13.44 fF | 76.5 ps | 75.5 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[5] | u_ck_in (bu_inv1) | Y fall | 3.96 fF | 18.0 ps | 17.9 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[5] | u_ck_n (bu_inv1) | Y rise | 7.57 fF | 26.2 ps | 25.9 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[5] | u_ck_p1 (bu_buf2) | X rise | 15.76 fF | 50.6 ps | 49.6 ps |
+| fast_1p32V_m40C | CLK_RX to CLK[5] | u_ck_out5 (bu_buf2) | X rise | 13.88 fF | 49.4 ps | 48.6 ps |
+| slow_1p08V_125C | CLK_RX to CLK[5] | u_ck_in (bu_inv1) | Y fall | 3.71 fF | 41.6 ps | 41.6 ps |
+| slow_1p08V_125C | CLK_RX to CLK[5] | u_ck_n (bu_inv1) | Y rise | 7.08 fF | 61.5 ps | 60.9 ps |
+| slow_1p08V_125C | CLK_RX to CLK[5] | u_ck_p1 (bu_buf2) | X rise | 14.78 fF | 125.0 ps | 123.2 ps |
+| slow_1p08V_125C | CLK_RX to CLK[5] | u_ck_out5 (bu_buf2) | X rise | 12.91 fF | 122.5 ps | 120.8 ps |
+| slow_1p08V_150C | CLK_RX to CLK[5] | u_ck_in (bu_inv1) | Y fall | 3.71 fF | 41.7 ps | 41.6 ps |
+| slow_1p08V_150C | CLK_RX to CLK[5] | u_ck_n (bu_inv1) | Y rise | 7.08 fF | 60.9 ps | 60.3 ps |
+| slow_1p08V_150C | CLK_RX to CLK[5] | u_ck_p1 (bu_buf2) | X rise | 14.79 fF | 124.0 ps | 122.3 ps |
+| slow_1p08V_150C | CLK_RX to CLK[5] | u_ck_out5 (bu_buf2) | X rise | 12.91 fF | 121.5 ps | 119.8 ps |
+| typ_1p20V_27C | CLK_RX to CLK[5] | u_ck_in (bu_inv1) | Y fall | 3.83 fF | 26.0 ps | 26.0 ps |
+| typ_1p20V_27C | CLK_RX to CLK[5] | u_ck_n (bu_inv1) | Y rise | 7.31 fF | 39.4 ps | 39.0 ps |
+| typ_1p20V_27C | CLK_RX to CLK[5] | u_ck_p1 (bu_buf2) | X rise | 15.25 fF | 77.5 ps | 76.3 ps |
+| typ_1p20V_27C | CLK_RX to CLK[5] | u_ck_out5 (bu_buf2) | X rise | 13.38 fF | 75.8 ps | 74.7 ps |
 
-At fast_1p32V_m40C the largest difference is 1.4%.
-At slow_1p08V_125C the largest difference is 1.2%.
-At slow_1p08V_150C the largest difference is 1.2%.
-At typ_1p20V_27C the largest difference is 1.3%.
+At fast_1p32V_m40C the largest difference is 1.9%.
+At slow_1p08V_125C the largest difference is 1.4%.
+At slow_1p08V_150C the largest difference is 1.4%.
+At typ_1p20V_27C the largest difference is 1.6%.
 
 No pin breaks a Liberty slew or capacitance limit.
 
