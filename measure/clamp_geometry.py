@@ -4,11 +4,13 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import junction_area  # noqa: E402
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 TEXT = (63, 0)
 RECOG_ESD = (99, 30)
-GDS_HEADER = bytes.fromhex("00060002")
 
 # Section 4.7.9 of the IHP SG13G2 process documentation: always 0.36 um
 NOMINAL_L_UM = 0.36
@@ -22,32 +24,9 @@ class CannotMeasure(Exception):
 
 def read_layout(path, cell_name):
     try:
-        import klayout.db as db
-    except ImportError as e:
-        raise CannotMeasure(f"python module klayout is missing ({e})")
-
-    if not os.path.isfile(path):
-        raise CannotMeasure(f"GDS {path} does not exist or is not a file")
-    try:
-        with open(path, "rb") as f:
-            head = f.read(len(GDS_HEADER))
-    except OSError as e:
-        raise CannotMeasure(f"cannot read {path}: {e}")
-
-    # KLayout reads OASIS, CIF and DXF too, so the GDS header record is checked first
-    if head != GDS_HEADER:
-        raise CannotMeasure(f"{path} is not a GDS stream (starts with {head.hex() or 'nothing'}, "
-                            f"not the HEADER record {GDS_HEADER.hex()})")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as e:
-        raise CannotMeasure(f"cannot read {path} as a GDS: {e}")
-    top = layout.cell(cell_name)
-    if top is None:
-        names = ", ".join(sorted(c.name for c in layout.each_cell())) or "none"
-        raise CannotMeasure(f"{path} holds no cell {cell_name} (cells: {names})")
-    return db, layout, top
+        return junction_area.read_layout(path, cell_name)
+    except junction_area.CannotRun as e:
+        raise CannotMeasure(str(e))
 
 
 def flat(db, layout, top, layer):
@@ -149,44 +128,25 @@ def measure(path, cell_name):
 def netlist_devices(path, cell_name):
     """{model: m summed} of the nmoscl instances in the netlist's subcircuit of the cell."""
     try:
-        with open(path) as f:
-            text = f.read()
-    except (OSError, UnicodeDecodeError) as e:
-        raise CannotMeasure(f"netlist {path}: {e}")
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-
+        elements = junction_area.subckt_elements(path, cell_name)
+    except junction_area.CannotRun as e:
+        raise CannotMeasure(str(e))
     found = {}
-    inside = seen = False
-    for line in lines:
+    for _number, line in elements:
         words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell_name
-            seen = seen or inside
-        elif head == ".ends":
-            inside = False
-        elif inside and not head.startswith("."):
-            names = [word for word in words[1:] if "=" not in word]
-            model = names[-1].lower() if names else ""
-            if not MODEL_LABEL.match(model):
-                continue
-            count = 1
-            for word in words:
-                key, _, value = word.partition("=")
-                if key.lower() == "m":
-                    try:
-                        count = int(value)
-                    except ValueError:
-                        raise CannotMeasure(f"netlist {path}: m of {words[0]} is not a whole number: {line}")
-            found[model] = found.get(model, 0) + count
-    if not seen:
-        raise CannotMeasure(f"netlist {path} has no subcircuit {cell_name}")
+        names = [word for word in words[1:] if "=" not in word]
+        model = names[-1].lower() if names else ""
+        if not MODEL_LABEL.match(model):
+            continue
+        count = 1
+        for word in words:
+            key, _, value = word.partition("=")
+            if key.lower() == "m":
+                try:
+                    count = int(value)
+                except ValueError:
+                    raise CannotMeasure(f"netlist {path}: m of {words[0]} is not a whole number: {line}")
+        found[model] = found.get(model, 0) + count
     return found
 
 
@@ -268,13 +228,13 @@ exit status:
      direction cannot be found, or a --netlist that can't be read, lacks
      the cell or holds other nmoscl devices than the layout
 
-signoff runs the script with $SIGNOFF_NETLIST set to the netlist it
-simulates, so the figures are checked to be that circuit's.""")
+signoff's bench clamp_geometry passes its netlist as --netlist
+$SIGNOFF_NETLIST, so the figures are checked to be that circuit's.""")
     parser.add_argument("gds", metavar="GDS", help="layout holding the clamp")
     parser.add_argument("--cell", default="bu_clamp", help="top cell (default: %(default)s)")
-    parser.add_argument("--netlist", metavar="SPICE", default=os.environ.get("SIGNOFF_NETLIST") or None,
+    parser.add_argument("--netlist", metavar="SPICE",
                         help="netlist whose subcircuit of the cell must hold exactly the measured "
-                             "devices, by model label and m (default: $SIGNOFF_NETLIST, where set)")
+                             "devices, by model label and m")
     return parser.parse_args(argv)
 
 

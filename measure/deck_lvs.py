@@ -36,23 +36,17 @@ def read_devices(path, what):
 
 def check(gds, schematic):
     """(run folder, seconds, layout kinds, schematic kinds, match)."""
-    schematic_kinds = kinds(read_devices(schematic, "schematic"))
-    run, stem, seconds = tap_ties.run_lvs(gds, schematic, RUN_BASE)
-    cir = os.path.join(run, f"{stem}_extracted.cir")
-    lvsdb = os.path.join(run, f"{stem}.lvsdb")
-    log = os.path.join(run, f"{stem}.log")
-    for path, what in ((lvsdb, "LVS report"), (log, "LVS log")):
-        tap_ties.need_file(path, what)
     try:
-        layout_kinds = kinds(read_devices(cir, "extracted netlist"))
+        schematic_kinds = kinds(read_devices(schematic, "schematic"))
     except ValueError as error:
-        raise tap_ties.CheckError(f"{cir}: {error}")
-    with open(log) as handle:
-        try:
-            verdict = tap_ties.log_verdict(handle.read())
-        except ValueError as error:
-            raise tap_ties.CheckError(f"{log}: {error}")
-    return run, seconds, layout_kinds, schematic_kinds, tap_ties.report_match(lvsdb) and verdict
+        raise tap_ties.CheckError(f"{schematic}: {error}")
+    run, stem, seconds = tap_ties.run_lvs(gds, schematic, RUN_BASE)
+    devices, match = tap_ties.read_outputs(run, stem)
+    try:
+        layout_kinds = kinds(devices)
+    except ValueError as error:
+        raise tap_ties.CheckError(f"{run}: extracted netlist: {error}")
+    return run, seconds, layout_kinds, schematic_kinds, match
 
 
 def main(argv=None):

@@ -20,6 +20,8 @@ DRAWN = (
 ) + tuple(f"{metal}_{part}" for metal in METALS for part in ("drw", "filler", "slit", "res"))
 LABEL_LAYERS = tuple(f"{metal}_{part}" for metal in METALS for part in ("text", "pin"))
 
+GDS_HEADER = bytes.fromhex("00060002")
+
 DEFINITION = re.compile(r"^\s*(\w+)\s*=\s*(?:get_polygons|labels)\(\s*(\d+)\s*,\s*(\d+)\s*\)")
 
 
@@ -51,12 +53,23 @@ def kit_layers(pdk_root):
 
 
 def read_layout(path, cell_name):
+    """(klayout.db, layout, top cell) of a GDS; the top cell is cell_name, or the one top cell."""
     try:
         import klayout.db as db
     except ImportError as e:
         raise CannotRun(f"python module klayout is missing ({e})")
     if not os.path.isfile(path):
         raise CannotRun(f"GDS {path} does not exist")
+
+    # KLayout reads OASIS, CIF and DXF too, so the GDS header record is checked first
+    try:
+        with open(path, "rb") as f:
+            head = f.read(len(GDS_HEADER))
+    except OSError as e:
+        raise CannotRun(f"cannot read {path}: {e}")
+    if head != GDS_HEADER:
+        raise CannotRun(f"cannot read {path}: not a GDS stream (starts with {head.hex() or 'nothing'}, "
+                        f"not the HEADER record {GDS_HEADER.hex()})")
     layout = db.Layout()
     try:
         layout.read(path)
@@ -65,7 +78,8 @@ def read_layout(path, cell_name):
     if cell_name:
         top = layout.cell(cell_name)
         if top is None:
-            raise CannotRun(f"{path} holds no cell {cell_name}")
+            names = ", ".join(sorted(c.name for c in layout.each_cell())) or "none"
+            raise CannotRun(f"{path} holds no cell {cell_name} (cells: {names})")
     else:
         tops = layout.top_cells()
         if len(tops) != 1:
@@ -205,38 +219,51 @@ def measure(path, cell_name, pdk_root):
 ESD_LINE = re.compile(r"^[XD]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+diode(vdd|vss)_2kv\s+m=(\d+)\s*$", re.I)
 
 
-def netlist_diodes(path, cell_name):
-    """{(leg, kind): m summed} of the ESD diodes in the netlist's subcircuit of the cell."""
+def subckt_elements(path, cell_name):
+    """[(line number, text)] of the element lines, continuations joined, in the netlist's subcircuit of
+    the cell, its C and R lines apart; CannotRun for an unreadable netlist or one without that subcircuit."""
     try:
         with open(path) as f:
             lines = f.read().splitlines()
     except (OSError, UnicodeDecodeError) as e:
         raise CannotRun(f"netlist {path}: {e}")
-    found = {(leg, kind): 0 for leg, _pad in LEGS for kind in KINDS}
-    pads = {pad: leg for leg, pad in LEGS}
-    inside = seen = False
+    statements = []
     for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
+        text = line.strip()
+        if text.startswith("+") and statements:
+            statements[-1] = (statements[-1][0], f"{statements[-1][1]} {text[1:].strip()}")
+        elif text and not text.startswith("*"):
+            statements.append((number, text))
+
+    found = []
+    inside = seen = False
+    for number, text in statements:
+        words = text.split()
         head = words[0].lower()
         if head == ".subckt":
             inside = len(words) > 1 and words[1] == cell_name
             seen = seen or inside
         elif head == ".ends":
             inside = False
-        elif inside and head[0] in "cr":
-            continue
-        elif inside:
-            match = ESD_LINE.match(line)
-            if not match:
-                raise CannotRun(f"{path}:{number}: not a diodevdd_2kv or diodevss_2kv line: {line.strip()}")
-            pad = match.group(2)
-            if pad not in pads:
-                raise BadLayout(f"{path}:{number}: diode{match.group(4).lower()}_2kv on {pad}, not PADP or PADN")
-            found[(pads[pad], match.group(4).lower())] += int(match.group(5))
+        elif inside and head[0] not in "cr":
+            found.append((number, text))
     if not seen:
         raise CannotRun(f"netlist {path} has no subcircuit {cell_name}")
+    return found
+
+
+def netlist_diodes(path, cell_name):
+    """{(leg, kind): m summed} of the ESD diodes in the netlist's subcircuit of the cell."""
+    found = {(leg, kind): 0 for leg, _pad in LEGS for kind in KINDS}
+    pads = {pad: leg for leg, pad in LEGS}
+    for number, line in subckt_elements(path, cell_name):
+        match = ESD_LINE.match(line)
+        if not match:
+            raise CannotRun(f"{path}:{number}: not a diodevdd_2kv or diodevss_2kv line: {line}")
+        pad = match.group(2)
+        if pad not in pads:
+            raise BadLayout(f"{path}:{number}: diode{match.group(4).lower()}_2kv on {pad}, not PADP or PADN")
+        found[(pads[pad], match.group(4).lower())] += int(match.group(5))
     return found
 
 

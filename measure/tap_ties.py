@@ -159,8 +159,9 @@ def run_lvs(gds, schematic, run_base=RUN_BASE):
     return run, stem, seconds
 
 
-def check(gds, schematic):
-    run, stem, seconds = run_lvs(gds, schematic)
+def read_outputs(run, stem):
+    """(device lines of the extracted netlist, match) of a deck run: match when both the report and
+    the log say so."""
     cir = os.path.join(run, f"{stem}_extracted.cir")
     lvsdb = os.path.join(run, f"{stem}.lvsdb")
     log = os.path.join(run, f"{stem}.log")
@@ -176,7 +177,12 @@ def check(gds, schematic):
             verdict = log_verdict(f.read())
         except ValueError as e:
             raise CheckError(f"{log}: {e}")
-    match = report_match(lvsdb) and verdict
+    return devices, report_match(lvsdb) and verdict
+
+
+def check(gds, schematic):
+    run, stem, seconds = run_lvs(gds, schematic)
+    devices, match = read_outputs(run, stem)
     return run, seconds, devices, count_ties(devices), match
 
 

@@ -1,5 +1,4 @@
 """measure/clamp_geometry.py on the built bu_clamp, the bare nmoscl_2 PCell and edited copies."""
-import os
 import random
 import subprocess
 import sys
@@ -30,16 +29,11 @@ def built():
         assert path.is_file(), f"{path} is missing: run make build/gds/bu_clamp.gds first"
 
 
-@pytest.fixture(autouse=True)
-def no_signoff_netlist(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-
-
 def run_cli(gds, cell=None, netlist=None):
-    """The script as signoff runs it: (exit status, `name = value` figures, stdout, stderr)."""
-    cmd = [sys.executable, str(SCRIPT), str(gds)] + (["--cell", cell] if cell else [])
-    env = dict(os.environ, **({"SIGNOFF_NETLIST": str(netlist)} if netlist else {}))
-    r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, env=env)
+    """The script as signoff's bench runs it: (exit status, `name = value` figures, stdout, stderr)."""
+    cmd = [sys.executable, str(SCRIPT), str(gds)] + (["--cell", cell] if cell else []) + \
+        (["--netlist", str(netlist)] if netlist else [])
+    r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     return r.returncode, figures(r.stdout), r.stdout, r.stderr
 
 

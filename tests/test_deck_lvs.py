@@ -89,6 +89,14 @@ def test_garbled_schematic_cannot_be_checked(tmp_path):
     assert "parameter" in result.stderr
 
 
+def test_schematic_with_a_broken_multiplier_cannot_be_checked(tmp_path):
+    schematic = tmp_path / "bu_clamp.spice"
+    schematic.write_text(open(SCHEMATIC).read().replace("m=1", "m=1.5"))
+    result = run(GDS, schematic)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "not a whole number" in result.stderr and "Traceback" not in result.stderr
+
+
 def fake_kit(tmp_path, log):
     """A PDK_ROOT whose run_lvs.py writes the bu_tap fixtures as bu_clamp's outputs, with the given log."""
     outputs = tmp_path / "outputs"
