@@ -91,7 +91,8 @@ waveform: build/char/waveform.toml
 
 # Liberty of the row cells, characterised on the netlists that signoff
 # extracts and simulates. `make liberty` copies the CI corners' files to
-# lib/, where they are committed (signoff's rebuilt check compares the two).
+# lib/, where they are committed (signoff's rebuilt check compares the two),
+# and writes the specify delays of the Verilog models from the typical one.
 CHAR := char/characterise.py char/waveform.py char/liberty_text.py char/input_edge.py signoff/waveform.toml
 CHAR_CELLS := bu_tiehi bu_tielo bu_inv1 bu_buf2
 CHAR_IN := $(CHAR) $(CHAR_CELLS:%=build/extracted/%.spice) $(ROW:%=lef/%.lef) lef/bu_esdin_diff.lef \
@@ -111,6 +112,7 @@ $(LIBERTY) &: $(CHAR_IN) | $(VPY)
 liberty: $(LIBERTY)
 	mkdir -p lib
 	cp $(LIBERTY) lib/
+	$(VPY) verilog/write_models.py
 
 # The sweep's other corners, which no configuration lists yet. Built apart
 # from build/lib, whose files the rebuilt check pairs with lib/, and never committed.

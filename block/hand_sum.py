@@ -1,6 +1,5 @@
 """Hand sums of the lane paths: each cell's Liberty delay at its load from the SPEF, set against OpenSTA."""
 import argparse
-import bisect
 import json
 import os
 import sys
@@ -42,22 +41,6 @@ def read_liberty(path):
         return liberty_read.read_liberty(path)
     except liberty_read.LibertyReadError as error:
         raise HandError(str(error)) from None
-
-
-def between(index, value):
-    """(i, fraction) for linear interpolation, extrapolating past either end."""
-    i = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
-    return i, (value - index[i]) / (index[i + 1] - index[i])
-
-
-def lookup(table, slew, load):
-    """A table's value at an input slew and a load (ns, pF), bilinear."""
-    first, second, rows = table
-    i, a = between(first, slew)
-    j, b = between(second, load)
-    low = rows[i][j] + (rows[i][j + 1] - rows[i][j]) * b
-    high = rows[i + 1][j] + (rows[i + 1][j + 1] - rows[i + 1][j]) * b
-    return low + (high - low) * a
 
 
 # SPEF
@@ -138,8 +121,8 @@ def hand_sum(check, liberty, spef, port_load, swap=False):
         load = load_of(net, spef, liberty, port_load)
         check_driver(net, instance, cell, output_pin, spef)
         edge = "rise" if rising else "fall"
-        delay = lookup(arc[f"cell_{edge}"], slew, load)
-        slew = lookup(arc[f"{edge}_transition"], slew, load)
+        delay = liberty_read.lookup(arc[f"cell_{edge}"], slew, load)
+        slew = liberty_read.lookup(arc[f"{edge}_transition"], slew, load)
         result.append((instance, cell, output_pin, edge, load, delay * 1e-9))
     return result
 

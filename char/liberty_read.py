@@ -1,4 +1,6 @@
 """Cells, pin capacitances, timing and power tables of a Liberty file, through liberty-parser."""
+import bisect
+
 from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_multi_liberty
 from liberty.tokenized import UnexpectedToken
 from liberty.types import EscapedString
@@ -198,3 +200,19 @@ def read_liberty(path):
             for key in keys:
                 del cell[store][key]
     return cells
+
+
+def between(index, value):
+    """(i, fraction) for linear interpolation, extrapolating past either end."""
+    i = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
+    return i, (value - index[i]) / (index[i + 1] - index[i])
+
+
+def lookup(table, slew, load):
+    """A table's value at an input slew and a load (ns, pF), bilinear."""
+    first, second, rows = table
+    i, a = between(first, slew)
+    j, b = between(second, load)
+    low = rows[i][j] + (rows[i][j + 1] - rows[i][j]) * b
+    high = rows[i + 1][j] + (rows[i + 1][j + 1] - rows[i + 1][j]) * b
+    return low + (high - low) * a

@@ -401,3 +401,9 @@ hiding a fault, and low where it is a stated cost.
      - The lane rows run at -40, 27, 125 and 150 C, with the first stage
        driven at the pads' common mode and least swing.
      - Open: ``bulkrow:spec:lane_swing``, ``brief:sweep:make_target``.
+   * - R34
+     - The Verilog models' specify delays were typed from an older Liberty,
+       bu_buf2's at twice the stated load.
+     - Low: timed gate-level simulation only.
+     - ``verilog/write_models.py`` writes them from the typical Liberty.
+     - ``tests/test_verilog_timing.py``

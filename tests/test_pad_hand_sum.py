@@ -47,7 +47,7 @@ def test_library_pins_and_arc():
 ])
 def test_lookup_at_between_and_past_the_grid(slew, load, value):
     table = hand_sum.read_liberty(case("pad_hand.lib"))["inv"]["arcs"]["A", "Y"]["cell_rise"]
-    assert hand_sum.lookup(table, slew, load) == pytest.approx(value)
+    assert hand_sum.liberty_read.lookup(table, slew, load) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("name, message", [
