@@ -407,3 +407,10 @@ hiding a fault, and low where it is a stated cost.
      - Low: timed gate-level simulation only.
      - ``verilog/write_models.py`` writes them from the typical Liberty.
      - ``tests/test_verilog_timing.py``
+   * - R35
+     - The documents had the CMOS lanes fail only at the slow corners, with
+       their nominal skew and distortion within limits.
+     - Low: documents only.
+     - ``doc/block.md`` adds tt 1.08 V 125 C, the running clock's distortion
+       and mismatch.
+     - Open: ``bulkrow:spec:lane_swing``.

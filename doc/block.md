@@ -325,31 +325,36 @@ The clamp moved the placement of the tree. Before it, on the commit that rebalan
 (doc/characterisation.md), the bench gave a rise skew of 1.79 ps and a greatest distortion of
 1.92 ps at typ_1p20V_27C, and 2.28 and 2.24 ps at slow_1p08V_125C.
 
-Every figure is within its limit. The bench is the sign-off figure and OpenSTA the second
-simulation. `tests/test_lanes.py` holds them together: the skew within 1 ps and the distortion
-within 2.5 ps, and the latency within 1 %, which it no longer meets. Since the Liberty's input
-edge became a real gate's (doc/characterisation.md), OpenSTA's latency lies 5.8 % (typ) and 6.1 %
-(slow) above the bench's, because a Liberty pin capacitance loads its driver with charge that a
-gate input draws only after its input is halfway. The test keeps the 1 % as a listed miss and asks
-that OpenSTA's latency lie between the bench's and 10 % above it, so OpenSTA may be pessimistic
-but never optimistic. The distortion agrees worst, because it is the difference of two delays of
-some 300 ps. signoff's arcs check holds each Liberty delay within 0.6 % of ngspice, which lets four
-stages move the distortion by 2 ps. The comparison catches twice or half the latency at both
-corners. With the distortion of the last run, which is smaller than before, some faults lie within
-the tolerances: half the fall skew at typical, twice the least distortion at typical and both at
-slow, half the distortion at both corners, and a swapped distortion at slow.
+Every figure is within its limit. These figures are nominal. With the kit's mismatch the lanes' skew
+and distortion fail their 5 ps rows at typ_1p20V_27C and slow_1p08V_125C. The bench is the sign-off
+figure and OpenSTA the second simulation. `tests/test_lanes.py` holds them together: the skew within
+1 ps and the distortion within 2.5 ps, and the latency within 1 %, which it no longer meets. Since
+the Liberty's input edge became a real gate's (doc/characterisation.md), OpenSTA's latency lies
+5.8 % (typ) and 6.1 % (slow) above the bench's, because a Liberty pin capacitance loads its driver
+with charge that a gate input draws only after its input is halfway. The test keeps the 1 % as a
+listed miss and asks that OpenSTA's latency lie between the bench's and 10 % above it, so OpenSTA
+may be pessimistic but never optimistic. The distortion agrees worst, because it is the difference
+of two delays of some 300 ps. signoff's arcs check holds each Liberty delay within 0.6 % of ngspice,
+which lets four stages move the distortion by 2 ps. The comparison catches twice or half the latency
+at both corners. With the distortion of the last run, which is smaller than before, some faults lie
+within the tolerances: half the fall skew at typical, twice the least distortion at typical and both
+at slow, half the distortion at both corners, and a swapped distortion at slow.
 
 On the running 5 GHz clock the lanes swing 97.6 % of VDD at typ_1p20V_27C but 0.02 % at
 slow_1p08V_125C, where the lane outputs hardly move. More drive does not help. At ss 1.08 V an lv
 inverter takes 100 to 110 ps at a fan-out of four against the 100 ps half period, and in the third
 review's probe every sized CMOS tree of 4 to 10 stages, with inverters of up to 12 fingers, lost the
-clock at both slow corners (design review R28). OpenSTA times each edge alone and cannot see it. The
-fix is to keep the clock in CML from the pads to the lanes, which comes after bu_cmlbuf, and the row
-stays open as `bulkrow:spec:lane_swing`.
+clock at both slow corners (design review R28). OpenSTA times each edge alone and cannot see it.
+They lose the clock at typical process at 1.08 V and 125 C as well. At typ_1p20V_27C, where they
+carry it, their distortion on the running clock fails lane_dcd_min, because each stage's delay
+follows the duty of its input. The distortion rows are measured on lone edges, which cannot show
+this. The fix is to keep the clock in CML from the pads to the lanes, which comes after bu_cmlbuf,
+and the row stays open as `bulkrow:spec:lane_swing`.
 
 ## Still open
 
 - The decaps, bu_ant and bu_cmlbuf are not drawn, so the block holds none of them, and the pad
   path sees no receiver load. The rows beside the clamp could take decaps once they exist.
 - The Via1 under the ESD cell's terminals fall short of the rule even with ours, as above.
-- The lanes do not carry the 5 GHz clock (Clock lanes, above).
+- The lanes do not carry the 5 GHz clock at the slow corners and distort it past lane_dcd_min at
+  typ_1p20V_27C (Clock lanes, above).
