@@ -57,8 +57,8 @@ another kit there.
 ## What the project needs on the machine
 
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic 8.3, KLayout,
-  netgen and ngspice on PATH, `$PYTHON_EXE` (a Python with the klayout
-  module, for the kit's LVS deck).
+  netgen, ngspice, OpenROAD, OpenSTA (`sta`) and Icarus Verilog on PATH,
+  `$PYTHON_EXE` (a Python with the klayout module, for the kit's LVS deck).
 - pyenv's Python 3.12.1, for the kpex venv (`requirements-pex.txt`).
 - The machine's `signoff` command. It is the project's sign-off: only a
   last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every check
