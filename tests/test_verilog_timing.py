@@ -30,9 +30,15 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
-def specify_line(cell):
-    text = open(os.path.join(VERILOG, f"{cell}.v")).read()
-    return re.search(r"^\s*\(A => \w\) = \(.*\);$", text, re.M).group(0).strip()
+def specify_line(path):
+    """The one specify path line of a model, and its rise and fall figures as printed."""
+    with open(path) as f:
+        match = re.search(r"^\s*(\(A => \w\) = \((\d\.\d+), (\d\.\d+)\);)$", f.read(), re.M)
+    return match.groups()
+
+
+def committed(cell):
+    return os.path.join(VERILOG, f"{cell}.v")
 
 
 # The committed models
@@ -146,8 +152,7 @@ def test_a_figure_agrees_within_half_its_last_digit(printed, value, agree):
 
 def test_rise_and_fall_swapped_fails(tmp_path):
     copy = model_copy(tmp_path)
-    line = specify_line("bu_inv1")
-    rise, fall = re.search(r"\((\d\.\d+), (\d\.\d+)\)", line).groups()
+    line, rise, fall = specify_line(committed("bu_inv1"))
     edit(copy / "bu_inv1.v", line, line.replace(f"({rise}, {fall})", f"({fall}, {rise})"))
     misses = models.check_models(str(copy), TYPICAL)
     assert [miss.split(" ns")[0] for miss in misses] == [f"bu_inv1: A => Y rise {fall}", f"bu_inv1: A => Y fall {rise}"]
@@ -158,19 +163,14 @@ def test_buffer_figures_at_twice_the_load_fail(tmp_path):
     wrong.mkdir()
     models.write_models(str(wrong), TYPICAL, load_ff=2 * models.LOAD_FF)
     copy = model_copy(tmp_path)
-    edit(copy / "bu_buf2.v", specify_line("bu_buf2"), specify_line_of(wrong / "bu_buf2.v"))
+    edit(copy / "bu_buf2.v", specify_line(committed("bu_buf2"))[0], specify_line(wrong / "bu_buf2.v")[0])
     misses = models.check_models(str(copy), TYPICAL)
     assert len(misses) == 2 and all(miss.startswith("bu_buf2: A => X ") for miss in misses), misses
 
 
-def specify_line_of(path):
-    return re.search(r"^\s*\(A => \w\) = \(.*\);$", path.read_text(), re.M).group(0).strip()
-
-
 def test_one_unit_off_in_the_last_digit_fails(tmp_path):
     copy = model_copy(tmp_path)
-    line = specify_line("bu_buf2")
-    rise = re.search(r"\((\d\.\d+),", line).group(1)
+    line, rise, _ = specify_line(committed("bu_buf2"))
     edit(copy / "bu_buf2.v", line, line.replace(f"({rise},", f"({float(rise) + 0.001:.3f},"))
     misses = models.check_models(str(copy), TYPICAL)
     assert len(misses) == 1 and misses[0].startswith("bu_buf2: A => X rise"), misses
@@ -184,7 +184,7 @@ def test_a_missing_model_is_a_miss(tmp_path):
 
 def test_a_path_the_liberty_lacks_is_a_miss(tmp_path):
     copy = model_copy(tmp_path)
-    line = specify_line("bu_inv1")
+    line, _, _ = specify_line(committed("bu_inv1"))
     edit(copy / "bu_inv1.v", line, line.replace("(A => Y)", "(A => Z)"))
     assert models.check_models(str(copy), TYPICAL) == ["bu_inv1: no specify path A => Y",
                                                       "bu_inv1: specify path A => Z is no Liberty arc"]
@@ -204,23 +204,20 @@ def test_check_exits_1_on_a_miss(tmp_path, capsys):
     ("ns input slew and", "ns slew and", "0 comments of the form"),
     ("fF load\n", "fF load, like 0.3 ns input slew and 9 fF load\n", "2 comments of the form"),
     ("\n    endspecify", "\n        (A => Y) = 0.369;\n    endspecify", "is not (IN => OUT) = (rise, fall);"),
-    ("\n    endspecify", "\n        (A => Y) = (0.369, 0.334);\n    endspecify", "two specify paths A => Y"),
+    ("\n    endspecify", "\n        PATH\n    endspecify", "two specify paths A => Y"),
     ("65 fF load", "400 fF load", "load (pF) 0.4 is outside the table's index (0.001 to 0.3)"),
     ("0.3294 ns", "3 ns", "input slew (ns) 3 is outside the table's index (0.0186 to 2.5074)"),
 ])
 def test_an_unreadable_model_fails(tmp_path, old, new, says):
     copy = model_copy(tmp_path)
-    if "A => Y" in new:
-        text = (copy / "bu_inv1.v").read_text()
-        new = new.replace("(0.369, 0.334)", re.search(r"= (\(.*\));", text).group(1))
-    edit(copy / "bu_inv1.v", old, new)
+    edit(copy / "bu_inv1.v", old, new.replace("PATH", specify_line(committed("bu_inv1"))[0]))
     with pytest.raises(models.ModelError, match=re.escape(says)):
         models.check_models(str(copy), TYPICAL)
 
 
 def test_a_specify_block_without_paths_fails(tmp_path):
     copy = model_copy(tmp_path)
-    edit(copy / "bu_inv1.v", specify_line("bu_inv1"), "// none")
+    edit(copy / "bu_inv1.v", specify_line(committed("bu_inv1"))[0], "// none")
     with pytest.raises(models.ModelError, match="holds no path"):
         models.check_models(str(copy), TYPICAL)
 
